@@ -469,3 +469,35 @@ proc bucs::settle_time {times values final band from} {
     }
     return [expr {max($from, [lindex $times 0])}]
 }
+
+# Rise and fall of a pulse that a burst from start to stop must produce: the
+# first rise at or after start and before stop, then the first fall after the
+# rise and before until. A missing edge is an error, so that an undetected
+# burst can't pass as a quiet output.
+proc bucs::pulse_edges {times values level hyst start stop until} {
+    CheckNumbers window [list $start $stop $until]
+    if {!($start < $stop && $stop < $until)} {
+        error "windows out of order: start $start, stop $stop, until $until"
+    }
+    set rise ""
+    foreach crossing [crossings $times $values $level $hyst] {
+        lassign $crossing time sense
+        if {$rise eq ""} {
+            if {$time < $start} {
+                continue
+            }
+            if {$sense != 1 || $time >= $stop} {
+                error "no rise between $start and $stop"
+            }
+            set rise $time
+        } elseif {$sense == -1 && $time < $until} {
+            return [list $rise $time]
+        } else {
+            break
+        }
+    }
+    if {$rise eq ""} {
+        error "no rise between $start and $stop"
+    }
+    error "no fall between the rise at $rise and $until"
+}

@@ -454,4 +454,55 @@ test settle-2.2 {a zero band fails} -body {
     bucs::settle_time {0 1} {0.5 0.5} 0.5 0 0
 } -returnCodes error -result {band must be positive, got 0}
 
+# pulse_edges
+
+set pulseTimes {0 1 1.2 3 3.2 10}
+set pulseValues {0 0 1.2 1.2 0 0}
+
+test pulse-1.1 {a pulse rising at 1.1 and falling at 3.1 gives both edges} -body {
+    bucs::pulse_edges $pulseTimes $pulseValues 0.6 0.12 0.5 2 5
+} -match nanovolt -result {1.1 3.1}
+
+test pulse-1.2 {ringing inside the hysteresis moves the edges, adds none} -body {
+    bucs::pulse_edges $ringTimes $ringValues 0.5 0.25 0 5 10
+} -match nanovolt -result [list 3.5 [expr {9 + 0.03125 / 0.53125}]]
+
+test pulse-1.3 {a pulse before the start is passed over} -body {
+    set times {0 1 1.2 3 3.2 5 5.2 7 7.2 10}
+    set values {0 0 1.2 1.2 0 0 1.2 1.2 0 0}
+    bucs::pulse_edges $times $values 0.6 0.12 4 6 9
+} -match nanovolt -result {5.1 7.1}
+
+test pulse-2.1 {an inverted pulse fails, its fall is no rise} -body {
+    bucs::pulse_edges {0 1 1.2 3 3.2 10} {1.2 1.2 0 0 1.2 1.2} 0.6 0.12 0.5 2 5
+} -returnCodes error -result {no rise between 0.5 and 2}
+
+test pulse-2.2 {a rise after the burst's stop fails} -body {
+    bucs::pulse_edges $pulseTimes $pulseValues 0.6 0.12 0.5 1 5
+} -returnCodes error -result {no rise between 0.5 and 1}
+
+test pulse-2.3 {a fall after until fails} -body {
+    bucs::pulse_edges $pulseTimes $pulseValues 0.6 0.12 0.5 2 3
+} -returnCodes error -match glob -result {no fall between the rise at 1.1* and 3}
+
+test pulse-2.4 {an output that never moves fails} -body {
+    bucs::pulse_edges {0 10} {0 0} 0.6 0.12 0.5 2 5
+} -returnCodes error -result {no rise between 0.5 and 2}
+
+test pulse-2.5 {an output that stays high fails} -body {
+    bucs::pulse_edges {0 1 1.2 10} {0 0 1.2 1.2} 0.6 0.12 0.5 2 5
+} -returnCodes error -match glob -result {no fall between the rise at 1.1* and 5}
+
+test pulse-2.6 {windows out of order fail} -body {
+    bucs::pulse_edges $pulseTimes $pulseValues 0.6 0.12 2 0.5 5
+} -returnCodes error -result {windows out of order: start 2, stop 0.5, until 5}
+
+test pulse-2.7 {a garbled value fails} -body {
+    bucs::pulse_edges {0 1 2} {0 high 0} 0.6 0.12 0.5 1.5 2
+} -returnCodes error -result {value entry 1 is not a number: "high"}
+
+test pulse-2.8 {a missing window fails} -body {
+    bucs::pulse_edges $pulseTimes $pulseValues 0.6 0.12 0.5 {} 5
+} -returnCodes error -result {window entry 1 is not a number: ""}
+
 cleanupTests
