@@ -1,0 +1,44 @@
+# Threshold recovery after a burst
+lappend auto_path [file join [file dirname [info script]] .. scripts]
+package require bucs::bench
+
+bench::main {
+    set setup [bench::trimmed 0.040]
+    dict with setup {}
+
+    # Scale the source for 12.5 mV at the pin, since the input divider is linear
+    set weak [expr {$amplitude * 0.0125 / 0.040}]
+
+    # Apply a 2 us burst from rest, 1 us of silence, then 5 us of the weak carrier
+    set edge 10e-9
+    set on 0.1e-6
+    set off 2.1e-6
+    set gap_end [expr {$off + $edge + 1e-6}]
+    set stop [expr {$gap_end + $edge + 5e-6}]
+    set deck [join [list "* recovery after a burst" [bench::header] [bench::netlist] [bench::macro $code high] \
+        [bench::clock_edges {}] \
+        [bench::tone [list 0 0 $on 0 [expr {$on + $edge}] $amplitude $off $amplitude [expr {$off + $edge}] 0 \
+            $gap_end 0 [expr {$gap_end + $edge}] $weak $stop $weak]] \
+        ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
+        [bench::options] \
+        ".control" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "tran 100p $stop 0 100p" \
+        "wrdata recover.txt v(dout) v(cd)" \
+        ".endc" ".end"] \n]
+    bench::run recover $deck
+
+    # Check that dout rose during the burst and fell within the silence
+    set waves [bench::waves recover]
+    set time [dict get $waves time]
+    set dout [dict get $waves v(dout)]
+    set vdd [bench::header_vdd [bench::header]]
+    set half [expr {$vdd / 2}]
+    set hyst [expr {$vdd / 10}]
+    lassign [bucs::pulse_edges $time $dout $half $hyst $on [expr {$off + $edge}] $gap_end] rise fall
+    bench::figure dout_detect_us [expr {($rise - $on) * 1e6}]
+    bench::figure dout_release_us [expr {($fall - $off) * 1e6}]
+
+    # Count dout edges under the weak carrier
+    bench::figure toggles [bucs::count_toggles $time $dout $half $hyst $gap_end $stop]
+}
