@@ -39,3 +39,36 @@ exit-tone:
 
 clean:
 	rm -rf build
+
+# Threshold recovery after a burst, in the typical run too
+BENCHES += recover
+
+# Crossing corners, run outside CI with signoff sim only
+CROSSING_CONFIG := signoff/crossings/bucs_crossings.toml
+CROSSING_CORNERS := fast_low_supply slow_best_passives fast_worst_passives
+CROSSING_BENCHES := loop settle standby power timing quiet trim recover
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)_$(bench)/run.log))
+crossing_bench = $(lastword $(subst _, ,$1))
+crossing_corner = $(patsubst %_$(call crossing_bench,$1),%,$1)
+
+.PHONY: crossings crossing-runs
+
+# Start from an empty folder, since the circuits change between runs
+crossings:
+	rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j$(shell nproc) crossing-runs
+	@tclsh scripts/crossings.tcl build/crossings "$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"
+
+crossing-runs: $(CROSSING_RUNS)
+
+# Keep the status of each run, so that the table lists a failed run
+build/crossings/%/run.log:
+	@echo "== $(call crossing_bench,$*) at $(call crossing_corner,$*) started"
+	@mkdir -p build/crossings
+	@$(SIGNOFF) sim $(CROSSING_CONFIG) $(call crossing_bench,$*) --corner $(call crossing_corner,$*) --samples 0 \
+		--out build/crossings/$* > build/crossings/$*.log 2>&1; \
+		status=$$?; \
+		mkdir -p build/crossings/$*; \
+		mv build/crossings/$*.log $@; \
+		echo $$status > build/crossings/$*/status; \
+		echo "== $(call crossing_bench,$*) at $(call crossing_corner,$*) ended with status $$status"
