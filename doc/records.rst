@@ -93,3 +93,99 @@ typical corner the generator's settling did not produce a false detection.
 The run was made at one corner only, without mismatch, so it does not show that
 a search leaving the tone on is safe. The trim search logic must still gate the
 tone on only after ``en`` is high and the bias has settled.
+
+Threshold recovery after a burst
+--------------------------------
+
+The recover bench trims at the corner's process, applies a 40 mV burst for
+2 us from rest, leaves 1 us of silence and then applies 12.5 mV for 5 us, all
+at the ``rfin`` pin with the flip-flop loads on the outputs. The run fails
+unless ``dout`` rises during the burst and falls within the silence, so an
+undetected burst can't read as a quiet output. The row ``recover`` then
+counts the ``dout`` toggles under the 12.5 mV carrier. At the tt corner
+(code 16) the bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 100 ps maximum step
+     - 50 ps maximum step
+   * - ``dout`` rise after the burst start (ns)
+     - 17.24
+     - 17.13
+   * - ``dout`` fall after the burst end (ns)
+     - 273.80
+     - 273.89
+   * - ``dout`` toggles under 12.5 mV
+     - 0
+     - 0
+   * - Transient of the recovery deck alone (s)
+     - 275
+     - 453
+
+The 50 ps column comes from the same deck, run again with the step halved.
+The two ``dout`` waveforms differ by at most 76 mV, on the rising edge where
+it moves 0.1 ns, and by less than 1 uV under the 12.5 mV carrier. The bench
+therefore runs at 100 ps. Its whole run at tt, trim included, took 340 s
+(``sim_s``).
+
+Crossing corners
+----------------
+
+``make crossings`` runs the shortest bench of each block once at the
+crossings of the specification's ranges that the three CI corners leave out.
+The slow corner (ss, 1.08 V, -20 C, wcs passives) already runs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - res, cap, hbt
+   * - fast_low_supply
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - slow_best_passives
+     - ss
+     - 1.08
+     - -20
+     - bcs, bcs, wcs
+   * - fast_worst_passives
+     - ff
+     - 1.32
+     - 85
+     - wcs, wcs, bcs
+
+The corners are kept in ``signoff/crossings/bucs_crossings.toml``, which
+includes ``signoff/bucs.toml``. It must stay out of ``signoff/`` itself,
+because ``make test`` runs ``signoff run`` on every configuration there. The
+target runs loop, settle, standby, power, timing, quiet, trim and recover at
+each corner with ``signoff sim`` and nominal devices (``--samples 0``), up to
+one run per core. Each run writes its output, its log (``run.log``) and its
+exit status under ``build/crossings/CORNER_BENCH``. At the end a table lists
+every figure by bench and corner, and a run that failed or printed no
+figures is listed as failed, which makes the target fail.
+
+To repeat one run, name its log, for example
+``make build/crossings/fast_low_supply_recover/run.log``. That run gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fast_low_supply
+     - Value
+   * - code
+     - 17
+   * - ``dout`` rise after the burst start (ns)
+     - 16.65
+   * - ``dout`` fall after the burst end (ns)
+     - 237.02
+   * - ``dout`` toggles under 12.5 mV
+     - 0
+   * - ``sim_s``
+     - 360

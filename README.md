@@ -89,7 +89,9 @@ Two commands do all the set-up:
 | `make test` | the check that CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 
 `make drift` repeats the trim bench at the typical process with the code held,
-at 1.08 V and 1.32 V (27 C) and at -20 C and 85 C (1.2 V). CI runs `.ci/run`,
+at 1.08 V and 1.32 V (27 C) and at -20 C and 85 C (1.2 V). `make crossings`
+runs the shortest bench of each block at three crossing corners that CI leaves
+out and prints a table of their figures (see `doc/records.rst`). CI runs `.ci/run`,
 which installs the Debian packages it needs and then runs `make test`.
 
 ## Layout of the repository
@@ -99,6 +101,6 @@ which installs the Debian packages it needs and then runs `make test`.
 | `ip/` | one SPICE subcircuit per block, the top level and the estimated wire loads |
 | `benches/` | the benches, Tcl scripts that write and run ngspice decks |
 | `scripts/` | the bench plumbing (`bench.tcl`) and the measurement procedures (`measure.tcl`) |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configuration, the locked limits, the open items and, in `crossings/`, the crossing corners |
 | `tests/` | tests of the measurement procedures, their input cases and the planted faults |
 | `doc/` | design review, design failures, CPU record and recorded runs |
