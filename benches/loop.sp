@@ -4,12 +4,15 @@ BUCS replica loop stability
 * operating point is the closed loop's. Middlebrook's double injection at
 * that break gives the loop gain with both sides loaded: a voltage run (Tv)
 * and a current run (Ti), combined as T = (Tv*Ti - 1)/(2 + Tv + Ti).
-* Checked against a transconductor of 1 mS into 100 kohm and 1 pF with 0.5 pF
-* on the gate side, a single pole that must give 90.57 deg at 106.1 MHz (a
-* break that ignored the gate side would read 159 MHz), and against two
-* stages with a DC gain of 100 and poles at 1.59 MHz and 31.8 MHz, which
-* must give 26.5 deg at 67.7 MHz. The deck read 90.57 deg at 106.1 MHz and
-* 26.52 deg at 67.75 MHz.
+* tests/test_decks.tcl runs this deck on a transconductor of 1 mS into
+* 100 kohm and 1 pF with 0.5 pF on the gate side, a single pole that must give
+* 90.57 deg at 106.1 MHz (a break that ignored the gate side would read
+* 159 MHz), and on two stages with a DC gain of 100 and poles at 1.59 MHz and
+* 31.8 MHz, which must give 26.5 deg at 67.7 MHz.
+
+* The replica and the ladder are subcircuits of the generator, which the deck
+* breaks apart, so it takes them from the generator's own file.
+.include $ROOT/ip/bucs_vgen.spice
 
 * supply, enabled, mid code through 1 kohm
 vdd vdd 0 {vdd}
@@ -44,11 +47,21 @@ let ti = i(vinject)/(1 - i(vinject))
 let loopgain = (ac1.tv*ti - 1)/(2 + ac1.tv + ti)
 let magnitude = abs(loopgain)
 let phase = cph(loopgain)*180/pi
+
+* A failed meas keeps the value that its name held, so start from an
+* impossible one and print the figures as failed when it stays.
+let unity = -1
 meas ac unity when magnitude=1 fall=1
-meas ac phase_at_unity find phase at=unity
-let pm = 180 + phase_at_unity
-let ugf = unity/1e6
-echo "unity_gain_mhz = $&ugf"
-echo "phase_margin_deg = $&pm"
+if unity > 0
+  meas ac phase_at_unity find phase at=unity
+  let pm = 180 + phase_at_unity
+  let ugf = unity/1e6
+  echo "unity_gain_mhz = $&ugf"
+  echo "phase_margin_deg = $&pm"
+else
+  echo "unity_gain_mhz = failed"
+  echo "phase_margin_deg = failed"
+end
+rusage totalcputime
 .endc
 .end

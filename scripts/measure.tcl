@@ -5,8 +5,9 @@ package provide bucs::measure 1.0
 
 namespace eval bucs {
     namespace export read_wrdata parse_figures crossings count_toggles \
-        first_crossing average bisect ramp_threshold pick_code \
-        predicted_threshold sample_levels bit_errors worst stats
+        first_crossing bisect ramp_threshold pick_code \
+        predicted_threshold sample_levels bit_errors worst stats \
+        elapsed_seconds
 
     # Decimal numbers only, as ngspice prints them. Tcl itself would also take
     # hex, Inf and NaN, and would read an integer with a leading zero as octal.
@@ -190,6 +191,21 @@ proc bucs::parse_figures {text} {
     return $figures
 }
 
+# Run time that ngspice reports with 'rusage totalcputime' (it labels it
+# elapsed), the last one where there are several
+proc bucs::elapsed_seconds {text} {
+    variable number
+    set found [regexp -all -inline -line "^Total elapsed time \\(seconds\\) = (\\S*)" $text]
+    if {[llength $found] == 0} {
+        error "no elapsed time in the log"
+    }
+    set value [lindex $found end]
+    if {![regexp "^$number\$" $value]} {
+        error "elapsed time is not a number: \"$value\""
+    }
+    return $value
+}
+
 # Edges
 
 proc bucs::crossings {times values level {hyst 0}} {
@@ -281,40 +297,7 @@ proc bucs::ramp_threshold {times values level t0 a0 rate} {
     return [expr {$a0 + $rate * ($time - $t0)}]
 }
 
-# Levels and averages
-
-proc bucs::average {times values from to} {
-    CheckWave $times $values
-    if {!($from < $to)} {
-        error "empty window \[$from, $to\]"
-    }
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$from < $first || $to > $last} {
-        error "window \[$from, $to\] lies outside the data \[$first, $last\]"
-    }
-
-    # Trapezoids over each segment's overlap with the window
-    set area 0.0
-    set previousTime $first
-    set previousValue [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$time > $from} {
-            set start [expr {max($previousTime, $from)}]
-            set stop [expr {min($time, $to)}]
-            set slope [expr {($value - $previousValue) / double($time - $previousTime)}]
-            set startValue [expr {$previousValue + $slope * ($start - $previousTime)}]
-            set stopValue [expr {$previousValue + $slope * ($stop - $previousTime)}]
-            set area [expr {$area + 0.5 * ($startValue + $stopValue) * ($stop - $start)}]
-        }
-        if {$time >= $to} {
-            break
-        }
-        set previousTime $time
-        set previousValue $value
-    }
-    return [expr {$area / ($to - $from)}]
-}
+# Levels
 
 proc bucs::sample_levels {times values sample_times level} {
     CheckWave $times $values
@@ -437,37 +420,6 @@ proc bucs::stats {values} {
         set squares [expr {$squares + ($value - $mean) ** 2}]
     }
     return [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}]]
-}
-
-# Time after which a waveform stays within band of final, searched from the
-# given time on. The answer is the last moment the signal was outside the band,
-# interpolated on the band's edge, or from itself if it never left.
-proc bucs::settle_time {times values final band from} {
-    CheckWave $times $values
-    CheckNumbers value [list $final $band $from]
-    if {$band <= 0} {
-        error "band must be positive, got $band"
-    }
-    set last [expr {[llength $times] - 1}]
-    if {abs([lindex $values $last] - $final) > $band} {
-        error "not settled: the last point lies [expr {[lindex $values $last] - $final}] from final"
-    }
-
-    # Walk back from the end to the last point outside the band
-    for {set index $last} {$index > 0} {incr index -1} {
-        set time [lindex $times [expr {$index - 1}]]
-        set value [lindex $values [expr {$index - 1}]]
-        if {$time < $from} {
-            return $from
-        }
-        if {abs($value - $final) > $band} {
-            set edge [expr {$value > $final ? $final + $band : $final - $band}]
-            set next [lindex $values $index]
-            set t1 [lindex $times $index]
-            return [expr {$time + ($t1 - $time) * ($edge - $value) / double($next - $value)}]
-        }
-    }
-    return [expr {max($from, [lindex $times 0])}]
 }
 
 # Rise and fall of a pulse that a burst from start to stop must produce: the

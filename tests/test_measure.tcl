@@ -134,6 +134,25 @@ test figures-2.2 {NaN, hex, octal and units fail} -body {
     {figure x is not a number: "010"} {figure x is not a number: "25m"}\
     {figure x is not a number: "1 mV"} {figure x is not a number: ""}}
 
+# elapsed_seconds
+
+test elapsed-1.1 {the last elapsed time of a log is taken} -body {
+    bucs::elapsed_seconds [join {
+        {Total elapsed time (seconds) = 0.021 }
+        {No. of Data Rows : 3011}
+        {Total elapsed time (seconds) = 246.5 }
+        {Total analysis time (seconds) = 240.1}
+    } \n]
+} -result 246.5
+
+test elapsed-2.1 {a log without one fails} -body {
+    bucs::elapsed_seconds "Total analysis time (seconds) = 240.1\n"
+} -returnCodes error -result {no elapsed time in the log}
+
+test elapsed-2.2 {a garbled time fails} -body {
+    bucs::elapsed_seconds "Total elapsed time (seconds) = 1,5\n"
+} -returnCodes error -result {elapsed time is not a number: "1,5"}
+
 # crossings
 
 test crossings-1.1 {five sine cycles cross zero ten times at known edges} -body {
@@ -244,31 +263,6 @@ test ramp-1.1 {6 mV/us ramp from 5 mV detected after 4 us reads 29 mV} -body {
 test ramp-2.1 {ramp that is never detected fails} -body {
     bucs::ramp_threshold {0 1e-6} {0 0} 0.6 0 5e-3 6e3
 } -returnCodes error -match glob -result {no crossing *}
-
-# average
-
-test average-1.1 {10 uA step after 1 us averages over the window} -body {
-    set times {0 1e-6 1.001e-6 4e-6}
-    set values {0 0 10e-6 10e-6}
-    list [bucs::average $times $values 0 4e-6] \
-        [bucs::average $times $values 0.5e-6 2e-6]
-} -match femtoamp -result {7.49875e-6 6.66333333333e-6}
-
-test average-1.2 {window ends are interpolated} -body {
-    list [bucs::average {0 1} {0 1} 0.25 0.75] [bucs::average {0 1} {0 1} 0.5 1]
-} -match nanovolt -result {0.5 0.75}
-
-test average-1.3 {whole sine cycles average to zero} -body {
-    bucs::average $sineTimes $sineValues 0.1e-6 4.1e-6
-} -match nanovolt -result 0
-
-test average-2.1 {empty window fails} -body {
-    bucs::average {0 1} {0 1} 0.5 0.5
-} -returnCodes error -result {empty window [0.5, 0.5]}
-
-test average-2.2 {window outside the data fails} -body {
-    bucs::average {0 1} {0 1} 0.5 1.5
-} -returnCodes error -result {window [0.5, 1.5] lies outside the data [0, 1]}
 
 # bisect
 
@@ -413,46 +407,6 @@ test stats-1.1 {sample sigma divides by n - 1} -body {
 test stats-2.1 {a single value fails} -body {
     bucs::stats {0.025}
 } -returnCodes error -result {sigma needs at least two values, got 1}
-
-# settle_time
-
-test settle-1.1 {an exponential from above settles at tau ln(amplitude/band)} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 2000} {incr index} {
-        set time [expr {$index * 1e-9}]
-        lappend times $time
-        lappend values [expr {0.5 + 0.1 * exp(-$time / 100e-9)}]
-    }
-    bucs::settle_time $times $values 0.5 1e-3 0
-} -match nanovolt -result [expr {100e-9 * log(100)}]
-
-test settle-1.2 {the same from below gives the same time, not a sign-swapped one} -body {
-    set times {}
-    set values {}
-    for {set index 0} {$index <= 2000} {incr index} {
-        set time [expr {$index * 1e-9}]
-        lappend times $time
-        lappend values [expr {0.5 - 0.1 * exp(-$time / 100e-9)}]
-    }
-    expr {abs([bucs::settle_time $times $values 0.5 1e-3 0] - 100e-9 * log(100)) < 1e-9}
-} -result 1
-
-test settle-1.3 {a late excursion moves the answer to its end} -body {
-    bucs::settle_time {0 1 2 3 4 5} {0.5 0.5 0.5 0.6 0.5 0.5} 0.5 0.01 0
-} -match nanovolt -result 3.9
-
-test settle-1.4 {a signal already settled reads its start time} -body {
-    bucs::settle_time {0 1 2 3} {0.5 0.5001 0.4999 0.5} 0.5 0.001 1.5
-} -result 1.5
-
-test settle-2.1 {a signal still outside the band at the end fails} -body {
-    bucs::settle_time {0 1 2} {0 0.2 0.4} 0.5 0.01 0
-} -returnCodes error -match glob -result {not settled*}
-
-test settle-2.2 {a zero band fails} -body {
-    bucs::settle_time {0 1} {0.5 0.5} 0.5 0 0
-} -returnCodes error -result {band must be positive, got 0}
 
 # pulse_edges
 
