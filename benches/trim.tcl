@@ -10,7 +10,10 @@ bench::main {
     set rails [bench::corner_rails $code corner]
     set vl [dict get $rails vl]
     set pin [dict get [bench::input_gain [bench::header] $code $vl corner] pin]
-    set thr [bench::threshold [bench::header] $code $vl corner 0.020 0.052 6]
+    # The walk left 25 mV just undetected at the trim condition, and a corner
+    # moves the threshold by a few mV, so the bracket is 22 to 34 mV at the
+    # pin. Five steps leave 0.375 mV.
+    set thr [bench::threshold [bench::header] $code $vl corner [expr {0.022 / $pin}] [expr {0.034 / $pin}] 5]
     bench::figure thr_mv [expr {$thr * $pin * 1e3}]
 
     # Check that this die returns to rest from the detected state

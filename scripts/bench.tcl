@@ -87,8 +87,9 @@ proc bench::run {name deck} {
 # Fail on any error that ngspice printed in its output or notes
 proc bench::check_output {name log notes} {
     # A breakpoint set with 'stop when' ends the run with these three lines,
-    # which ngspice prints for a real failure too, so drop them only there
-    regsub {(?m)^\d+ : condition met: stop[^\n]*\ndoAnalyses: Too many iterations without convergence\n\s*\ntran simulation interrupted\n?} $notes {} notes
+    # which ngspice prints for a real failure too, so drop them only there.
+    # The middle line depends on where in the time step the condition was met.
+    regsub {(?m)^\d+ : condition met: stop[^\n]*\ndoAnalyses: (?:Too many iterations without convergence|pause requested)\n\s*\ntran simulation interrupted\n?} $notes {} notes
     foreach pattern {{(?m)^Error[: ]} {(?m)^ERROR} {(?i)timestep too small} {(?m)simulation\(s\) aborted} {(?m)^\s*doAnalyses:} {(?m)simulation interrupted}} {
         if {[regexp $pattern "$log\n$notes" match]} {
             error "ngspice reported '$match' on $name, see $name.log"
@@ -298,8 +299,9 @@ proc bench::input_gain {header code vl tag} {
     return [dict create pin $pin gate $gate]
 }
 
-# Bisect the detect threshold of one code under one header
-proc bench::threshold {header code vl tag {lo 0.005} {hi 0.080} {steps 7}} {
+# Bisect the detect threshold of one code under one header, the bracket in
+# source volts
+proc bench::threshold {header code vl tag lo hi steps} {
     variable trials 0
     set command [list ::bench::trial_at $header $code $vl $tag]
     return [bucs::bisect $lo $hi $steps $command]
@@ -313,11 +315,10 @@ proc bench::trial_at {header code vl tag amplitude} {
 
 # Apply the search's rule at 27 C and 1.2 V at this process and sample: the
 # result is the smallest code at which the 25 mV reference tone is not
-# detected. With predict set, the walk starts at the code predicted from the
-# mid-code threshold and t(code); otherwise it starts at the mid code. The
-# prediction alone reads low, because the threshold moves about 1.5 times
-# faster than t(code) over the gate gain (see doc/failures.rst).
-proc bench::trim {{predict 1}} {
+# detected. The walk starts at the mid code. A start predicted from a
+# mid-code threshold cost more trials than it saved, and read low besides
+# (see doc/failures.rst).
+proc bench::trim {} {
     variable trim_temp
     variable trim_vdd
     variable mid_code
@@ -332,12 +333,6 @@ proc bench::trim {{predict 1}} {
     figure trim_gain $gain
     figure trim_step_mv [expr {([lindex $tlist 15] - [lindex $tlist 16]) * 1e3}]
     set code $mid_code
-    if {$predict} {
-        set thr_mid [expr {[threshold $header $mid_code $vl_mid trim 0.010 0.070 4] * $pin}]
-        set code [bucs::pick_code $thr_mid $gain $tlist $target]
-        figure trim_thr_mid_mv [expr {$thr_mid * 1e3}]
-        figure code_predicted $code
-    }
 
     # Step the code until the tone is just not detected
     set amplitude [expr {$target / $pin}]
@@ -370,7 +365,7 @@ proc bench::source_amplitude {pin_amplitude code vl tag} {
 # Trim by the search's rule from the mid code, then find the rest point and the
 # source amplitude that puts the given amplitude on the rfin pin at the corner
 proc bench::trimmed {pin_amplitude} {
-    set code [dict get [trim 0] code]
+    set code [dict get [trim] code]
     set vl [corner_vl $code corner]
     set amplitude [source_amplitude $pin_amplitude $code $vl corner]
     return [dict create code $code vl $vl amplitude $amplitude]

@@ -5,16 +5,12 @@ package provide bucs::measure 1.0
 
 namespace eval bucs {
     namespace export read_wrdata parse_figures crossings count_toggles \
-        first_crossing bisect ramp_threshold pick_code \
-        predicted_threshold sample_levels bit_errors worst stats \
-        elapsed_seconds
+        first_crossing bisect ramp_threshold sample_levels bit_errors \
+        worst stats elapsed_seconds pulse_edges
 
     # Decimal numbers only, as ngspice prints them. Tcl itself would also take
     # hex, Inf and NaN, and would read an integer with a leading zero as octal.
     variable number {[-+]?(?:(?:[0-9]+\.[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[0-9]+[eE][-+]?[0-9]+|0|[1-9][0-9]*)}
-
-    variable codeCount 32
-    variable midCode 16
 }
 
 # Helpers
@@ -79,17 +75,6 @@ proc bucs::Interpolate {times values time} {
     set v0 [lindex $values $low]
     set v1 [lindex $values $high]
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / double($t1 - $t0)}]
-}
-
-proc bucs::CheckTrim {gain tlist} {
-    variable codeCount
-    if {[llength $tlist] != $codeCount} {
-        error "tlist holds [llength $tlist] entries, expected $codeCount"
-    }
-    CheckNumbers tlist $tlist
-    if {![string is double -strict $gain] || !($gain > 0 && $gain <= 1)} {
-        error "gain must lie in (0, 1], got \"$gain\""
-    }
 }
 
 # Files and logs
@@ -325,69 +310,74 @@ proc bucs::bit_errors {got expected} {
     return $errors
 }
 
-# Threshold search and trim
+# Threshold search
 
-proc bucs::bisect {lo hi steps command} {
-    if {![string is integer -strict $steps] || $steps < 0} {
-        error "steps must be a whole number of at least 0, got \"$steps\""
+# Bisect the threshold of a detector that answers 1 at and above it. An end
+# of the bracket is tried only when every trial fell on its side, and when it
+# fails too, the bracket moves by its own width that way, at most moves times.
+# Each amplitude is tried once.
+proc bucs::bisect {lo hi steps command {moves 2}} {
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "steps must be a whole number of at least 1, got \"$steps\""
     }
-    if {!($lo < $hi)} {
+    if {![string is double -strict $lo] || ![string is double -strict $hi] || !($lo < $hi)} {
         error "bad bracket: lo $lo is not below hi $hi"
     }
+    set width [expr {$hi - $lo}]
+    set answers [dict create]
+    for {set move 0} {$move <= $moves} {incr move} {
 
-    # Check the bracket ends
-    foreach {amplitude expected} [list $lo 0 $hi 1] {
-        set answer [uplevel 1 [linsert $command end $amplitude]]
+        # Halve the bracket
+        set low $lo
+        set high $hi
+        set misses 0
+        set hits 0
+        for {set step 0} {$step < $steps} {incr step} {
+            set middle [expr {0.5 * ($low + $high)}]
+            if {[Detect $command $middle answers]} {
+                set high $middle
+                incr hits
+            } else {
+                set low $middle
+                incr misses
+            }
+        }
+        set found [expr {0.5 * ($low + $high)}]
+
+        # Try the end that no trial confirmed, and move past it if it fails
+        if {$misses && $hits} {
+            return $found
+        }
+        if {$hits} {
+            if {![Detect $command $lo answers]} {
+                return $found
+            }
+            set hi $lo
+            set lo [expr {$lo - $width}]
+            if {$lo <= 0} {
+                error "detected at $hi, and a bracket below it would reach 0"
+            }
+        } else {
+            if {[Detect $command $hi answers]} {
+                return $found
+            }
+            set lo $hi
+            set hi [expr {$hi + $width}]
+        }
+    }
+    error "no threshold within $moves moves of the bracket, last \[$lo, $hi\]"
+}
+
+proc bucs::Detect {command amplitude answersName} {
+    upvar 1 $answersName answers
+    if {![dict exists $answers $amplitude]} {
+        set answer [uplevel 2 [linsert $command end $amplitude]]
         if {$answer ni {0 1}} {
             error "detector returned \"$answer\" at $amplitude, expected 0 or 1"
         }
-        if {$answer != $expected} {
-            error "bad bracket: detector returned $answer at $amplitude,\
-                expected $expected"
-        }
+        dict set answers $amplitude $answer
     }
-
-    # Halve the bracket
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {0.5 * ($lo + $hi)}]
-        set answer [uplevel 1 [linsert $command end $middle]]
-        if {$answer ni {0 1}} {
-            error "detector returned \"$answer\" at $middle, expected 0 or 1"
-        }
-        if {$answer} {
-            set hi $middle
-        } else {
-            set lo $middle
-        }
-    }
-    return [expr {0.5 * ($lo + $hi)}]
-}
-
-proc bucs::predicted_threshold {thr_mid gain tlist code} {
-    variable codeCount
-    variable midCode
-    CheckTrim $gain $tlist
-    if {![string is double -strict $thr_mid]} {
-        error "thr_mid is not a number: \"$thr_mid\""
-    }
-    if {![string is integer -strict $code] || $code < 0 || $code >= $codeCount} {
-        error "code must be a whole number from 0 to [expr {$codeCount - 1}],\
-            got \"$code\""
-    }
-    set tMid [lindex $tlist $midCode]
-    set tCode [lindex $tlist $code]
-    return [expr {$thr_mid + ($tMid - $tCode) / double($gain)}]
-}
-
-proc bucs::pick_code {thr_mid gain tlist target} {
-    variable codeCount
-    CheckTrim $gain $tlist
-    for {set code 0} {$code < $codeCount} {incr code} {
-        if {[predicted_threshold $thr_mid $gain $tlist $code] > $target} {
-            return $code
-        }
-    }
-    error "no code predicts a threshold above $target"
+    return [dict get $answers $amplitude]
 }
 
 # Statistics

@@ -36,6 +36,10 @@ test output-1.4 {an error line in the output fails} -body {
     bench::check_output deck "Error on line 39 or its substitute:\n" ""
 } -returnCodes error -match glob -result {*Error*}
 
+test output-1.5 {a run paused by a breakpoint with two conditions passes} -body {
+    bench::check_output trial "cd_max = 1.2\n" [Slurp [file join $cases stopped_paused.err]]
+} -result {}
+
 # header
 
 test header-1.1 {the header moves to the trim conditions} -setup {

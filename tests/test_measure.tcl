@@ -267,95 +267,64 @@ test ramp-2.1 {ramp that is never detected fails} -body {
 # bisect
 
 proc FakeDetector {threshold amplitude} {
-    incr ::detectorCalls
+    lappend ::detectorCalls $amplitude
     expr {$amplitude >= $threshold}
 }
 
-test bisect-1.1 {27.3 mV detector is found within the final bracket} -body {
-    set ::detectorCalls 0
-    set found [bucs::bisect 0 0.1 12 {FakeDetector 0.0273}]
-    list [expr {abs($found - 0.0273) <= 0.1 / 2**13}] $::detectorCalls
-} -result {1 14}
+test bisect-1.1 {27.3 mV inside the bracket takes one trial a step and no end trial} -body {
+    set ::detectorCalls {}
+    set found [bucs::bisect 0.022 0.034 5 {FakeDetector 0.0273}]
+    list [expr {abs($found - 0.0273) <= 0.012 / 2**6}] [llength $::detectorCalls]
+} -result {1 5}
 
-test bisect-1.2 {61.1 mV detector in a narrow bracket} -body {
-    set found [bucs::bisect 0.05 0.07 10 {FakeDetector 0.0611}]
-    expr {abs($found - 0.0611) <= 0.02 / 2**11}
-} -result 1
+test bisect-1.2 {the answer is the middle of the last bracket} -body {
+    bucs::bisect 0.0 0.1 2 {FakeDetector 0.0273}
+} -match nanovolt -result 0.0375
 
-test bisect-1.3 {zero steps give the middle of the bracket} -body {
-    bucs::bisect 0.0 0.1 0 {FakeDetector 0.0273}
-} -result 0.05
+test bisect-1.3 {just above the lower end, the end itself is tried} -body {
+    set ::detectorCalls {}
+    set found [bucs::bisect 0.022 0.034 5 {FakeDetector 0.0221}]
+    list $found [lindex $::detectorCalls end] [llength $::detectorCalls]
+} -match nanovolt -result {0.0221875 0.022 6}
 
-test bisect-2.1 {lower end already detected fails} -body {
-    bucs::bisect 0.03 0.1 8 {FakeDetector 0.0273}
-} -returnCodes error -match glob -result {bad bracket: *}
+test bisect-1.4 {below the bracket, the search moves down by its width} -body {
+    set ::detectorCalls {}
+    set found [bucs::bisect 0.022 0.034 5 {FakeDetector 0.0180}]
+    list [expr {abs($found - 0.0180) <= 0.012 / 2**6}] [llength $::detectorCalls]
+} -result {1 11}
 
-test bisect-2.2 {upper end not detected fails} -body {
-    bucs::bisect 0 0.02 8 {FakeDetector 0.0273}
-} -returnCodes error -match glob -result {bad bracket: *}
+test bisect-1.5 {above the bracket, the search moves up by its width} -body {
+    set ::detectorCalls {}
+    set found [bucs::bisect 0.022 0.034 5 {FakeDetector 0.0371}]
+    list [expr {abs($found - 0.0371) <= 0.012 / 2**6}] [llength $::detectorCalls]
+} -result {1 11}
 
-test bisect-2.3 {swapped ends fail} -body {
-    bucs::bisect 0.1 0 8 {FakeDetector 0.0273}
-} -returnCodes error -match glob -result {bad bracket: *}
+test bisect-1.6 {an end already tried after a move is not tried again} -body {
+    set ::detectorCalls {}
+    set found [bucs::bisect 0.022 0.034 5 {FakeDetector 0.0219}]
+    list $found [llength $::detectorCalls] [llength [lsort -unique -real $::detectorCalls]]
+} -match nanovolt -result {0.0218125 11 11}
 
-test bisect-2.4 {detector answer other than 0 or 1 fails} -body {
-    list [catch {bucs::bisect 0 0.1 8 {apply {amplitude {return yes}}}} message] \
-        $message
-} -result {1 {detector returned "yes" at 0, expected 0 or 1}}
+test bisect-2.1 {a threshold beyond the allowed moves fails} -body {
+    bucs::bisect 0.022 0.034 5 {FakeDetector 0.080}
+} -returnCodes error -match glob -result {no threshold within 2 moves of the bracket*}
 
-# pick_code and predicted_threshold
+test bisect-2.2 {a search that would go below zero fails} -body {
+    bucs::bisect 0.010 0.030 4 {FakeDetector 0.001}
+} -returnCodes error -result {detected at 0.010, and a bracket below it would reach 0}
 
-proc Generator {start slope} {
-    set tlist {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend tlist [expr {$start + $slope * $code}]
-    }
-    return $tlist
-}
+test bisect-2.3 {swapped or garbled ends fail} -body {
+    list [catch {bucs::bisect 0.034 0.022 5 {FakeDetector 0.0273}} one] $one \
+        [catch {bucs::bisect low 0.034 5 {FakeDetector 0.0273}} two] $two
+} -result {1 {bad bracket: lo 0.034 is not below hi 0.022} 1 {bad bracket: lo low is not below hi 0.034}}
 
-test trim-1.1 {falling t(code) raises the threshold with code} -body {
-    set tlist [Generator 0.5 -0.0016]
-    list [bucs::pick_code 0.0315 0.8 $tlist 0.025] \
-        [bucs::predicted_threshold 0.0315 0.8 $tlist 13] \
-        [bucs::predicted_threshold 0.0315 0.8 $tlist 12]
-} -match nanovolt -result {13 0.0255 0.0235}
+test bisect-2.4 {zero steps fail} -body {
+    bucs::bisect 0.022 0.034 0 {FakeDetector 0.0273}
+} -returnCodes error -result {steps must be a whole number of at least 1, got "0"}
 
-test trim-1.2 {rising t(code) gives the smallest qualifying code} -body {
-    bucs::pick_code 0.0315 0.8 [Generator 0.5 0.0016] 0.025
-} -result 0
-
-test trim-1.3 {lower gain widens the step} -body {
-    bucs::pick_code 0.0315 0.4 [Generator 0.5 -0.0016] 0.025
-} -result 15
-
-test trim-1.4 {threshold equal to the target does not qualify} -body {
-    set tlist [Generator 0.5 [expr {-1.0 / 512}]]
-    list [bucs::predicted_threshold 0.03125 0.5 $tlist 14] \
-        [bucs::pick_code 0.03125 0.5 $tlist 0.0234375]
-} -result {0.0234375 15}
-
-test trim-1.5 {mid code predicts the measured threshold} -body {
-    bucs::predicted_threshold 0.0273 0.6 [Generator 0.5 -0.0016] 16
-} -result 0.0273
-
-test trim-2.1 {31 entries fail} -body {
-    bucs::pick_code 0.0315 0.8 [lrange [Generator 0.5 -0.0016] 1 end] 0.025
-} -returnCodes error -result {tlist holds 31 entries, expected 32}
-
-test trim-2.2 {gain outside (0, 1] fails} -body {
-    set tlist [Generator 0.5 -0.0016]
-    list [catch {bucs::pick_code 0.0315 0 $tlist 0.025}] \
-        [catch {bucs::pick_code 0.0315 1.5 $tlist 0.025}] \
-        [catch {bucs::pick_code 0.0315 1.0 $tlist 0.025}]
-} -result {1 1 0}
-
-test trim-2.3 {no qualifying code fails} -body {
-    bucs::pick_code 0.0315 0.8 [Generator 0.5 -0.0016] 0.1
-} -returnCodes error -result {no code predicts a threshold above 0.1}
-
-test trim-2.4 {code outside 0 to 31 fails} -body {
-    bucs::predicted_threshold 0.0315 0.8 [Generator 0.5 -0.0016] 32
-} -returnCodes error -match glob -result {code must be *}
+test bisect-2.5 {detector answer other than 0 or 1 fails} -body {
+    bucs::bisect 0 0.1 8 {apply {amplitude {return yes}}}
+} -returnCodes error -result {detector returned "yes" at 0.05, expected 0 or 1}
 
 # sample_levels and bit_errors
 
