@@ -6,8 +6,10 @@ BUCS standby exit from three start states
 .include stimulus.spice
 
 * start state, changed between the runs
-.param vh_start=0 vl_start=0 vm_start=0 g_start=0 b_start=0
+.param vh_start=0 vl_start=0 vm_start=0 g_start=0 b_start=0 held_start=0
 .ic v(xdut.vh)={vh_start} v(xdut.vl)={vl_start} v(xdut.vm)={vm_start} v(xdut.g)={g_start} v(xdut.b)={b_start}
+* the detected state also holds dout and the cd filter high (x and doutb start low)
+.ic v(dout)={held_start} v(xdut.xinteg.z)={held_start} v(cd)={held_start}
 
 .control
 set num_threads=1
@@ -31,6 +33,7 @@ foreach start low high bias
     alterparam vm_start=$vm_rest
     alterparam g_start=$vh_rest
     alterparam b_start=$vh_rest
+    alterparam held_start=$supply
     reset
   end
   tran 100p 11u 0 1n uic

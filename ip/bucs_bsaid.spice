@@ -1,10 +1,11 @@
 * BUCS bistability aid
-.subckt bucs_bsaid y b vh vl vss
-* switches only, the rise of b is set by the divider below
-xp bp y vh vh sg13_lv_pmos w=0.5u l=0.13u
-xn b y vl vss sg13_lv_nmos w=0.5u l=0.13u
-* b rises by 0.3 of vh-vl with y low (0.6 Va0), so the high state can't hold without a carrier
-xrup bp b vss rppd w=0.5u l=27u
-* rest-state pull of b to vl
-xrdn b vl vss rppd w=0.5u l=11.5u
+.subckt bucs_bsaid doutb b vh vl vss
+* Plain inverter between the two bias rails: it draws no current from the
+* ladder, so vh - vl holds while a carrier is detected. Its input is the
+* detector's own decision, so the bias steps up exactly when dout rises,
+* however short the buffer's pulses are at the threshold.
+* The p-device's source sits at vh, under 0.5 V at the slow corner, where it
+* is barely on. 4u with its well at vh brings b up in about 0.3 us there.
+xp b doutb vh vh sg13_lv_pmos w=4u l=0.13u
+xn b doutb vl vss sg13_lv_nmos w=1u l=0.13u
 .ends bucs_bsaid

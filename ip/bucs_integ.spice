@@ -1,5 +1,5 @@
 * BUCS integrator and slicers
-.subckt bucs_integ ob dout cd en enb vdd vss
+.subckt bucs_integ ob dout doutb cd en enb vdd vss
 
 * integrator
 * about 1 pF with about 300 kohm gives a release time constant near 0.3 us
@@ -17,6 +17,12 @@ xhd pd enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 * strong pull-up over a narrow n-device puts the trip near mid-rail
 xpd dout x pd vdd sg13_lv_pmos w=2u l=0.13u
 xnd dout x vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* BS-aid drive
+* footer cut because dout sits low in standby, which keeps b parked at vl
+xpb doutb dout vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnb doutb dout nb vss sg13_lv_nmos w=0.5u l=0.13u
+xfb nb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * cd filter
 * about 180 kohm with about 1 pF, so cd rises in about 0.2 us and falls well within 1 us

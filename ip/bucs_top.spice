@@ -3,8 +3,8 @@
 .include bucs_wires.spice
 
 .subckt bucs_top rfin en code4 code3 code2 code1 code0 dout cd vdd vss
-xcore rfin g b o y vh vl vm code0 code1 code2 code3 code4 en enb vdd vss bucs_core
-xbuffer o ob y en enb vdd vss bucs_buffer
-xinteg ob dout cd en enb vdd vss bucs_integ
-xwires g b o ob y vh vl vm dout cd vss bucs_wires
+xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 en enb vdd vss bucs_core
+xbuffer o ob en enb vdd vss bucs_buffer
+xinteg ob dout doutb cd en enb vdd vss bucs_integ
+xwires g b o ob doutb vh vl vm dout cd vss bucs_wires
 .ends bucs_top

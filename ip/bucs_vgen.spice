@@ -15,11 +15,13 @@ xfooter bottom vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * Resistor ladder with code switches and decoupling
 * Unit Ru is 5 kohm of 1 um wide rppd (256.9 ohm/um plus 70 ohm of heads at
 * tt). The code string carries I1 = 0.2 uA at tt, so a code step is
-* I1*Ru = 1.0 mV at g (about 1.8 mV at rfin, where the threshold moves 1.8
-* times as fast) and Va0 = I1*Rs/2 = 14 mV with Rs = 140 kohm. The reference
-* halves take the other 2.8 uA. R_top and R_bot pass 3 uA and put the
-* unloaded midpoint of the reference string at 0.467 vdd, the replica's own
-* trip, so the replica sinks or sources little.
+* I1*Ru = 1.0 mV at g. vl, the rest bias, lies about 15 mV below the
+* replica's trip at the mid code, and vh, the detected bias, sits
+* B = I1*20 kohm = 4 mV above it, so both lie below the main amplifier's trip
+* and the rest state is the only one without a carrier. The reference halves
+* take the other 2.8 uA. The rest distance vm - vl follows the current out of
+* the bottom of the string (about 7 kohm times I_bottom), which sets how it
+* moves with supply, temperature and process.
 .subckt bucs_ladder vh vl vm code0 code1 code2 code3 code4 enb vdd vss
 
 * supply cut
@@ -27,22 +29,36 @@ xfooter bottom vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xcut top enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * 196.8 kohm, with the cut it sets 3 uA
 xrtop top t vss rppd w=1u l=765.655u
-* 171.9 kohm, unloaded midpoint at 0.467 vdd
-xrbot b vss vss rppd w=1u l=668.730u
 
-* reference string, midpoint held by the replica
-xrefup t vm vss rppd w=1u l=40.599u
-xrefdown vm b vss rppd w=1u l=40.599u
+* Bottom current limiter
+* 154 kohm in series with a copy of the replica's n-device, gate at vm. At
+* tt the copy is in triode and the resistor sets 2.8 uA. Where the replica's
+* current falls (ss process, low supply) the copy saturates and cuts the
+* bottom current, so the rest distance shrinks where the buffer and
+* integrator need more overdrive. L = 4u keeps its mismatch near 2 mV.
+xrbot b cb vss rppd w=1u l=600u
+xcopy cb vm vss vss sg13_lv_nmos w=1u l=4u
+
+* Reference string, midpoint held by the replica
+* Half of each half is rhigh, whose -0.23 %/K gives the rest distance a
+* negative temperature coefficient against the detector's slowing when hot.
+* The lower half is 1.6 kohm longer than the upper, which centres the
+* 25 mV threshold on the mid code.
+xrefup t tm vss rppd w=1u l=17.2u
+xrefuph tm vm vss rhigh w=1u l=3.845u
+xrefdownh vm bm vss rhigh w=1u l=3.845u
+xrefdown bm b vss rppd w=1u l=23.4u
 
 * upper code segments, 16 Ru down to 1 Ru
 xru4 t u3 vss rppd w=1u l=311.133u
 xru3 u3 u2 vss rppd w=1u l=155.430u
 xru2 u2 u1 vss rppd w=1u l=77.579u
 xru1 u1 u0 vss rppd w=1u l=38.653u
-xru0 u0 vh vss rppd w=1u l=19.190u
+xru0 u0 u0x vss rppd w=1u l=19.190u
 
-* spread resistor Rs, 140 kohm
-xrs vh vl vss rppd w=1u l=544.687u
+* spread resistor Rs, 140 kohm, with vh tapped 20 kohm above vl
+xrsupper u0x vh vss rppd w=1u l=467.1u
+xrslower vh vl vss rppd w=1u l=77.6u
 
 * lower code segments, 1 Ru up to 16 Ru
 xrl0 vl l1 vss rppd w=1u l=19.190u
@@ -60,7 +76,7 @@ xsu4 t ugate4 u3 vss sg13_lv_nmos w=60u l=0.13u ng=2
 xsu3 u3 ugate3 u2 vss sg13_lv_nmos w=60u l=0.13u ng=2
 xsu2 u2 ugate2 u1 vss sg13_lv_nmos w=60u l=0.13u ng=2
 xsu1 u1 ugate1 u0 vss sg13_lv_nmos w=60u l=0.13u ng=2
-xsu0 u0 ugate0 vh vss sg13_lv_nmos w=60u l=0.13u ng=2
+xsu0 u0 ugate0 u0x vss sg13_lv_nmos w=60u l=0.13u ng=2
 xsl0 vl lgate0 l1 vss sg13_lv_nmos w=60u l=0.13u ng=2
 xsl1 l1 lgate1 l2 vss sg13_lv_nmos w=60u l=0.13u ng=2
 xsl2 l2 lgate2 l3 vss sg13_lv_nmos w=60u l=0.13u ng=2

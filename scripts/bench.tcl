@@ -399,13 +399,14 @@ proc bench::corner_vl {code tag} {
     return [dict get [corner_rails $code $tag] vl]
 }
 
-# Return 1 when the core stays latched after a start at the detected bias point
-# with no carrier (cd still high, or g away from vl, after 2 us)
+# Return 1 when the core stays latched after a start in the detected state
+# (bias at vh, integrator discharged, dout and cd high) with no carrier: cd
+# still high, or g away from vl, after 2 us
 proc bench::latches {header code vl vh tag} {
     set stop 2e-6
     set deck [join [list "* release from the high bias point, $tag" $header [netlist] [macro $code high 0] \
         "vsource rfin 0 0" \
-        ".ic v(xdut.g)=$vh v(xdut.b)=$vh" \
+        ".ic v(xdut.g)=$vh v(xdut.b)=$vh v(xdut.xinteg.x)=0 v(dout)={vdd} v(xdut.doutb)=0 v(xdut.xinteg.z)={vdd} v(cd)={vdd}" \
         [options] \
         ".control" \
         "tran 100p $stop 0 100p" \
