@@ -6,10 +6,11 @@ bench::main {
     set setup [bench::trimmed 0.040]
     dict with setup {}
 
-    # Leave standby, then send 1 0 1 at 100 kbit/s
+    # Leave standby, give the bias 3 us (longer than the settle bench reads at
+    # any corner), then send 1 0 1 at 100 kbit/s
     set bits {1 0 1}
     set exit 0.2e-6
-    set first 6.2e-6
+    set first 3.2e-6
     set period 10e-6
     set edge 10e-9
     set envelope [list 0 0]
@@ -19,19 +20,24 @@ bench::main {
         set begin [expr {$first + $index * $period}]
         set level [expr {$bit ? $amplitude : 0}]
         lappend envelope $begin [lindex $envelope end] [expr {$begin + $edge}] $level
-        lappend samples [expr {$begin + $period - 1e-6}]
+        lappend samples [expr {$begin + $period / 2}]
         incr index
     }
-    set stop [expr {[lindex $samples end] + 0.4e-6}]
+
+    # Clock each bit in at its middle and end the run once the last one is read
+    set stop [expr {[lindex $samples end] + 0.25e-6}]
     lappend envelope $stop [lindex $envelope end]
 
+    # reltol 1e-3 halves the run, and at tt it gave the same bits as 1e-4 with
+    # the edges of dout and cd within 1 ns
     set deck [join [list "* OOK channel" [bench::header] [bench::netlist] \
         [bench::macro $code [list 0 0 $exit 0 [expr {$exit + 1e-9}] 1]] \
         [bench::clock_edges $samples] \
         [bench::tone $envelope] \
-        [bench::options] \
+        [bench::options 1e-3] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
+        "save v(qdout) v(clk)" \
         "tran 100p $stop 0 100p" \
         "wrdata ook.txt v(qdout) v(clk)" \
         ".endc" ".end"] \n]

@@ -16,7 +16,7 @@ bench::main {
         [bench::options] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
-        "tran 50p $stop 0 50p" \
+        "tran 100p $stop 0 100p" \
         "wrdata quiet.txt v(dout)" \
         ".endc" ".end"] \n]
     bench::run quiet $deck

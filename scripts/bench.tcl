@@ -206,9 +206,11 @@ proc bench::clock_edges {times} {
     return "vclkin clkin 0 pwl([join $points { }])"
 }
 
-# Simulation settings shared by every transient of the macro
-proc bench::options {} {
-    return ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6"
+# Simulation settings shared by every transient of the macro. Threshold
+# trials keep reltol at 1e-4: at 1e-3 a trial 0.3 mV above the threshold at
+# tt was no longer detected.
+proc bench::options {{reltol 1e-4}} {
+    return ".option method=gear reltol=$reltol abstol=1e-12 vntol=1e-6"
 }
 
 # Trim conditions of the search
@@ -288,7 +290,7 @@ proc bench::input_gain {header code vl tag} {
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
         [options] \
         ".control" \
-        "tran 50p $stop 0 50p" \
+        "tran 100p $stop 0 100p" \
         "meas tran g_pp pp v(xdut.g) from=0.2u to=$stop" \
         "meas tran pin_pp pp v(rfin) from=0.2u to=$stop" \
         "meas tran source_pp pp v(source) from=0.2u to=$stop" \
@@ -404,12 +406,14 @@ proc bench::corner_vl {code tag} {
 # still high, or g away from vl, after 2 us
 proc bench::latches {header code vl vh tag} {
     set stop 2e-6
+
+    # No carrier, so the step may grow to 1 ns (it reads the same levels as 100 ps)
     set deck [join [list "* release from the high bias point, $tag" $header [netlist] [macro $code high 0] \
         "vsource rfin 0 0" \
         ".ic v(xdut.g)=$vh v(xdut.b)=$vh v(xdut.xinteg.x)=0 v(dout)={vdd} v(xdut.doutb)=0 v(xdut.xinteg.z)={vdd} v(cd)={vdd}" \
         [options] \
         ".control" \
-        "tran 100p $stop 0 100p" \
+        "tran 100p $stop 0 1n" \
         "meas tran cd_end find v(cd) at=$stop" \
         "meas tran g_end find v(xdut.g) at=$stop" \
         "meas tran cd_start find v(cd) at=10n" \

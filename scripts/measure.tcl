@@ -277,8 +277,15 @@ proc bucs::first_crossing {times values level direction from} {
     error "no crossing of $level in direction $direction at or after $from"
 }
 
-proc bucs::ramp_threshold {times values level t0 a0 rate} {
+# Amplitude of a ramp from a0 at t0 when the output first rises past level.
+# A rise sooner than least after t0 is an error, because the detector's own
+# delay would then be read as the threshold.
+proc bucs::ramp_threshold {times values level t0 a0 rate {least 0}} {
     set time [first_crossing $times $values $level 1 $t0]
+    if {$time - $t0 < $least} {
+        error [format "rise %.3g us after the ramp start, sooner than %.3g us" \
+            [expr {($time - $t0) * 1e6}] [expr {$least * 1e6}]]
+    }
     return [expr {$a0 + $rate * ($time - $t0)}]
 }
 

@@ -260,6 +260,14 @@ test ramp-1.1 {6 mV/us ramp from 5 mV detected after 4 us reads 29 mV} -body {
     bucs::ramp_threshold $times $values 0.6 2e-6 5e-3 6e3
 } -match nanovolt -result 0.029
 
+test ramp-1.2 {a rise just later than the least time reads as usual} -body {
+    bucs::ramp_threshold {0 2.79e-6 2.81e-6 4e-6} {0 0 1.2 1.2} 0.6 2e-6 10e-3 6e3 0.8e-6
+} -match nanovolt -result 0.0148
+
+test ramp-2.2 {a rise sooner than the least time fails} -body {
+    bucs::ramp_threshold {0 2.69e-6 2.71e-6 4e-6} {0 0 1.2 1.2} 0.6 2e-6 10e-3 6e3 0.8e-6
+} -returnCodes error -result {rise 0.7 us after the ramp start, sooner than 0.8 us}
+
 test ramp-2.1 {ramp that is never detected fails} -body {
     bucs::ramp_threshold {0 1e-6} {0 0} 0.6 0 5e-3 6e3
 } -returnCodes error -match glob -result {no crossing *}
