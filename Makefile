@@ -1,18 +1,31 @@
 # BUCS
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := settle power standby loop timing quiet trim ook ramp
+# Longest first, so that a machine with few cores finishes soonest
+BENCHES := ook trim timing quiet settle ramp power standby loop
 
 .PHONY: all typical test unit signoff drift exit-tone clean
 
 all: typical
 
-# Run every bench once at the typical corner and print its figures
+# Run every bench once at the typical corner, one run per core, and print
+# one table of their figures
 typical:
-	@for bench in $(BENCHES); do \
-		echo "== $$bench"; \
-		$(SIGNOFF) sim signoff/bucs.toml $$bench --corner tt --samples 0 --out build/typical_$$bench | grep -v '^bench:' || exit 1; \
-	done
+	rm -rf build/typical
+	@$(MAKE) --no-print-directory -j$(shell nproc) $(BENCHES:%=build/typical/tt_%/run.log)
+	@tclsh scripts/crossings.tcl build/typical tt "$(BENCHES)"
+
+# Keep the status of each run, so that the table lists a failed run
+build/typical/tt_%/run.log:
+	@echo "== $* started"
+	@mkdir -p build/typical
+	@$(SIGNOFF) sim signoff/bucs.toml $* --corner tt --samples 0 \
+		--out build/typical/tt_$* > build/typical/tt_$*.log 2>&1; \
+		status=$$?; \
+		mkdir -p build/typical/tt_$*; \
+		mv build/typical/tt_$*.log $@; \
+		echo $$status > build/typical/tt_$*/status; \
+		echo "== $* ended with status $$status"
 
 # The check that CI runs
 test: unit signoff
