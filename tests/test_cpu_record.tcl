@@ -1,0 +1,47 @@
+# CPU record tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose {body pass skip error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts cpu_record.tcl]
+set work [makeDirectory cpu]
+
+# Lay out one run's log as signoff leaves it
+proc Log {run bench point name text} {
+    set folder [file join $run spec $bench $point]
+    file mkdir $folder
+    set file [open [file join $folder $name] w]
+    puts -nonewline $file $text
+    close $file
+}
+
+set run [file join $work run]
+Log $run trim tt_sample_1 command.log "bench: running sweep_trim\nthr_mv = 25.9\nsim_s = 240\n"
+Log $run trim tt_sample_2 command.log "sim_s = 120\n"
+Log $run settle tt post.log "sim_s = 30.5\n"
+Log $run settle tt run.log "settle_us = 2.18\n"
+
+test collect-1.1 {command and post logs give each run's time under its bench} -body {
+    cpu::collect $run
+} -result {settle 30.5 trim {240 120}}
+
+test print-1.1 {the table sums each bench and the run} -body {
+    set text [exec [info nameofexecutable] [file join $here .. scripts cpu_record.tcl] $run 52]
+    list [regexp {trim\n     - 2\n     - 4.0\n     - 6.0} $text] \
+        [regexp {settle\n     - 1\n     - 0.5\n     - 0.5} $text] \
+        [regexp {all benches\n     -\n     -\n     - 6.5} $text]
+} -result {1 1 1}
+
+test collect-2.1 {a log without sim_s fails} -body {
+    set broken [file join $work broken]
+    Log $broken ook tt command.log "bit_errors = 0\n"
+    cpu::collect $broken
+} -returnCodes error -match glob -result {no sim_s in *ook/tt/command.log}
+
+test collect-2.2 {a folder without logs fails} -body {
+    cpu::collect [file join $work empty]
+} -returnCodes error -match glob -result {no command or post logs under *empty}
+
+cleanupTests
