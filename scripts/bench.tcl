@@ -207,7 +207,7 @@ proc bench::clock_edges {times} {
 }
 
 # Simulation settings shared by every transient of the macro. Threshold
-# trials keep reltol at 1e-4: at 1e-3 a trial 0.3 mV above the threshold at
+# trials keep reltol at 1e-4: at 1e-3 a trial 0.2 mV above the threshold at
 # tt was no longer detected.
 proc bench::options {{reltol 1e-4}} {
     return ".option method=gear reltol=$reltol abstol=1e-12 vntol=1e-6"
@@ -315,6 +315,10 @@ proc bench::trial_at {header code vl tag amplitude} {
     return [detects $header $code $vl $amplitude ${tag}_$trials]
 }
 
+proc bench::walk_trial {header sweep amplitude code} {
+    return [detects $header $code [dict get $sweep points $code vl] $amplitude walk_$code]
+}
+
 # Apply the search's rule at 27 C and 1.2 V at this process and sample: the
 # result is the smallest code at which the 25 mV reference tone is not
 # detected. The walk starts at the mid code. A start predicted from a
@@ -334,26 +338,11 @@ proc bench::trim {} {
     set pin [dict get $ratios pin]
     figure trim_gain $gain
     figure trim_step_mv [expr {([lindex $tlist 15] - [lindex $tlist 16]) * 1e3}]
-    set code $mid_code
 
-    # Step the code until the tone is just not detected
+    # Walk the code to where the tone is just not detected
     set amplitude [expr {$target / $pin}]
-    set detected [detects $header $code [dict get $sweep points $code vl] $amplitude walk_$code]
-    set step [expr {$detected ? 1 : -1}]
-    for {set count 0} {$count < 32} {incr count} {
-        set next [expr {$code + $step}]
-        if {$next < 0 || $next > 31} {
-            error "trim: the reference tone is [expr {$detected ? "detected" : "not detected"}] at every code up to $code"
-        }
-        set now [detects $header $next [dict get $sweep points $next vl] $amplitude walk_$next]
-        if {$step > 0} {
-            set code $next
-            if {!$now} {break}
-        } else {
-            if {$now} {break}
-            set code $next
-        }
-    }
+    set command [list ::bench::walk_trial $header $sweep $amplitude]
+    set code [bucs::walk_code $mid_code 3 $command]
     figure code $code
     return [dict create code $code gain $gain t $tlist]
 }

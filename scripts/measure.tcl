@@ -6,7 +6,7 @@ package provide bucs::measure 1.0
 namespace eval bucs {
     namespace export read_wrdata parse_figures crossings count_toggles \
         first_crossing bisect ramp_threshold sample_levels bit_errors \
-        worst stats elapsed_seconds pulse_edges
+        worst stats elapsed_seconds pulse_edges walk_code
 
     # Decimal numbers only, as ngspice prints them. Tcl itself would also take
     # hex, Inf and NaN, and would read an integer with a leading zero as octal.
@@ -385,6 +385,51 @@ proc bucs::Detect {command amplitude answersName} {
         dict set answers $amplitude $answer
     }
     return [dict get $answers $amplitude]
+}
+
+# Smallest code at which a detector no longer detects, for one whose answer
+# falls from 1 to 0 as the code rises. From a start that detects, the walk
+# steps up. From one that does not, it jumps down by jump codes until a code
+# detects and then steps up from there, because a trial that detects ends
+# early and one that does not runs its full length.
+proc bucs::walk_code {start jump command} {
+    if {![string is integer -strict $start] || $start < 0 || $start > 31} {
+        error "start must be a code from 0 to 31, got \"$start\""
+    }
+    if {![string is integer -strict $jump] || $jump < 1} {
+        error "jump must be a whole number of at least 1, got \"$jump\""
+    }
+    set answers [dict create]
+
+    # Find a code that detects below one that does not
+    if {[Detect $command $start answers]} {
+        set low $start
+        set high 32
+    } else {
+        set high $start
+        set low $start
+        while {1} {
+            if {$low == 0} {
+                error "not detected at any code from $start down to 0"
+            }
+            set low [expr {max(0, $low - $jump)}]
+            if {[Detect $command $low answers]} {
+                break
+            }
+            set high $low
+        }
+    }
+
+    # Step up to the first code that does not detect
+    for {set code [expr {$low + 1}]} {$code < $high} {incr code} {
+        if {![Detect $command $code answers]} {
+            return $code
+        }
+    }
+    if {$high > 31} {
+        error "detected at every code from $start up to 31"
+    }
+    return $high
 }
 
 # Statistics

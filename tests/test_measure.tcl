@@ -334,6 +334,52 @@ test bisect-2.5 {detector answer other than 0 or 1 fails} -body {
     bucs::bisect 0 0.1 8 {apply {amplitude {return yes}}}
 } -returnCodes error -result {detector returned "yes" at 0.05, expected 0 or 1}
 
+# walk_code
+
+proc FakeCode {answer code} {
+    lappend ::codeCalls $code
+    expr {$code < $answer}
+}
+
+test walk-1.1 {a start that detects steps up to the first code that does not} -body {
+    set ::codeCalls {}
+    list [bucs::walk_code 16 3 {FakeCode 18}] $::codeCalls
+} -result {18 {16 17 18}}
+
+test walk-1.2 {the start itself is the answer} -body {
+    set ::codeCalls {}
+    list [bucs::walk_code 16 3 {FakeCode 16}] $::codeCalls
+} -result {16 {16 13 14 15}}
+
+test walk-1.3 {a jump that lands on a code that detects steps up from it} -body {
+    set ::codeCalls {}
+    list [bucs::walk_code 16 3 {FakeCode 14}] $::codeCalls
+} -result {14 {16 13 14}}
+
+test walk-1.4 {two jumps down, then steps up} -body {
+    set ::codeCalls {}
+    list [bucs::walk_code 16 3 {FakeCode 13}] $::codeCalls
+} -result {13 {16 13 10 11 12}}
+
+test walk-1.5 {the jumps stop at code 0} -body {
+    set ::codeCalls {}
+    list [bucs::walk_code 16 3 {FakeCode 1}] $::codeCalls
+} -result {1 {16 13 10 7 4 1 0}}
+
+test walk-2.1 {no code that detects fails} -body {
+    bucs::walk_code 16 3 {FakeCode 0}
+} -returnCodes error -result {not detected at any code from 16 down to 0}
+
+test walk-2.2 {every code detecting fails} -body {
+    bucs::walk_code 16 3 {FakeCode 32}
+} -returnCodes error -result {detected at every code from 16 up to 31}
+
+test walk-2.3 {a start outside the codes, a zero jump or a garbled answer fails} -body {
+    list [catch {bucs::walk_code 32 3 {FakeCode 16}} one] $one \
+        [catch {bucs::walk_code 16 0 {FakeCode 16}} two] $two \
+        [catch {bucs::walk_code 16 3 {apply {code {return maybe}}}} three] $three
+} -result {1 {start must be a code from 0 to 31, got "32"} 1 {jump must be a whole number of at least 1, got "0"} 1 {detector returned "maybe" at 16, expected 0 or 1}}
+
 # sample_levels and bit_errors
 
 test levels-1.1 {sine samples at its peaks and troughs} -body {
