@@ -10,10 +10,18 @@ bench::main {
     set rails [bench::corner_rails $code corner]
     set vl [dict get $rails vl]
     set pin [dict get [bench::input_gain [bench::header] $code $vl corner] pin]
-    # The walk left 25 mV just undetected at the trim condition, and a corner
-    # moves the threshold by a few mV, so the bracket is 22 to 34 mV at the
-    # pin. Five steps leave 0.375 mV.
-    set thr [bench::threshold [bench::header] $code $vl corner [expr {0.022 / $pin}] [expr {0.034 / $pin}] 5]
+
+    # The walk left 25 mV just undetected at the trim condition, so there the
+    # threshold lies within about one code step (1.9 mV) above it, and a
+    # corner moves it by a few mV. The bracket at the pin is 24.25 to 27.25 mV
+    # at the trim condition and 22 to 34 mV elsewhere, and either leaves
+    # 0.375 mV.
+    if {[bench::header] eq [bench::header $bench::trim_temp $bench::trim_vdd]} {
+        lassign {0.02425 0.02725 3} lo hi steps
+    } else {
+        lassign {0.022 0.034 5} lo hi steps
+    }
+    set thr [bench::threshold [bench::header] $code $vl corner [expr {$lo / $pin}] [expr {$hi / $pin}] $steps]
     bench::figure thr_mv [expr {$thr * $pin * 1e3}]
 
     # Check that this die returns to rest from the detected state
