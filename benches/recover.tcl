@@ -15,12 +15,15 @@ bench::main {
     set off 2.1e-6
     set gap_end [expr {$off + $edge + 1e-6}]
     set stop [expr {$gap_end + $edge + 5e-6}]
+
+    # reltol 1e-3 moved the dout edges by under 0.2 ns at tt against 1e-4 and
+    # left dout under the weak carrier within 50 nV
     set deck [join [list "* recovery after a burst" [bench::header] [bench::netlist] [bench::macro $code high] \
         [bench::clock_edges {}] \
         [bench::tone [list 0 0 $on 0 [expr {$on + $edge}] $amplitude $off $amplitude [expr {$off + $edge}] 0 \
             $gap_end 0 [expr {$gap_end + $edge}] $weak $stop $weak]] \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
-        [bench::options] \
+        [bench::options 1e-3] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
         "tran 100p $stop 0 100p" \
