@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Longest first, so that a machine with few cores finishes soonest
 BENCHES := ook trim timing quiet settle ramp power standby loop
 
-.PHONY: all typical test unit signoff drift exit-tone clean
+.PHONY: all typical test unit signoff drift exit-tone near-threshold mismatch-slow clean
 
 all: typical
 
@@ -50,6 +50,14 @@ drift:
 exit-tone:
 	$(SIGNOFF) sim signoff/bucs.toml exit_tone --corner tt --out build/exit_tone
 
+# Carrier 1 mV above the die's threshold at tt and slow (recorded, not gated)
+near-threshold:
+	$(SIGNOFF) sim signoff/bucs.toml near --corner tt,slow --samples 0 --out build/near
+
+# Thirty mismatch samples of the trimmed threshold at the slow corner (recorded, not gated)
+mismatch-slow:
+	$(SIGNOFF) sim signoff/bucs.toml trim --corner slow --samples 30 --out build/mismatch_slow
+
 clean:
 	rm -rf build
 
@@ -58,7 +66,7 @@ BENCHES += recover
 
 # Crossing corners, run outside CI with signoff sim only
 CROSSING_CONFIG := signoff/crossings/bucs_crossings.toml
-CROSSING_CORNERS := fast_low_supply slow_best_passives fast_worst_passives
+CROSSING_CORNERS := fast_low_supply slow_best_passives fast_worst_passives fast_cold slow_hot
 CROSSING_BENCHES := loop settle standby power timing quiet trim recover
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)_$(bench)/run.log))
 crossing_bench = $(lastword $(subst _, ,$1))

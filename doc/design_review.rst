@@ -26,10 +26,10 @@ depends on, *low* costs CPU or margin.
      - high
      - The BS-aid input is ``y``, the buffer's rail-to-rail output in
        phase with ``o``. The residual ``e`` is budgeted.
-     - ``trim`` bench (row thr_trimmed) at every corner. Bisection trials
-       at the ss process showed that ``y`` does not reach ground at
-       threshold, so the BS-aid does not fire there yet (see
-       ``doc/failures.rst``). The model's ``e`` parameter is not built yet.
+     - ``trim`` bench (row thr_trimmed) at every corner. Near the
+       threshold ``y`` never swung to ground, so the BS-aid is now driven
+       from ``doutb`` instead (R4 below). The model's ``e`` parameter is not
+       built yet.
    * - DR2
      - In the detected state ``ob`` has a duty of only 0.2 to 0.37, so a
        plain RC on ``y`` settles near the slicer's trip and ``cd`` never
@@ -105,10 +105,11 @@ Each was checked with the shortest run that could show it.
        ``B`` exceeds its trimmed ``D`` latches, and no bench started a
        mismatch sample from the detected state.
      - high
-     - ``B`` is 0.3 of ``vh - vl`` (0.6 Va0) from a resistor divider in
-       the BS-aid, about 0.6 of the trimmed ``D``. The integrator detects
+     - ``B`` is now ``vh - vl`` itself, 4 mV at ``g`` from a tap in the
+       ladder, about 0.27 of the rest distance at the mid code, and both
+       rails lie below the main amplifier's trip. The integrator detects
        at a duty of 0.1 at every corner. Every trim sample is started from
-       the detected bias point with no carrier.
+       the detected state with no carrier.
      - Row rest_unique (``trim.latched``) on the trim bench's mismatch
        samples at every corner, and the ``settle`` bench's start from the
        high bias point.
@@ -116,11 +117,10 @@ Each was checked with the shortest run that could show it.
      - The generator has no reference, so Va0 follows the supply by about
        10% and the 4% rule of the plan can't hold.
      - medium
-     - None yet. The drift of the trimmed threshold with the code held
-       was recorded instead, and the slow and fast process corners show
-       the larger part of it.
-     - ``make drift`` and ``doc/records.rst``; the open item
-       ``va0_reference`` in ``signoff/pending``.
+     - Superseded by R1 and R2 below: the rest distance is now shaped to
+       move against the dynamic part of the threshold rather than held
+       fixed (``doc/threshold.rst``).
+     - ``make drift`` and ``doc/records.rst``.
    * - SR3
      - A search that leaves the tone on while ``en`` rises can see a
        settling overshoot of ``vl`` as a detection, so it returns one code
@@ -132,3 +132,160 @@ Each was checked with the shortest run that could show it.
        corner and gave no false detection.
      - ``make exit-tone`` (recorded in ``doc/records.rst``); the trim
        logic is not built yet and its rule stands in ``signoff/pending``.
+
+Review of the first build
+-------------------------
+
+The channel as first built was read and run at typical with code 16 and in
+the signoff run of d7b8781. Five findings came out of it. Each fix is in
+``doc/threshold.rst``, which holds the analysis behind R1 and R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - About half of the threshold is dynamic, and that half grows by
+       about 4 mV at the ss process and 1.08 V, where Va0 fell with the
+       supply. thr_trimmed read 31.31 mV at the slow corner on sample 2.
+     - high
+     - A ramp at ``o``, ``ob`` and ``x`` placed the rise in the buffer and
+       integrator, not the main amplifier. The ladder's bottom current now
+       passes ``xcopy``, a copy of the replica's n-device that cuts the
+       current where the replica's current falls, so the rest distance
+       shrinks where the detector needs more overdrive.
+     - Row thr_trimmed at the slow and fast corners with five mismatch
+       samples each; ``make mismatch-slow`` (30 samples); ``make drift``;
+       ``make crossings``.
+   * - R2
+     - Va0 was a fixed fraction of ``vdd``, 10% over the supply range,
+       against the plan's 4%.
+     - medium
+     - The rest distance is no longer meant to be fixed. It follows the
+       supply above the knee of ``xcopy``, the replica's current below it,
+       and has a negative temperature coefficient from rhigh in the
+       reference string, chosen from the measured dynamic part. The plan's
+       4% rule is replaced by a budget on the drift of the whole trimmed
+       threshold.
+     - As R1, and the generator operating points in
+       ``doc/threshold.rst``.
+   * - R3
+     - The BS-aid's 20 kohm divider loaded the 140 kohm ladder, so
+       ``vh - vl`` fell from 29 mV to 20 mV within 0.8 us of a 28 mV
+       carrier.
+     - medium
+     - The BS-aid is a plain inverter between ``vh`` and ``vl`` with no
+       resistors, so it draws no current from the ladder once ``b`` has
+       settled.
+     - ``make near-threshold``: ``vh - vl`` at rest and its extremes while
+       ``dout`` is high, at tt and slow (``doc/records.rst``).
+   * - R4
+     - Near the threshold ``y`` never fell below about 0.7 V, so the
+       BS-aid never fired and the core acted as a plain slicer there.
+     - high
+     - The BS-aid is driven from ``doutb``, the detector's own decision,
+       and the second buffer stage is removed.
+     - ``make near-threshold``: ``dout`` edges during 5 us of a carrier
+       1 mV above the die's threshold, at tt and slow; row recover.
+   * - R5
+     - The whole run took 254 core-minutes, over the 120 minutes of CI on
+       a 2-core machine.
+     - medium
+     - Plain decks for power, standby, settle and loop, brackets and stops
+       taken from the trim walk, shorter lead-ins and larger steps where no
+       threshold is measured.
+     - ``doc/cpu.rst``.
+
+Review of the changed generator and BS-aid
+------------------------------------------
+
+The change was reviewed again by a reader who had no part in it and who got
+only the specification, the plan and ``doc/threshold.rst``. The reader
+rebuilt the replica and the ladder from the figures in those documents and
+checked cases with small decks of its own. Its findings, with the action
+taken:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR1
+     - Supply and temperature both raise the rest distance at 1.32 V and
+       -20 C, a crossing that no locked corner visits: about +4 to +5 mV at
+       the pin from the reviewer's reconstruction.
+     - medium
+     - None. A bisection at code 16 confirmed it: +5.9 mV at tt and +5.1 mV
+       at ff from 27 C and 1.2 V. The rhigh term that causes the cold part
+       is what holds the fast corner (85 C, 1.32 V), a locked corner, so
+       the design keeps it. The case is recorded.
+     - ``make crossings`` (corner ``fast_cold``), ``doc/records.rst``.
+   * - AR2
+     - At 1 mV a code at ``g`` and 0.82 coupling the code spans only about
+       plus and minus 19 mV at the pin.
+     - medium
+     - None needed. The threshold moves 1.68 mV a code at the pin (codes 16
+       and 24 at tt), because the dynamic part scales with the rest
+       distance, so the span is about plus and minus 26 mV.
+     - Bisection at codes 16 and 24, ``doc/records.rst``.
+   * - AR3
+     - The new drift budget ignores the die-to-die spread of the drift, so
+       its 1 mV margins do not close.
+     - medium
+     - The budget in ``doc/threshold.rst`` now carries the spread measured
+       over 30 mismatch samples at the slow corner.
+     - ``make mismatch-slow``.
+   * - AR4
+     - The code-string current follows the ladder's supply dependence, so
+       a die with a code far from the mid code drifts more.
+     - medium
+     - None. The drift of each sample at its own code is part of the 30
+       sample run, which is where a far code would show.
+     - ``make mismatch-slow``.
+   * - AR5
+     - With B = 7 mV the hold threshold is about 8.5 mV below the detect
+       threshold, so a die trimmed low holds a 12.5 mV carrier left after a
+       burst.
+     - low
+     - B reduced to 4 mV (a 20 kohm tap), about 7 mV at the pin.
+     - Row recover; ``make near-threshold``.
+   * - AR6
+     - The BS-aid's 1u p-device, with its source at ``vh`` below 0.5 V, is
+       barely on at the slow corner, so the bias step takes microseconds.
+     - low
+     - The p-device is 4u with its well at ``vh``.
+     - ``make near-threshold`` at the slow corner.
+   * - AR7
+     - The model of the plan takes ``vh`` and ``vl`` symmetric about the
+       replica's trip and drives its BS-aid from the core, which no longer
+       matches the circuit.
+     - medium
+     - The model, not built yet, must carry the rest distance and B as
+       separate parameters and drive its BS-aid from a smooth ``doutb``.
+     - Row model_agreement, pending with the model.
+   * - AR8
+     - A ramp or settle bench on the core and buffer alone has no path to
+       ``doutb`` and can't start from the detected state.
+     - medium
+     - Every bench runs the whole macro (``bucs_top``), which contains the
+       integrator. The settle bench's third start holds ``dout`` and the
+       cd filter high with ``b`` and ``g`` at ``vh``.
+     - ``settle`` at every corner, row rest_unique.
+
+The reviewer worked these cases and found no fault in them: the headroom
+and region of ``xcopy`` at 1.08 V and 1.32 V, its mismatch, the replica
+loop's stability with the transistor at the ladder's bottom, power at tt,
+standby leakage, start-up from standby, rest-state uniqueness after trim at
+the three corners, and the charge kick on ``vh`` and ``vl`` when ``doutb``
+switches. It also asked for a bound on R times (Cfb plus Cg) so that the
+settle chain fits in 10 us at the slow corner. R is 25 kohm and Cfb 2 pF,
+about 60 ns, well under the 0.5 us it derived.

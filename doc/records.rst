@@ -2,11 +2,291 @@ Recorded runs
 =============
 
 These runs are made outside CI with the make targets named below. Every figure
-comes from the schematic (transistors with estimated wire loads), nominal
-devices without mismatch, and is the amplitude at the ``rfin`` pin.
+comes from the schematic (transistors with estimated wire loads) and is the
+amplitude at the ``rfin`` pin. Runs without mismatch use nominal devices. The
+runs of this page, except the first build's, were made on the circuit of
+commit 1fb20b2.
+
+Trimmed threshold over 30 mismatch samples
+------------------------------------------
+
+``make mismatch-slow`` runs the trim bench at the slow corner on 30 fixed-seed
+mismatch samples. Each sample is trimmed at the ss
+process, 27 C and 1.2 V, and its threshold is then bisected at the slow
+corner with the code held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Threshold, lowest and highest (mV)
+     - 25.19 and 27.81
+   * - Threshold, mean and sigma (mV)
+     - 26.54 and 0.66
+   * - Codes found
+     - 5 to 18
+   * - Samples that stayed latched from the detected state
+     - 0 of 30
+
+Every sample is within 20 to 31 mV, with 3.2 mV of margin above and 5.2 mV
+below. No sample missed.
+
+Carrier just above the threshold
+--------------------------------
+
+``make near-threshold`` runs the near bench at tt and at the slow corner. It
+trims the die, bisects its threshold at the corner, and then applies a
+steady carrier 1 mV above that threshold for 5 us from rest, with the
+flip-flop loads on the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - Code, threshold (mV)
+     - 16, 26.31
+     - 13, 25.94
+   * - ``dout`` edges in 5 us
+     - 1
+     - 1
+   * - ``dout`` rise after the carrier start (us)
+     - 0.066
+     - 0.127
+   * - ``vh - vl`` at rest (mV)
+     - 4.08
+     - 3.92
+   * - ``vh - vl`` lowest while ``dout`` is high (mV)
+     - 2.17
+     - 2.87
+   * - ``vh - vl`` lowest from 1 us after the rise (mV)
+     - 3.83
+     - 3.79
+   * - ``vh - vl`` at the end (mV)
+     - 3.89
+     - 3.84
+
+``dout`` rose once and stayed high, so the core flipped into its detected
+state and did not chatter. The lowest ``vh - vl`` is the charge that the
+BS-aid draws from the rails' decoupling as it steps ``b`` up. Within 1 us
+the rails are back within 7% of their rest spread, where the first build's
+divider held them 31% low for as long as the carrier lasted.
 
 Trimmed threshold drift with the code held
 ------------------------------------------
+
+``make drift`` runs the trim bench at the typical process. Each run trims at
+27 C and 1.2 V (code 16) and then bisects the threshold with that code held
+at the stated condition. The trimmed threshold at 27 C and 1.2 V is 26.31 mV
+(near-threshold bench, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Threshold (mV)
+     - Change (mV)
+   * - 1.08 V, 27 C
+     - 22.94
+     - -3.37
+   * - 1.32 V, 27 C
+     - 29.31
+     - +3.00
+   * - 1.2 V, -20 C
+     - 28.94
+     - +2.63
+   * - 1.2 V, 85 C
+     - 23.69
+     - -2.62
+
+Each axis alone moves the threshold by about 3 mV, because the rest distance
+rises with the supply (about 17% for +10%) and falls with temperature (the
+rhigh in the reference string). At the locked corners the two move together
+(low supply with cold, high supply with hot), so they cancel, as the trim
+bench's 0.5 to 2 mV of drift at the slow and fast corners shows. Where they
+don't cancel, at the crossings below, they add.
+
+Standby exit under the reference tone
+-------------------------------------
+
+``make exit-tone`` trims at the typical corner (code 16), then raises ``en``
+while a 25 mV tone is already applied and watches ``dout`` and ``cd`` for
+6 us. ``dout`` made no edge and ``cd`` ended at 0.08 uV, so at the typical
+corner the generator's settling did not produce a false detection. The run
+was made at one corner only, without mismatch, so it does not show that a
+search leaving the tone on is safe. The trim search logic must still gate the
+tone on only after ``en`` is high and the bias has settled.
+
+Threshold recovery after a burst
+--------------------------------
+
+The recover bench trims at the corner's process, applies a 40 mV burst for
+2 us from rest, leaves 1 us of silence and then applies 12.5 mV for 5 us, all
+at the ``rfin`` pin with the flip-flop loads on the outputs. The run fails
+unless ``dout`` rises during the burst and falls within the silence, so an
+undetected burst can't read as a quiet output. The row ``recover`` then
+counts the ``dout`` toggles under the 12.5 mV carrier. Its maximum step was
+chosen on the first build at the tt corner (code 16), where 100 ps and 50 ps
+gave ``dout`` edges 17.24 and 17.13 ns after the burst start and 273.80 and
+273.89 ns after its end, and no toggle under 12.5 mV in either. The two
+``dout`` waveforms differed by at most 76 mV, on the rising edge, and by less
+than 1 uV under the 12.5 mV carrier, so the bench runs at 100 ps.
+
+Crossing corners
+----------------
+
+``make crossings`` runs the shortest bench of each block once at the
+crossings of the specification's ranges that the three CI corners leave out.
+The slow corner (ss, 1.08 V, -20 C, wcs passives) already runs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - res, cap, hbt
+   * - fast_low_supply
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - slow_best_passives
+     - ss
+     - 1.08
+     - -20
+     - bcs, bcs, wcs
+   * - fast_worst_passives
+     - ff
+     - 1.32
+     - 85
+     - wcs, wcs, bcs
+   * - fast_cold
+     - ff
+     - 1.32
+     - -20
+     - bcs
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+
+The corners are kept in ``signoff/crossings/bucs_crossings.toml``, which
+includes ``signoff/bucs.toml``. It must stay out of ``signoff/`` itself,
+because ``make test`` runs ``signoff run`` on every configuration there. The
+target runs loop, settle, standby, power, timing, quiet, trim and recover at
+each corner with ``signoff sim`` and nominal devices (``--samples 0``), up to
+one run per core. Each run writes its output, its log (``run.log``) and its
+exit status under ``build/crossings/CORNER_BENCH``. At the end a table lists
+every figure by bench and corner, and a run that failed or printed no
+figures is listed as failed, which makes the target fail. To repeat one run,
+name its log, for example ``make build/crossings/fast_cold_trim/run.log``.
+
+The run of the circuit of commit 1fb20b2 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_low_supply
+     - slow_best_passives
+     - fast_worst_passives
+     - fast_cold
+     - slow_hot
+   * - trim: code
+     - 18
+     - 16
+     - 15
+     - 18
+     - 13
+   * - trim: threshold (mV, 20 to 31)
+     - 20.31
+     - 24.44
+     - 25.56
+     - **31.94, missed**
+     - **19.19, missed**
+   * - trim: latched from the detected state
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - quiet: dout toggles
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - timing: detect (us)
+     - 0.131
+     - 0.131
+     - 0.188
+     - 0.129
+     - 0.188
+   * - timing: release (us)
+     - 0.341
+     - 0.350
+     - 0.499
+     - 0.322
+     - 0.502
+   * - recover: dout toggles
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - settle (us)
+     - 2.08
+     - 2.33
+     - 3.09
+     - 2.08
+     - 3.15
+   * - loop: phase margin (deg)
+     - 110.1
+     - 117.9
+     - 96.7
+     - 96.2
+     - 113.1
+   * - power: active (uW)
+     - 251.2
+     - 92.2
+     - 565.9
+     - 605.0
+     - 121.0
+   * - standby (nW)
+     - 54.0
+     - 0.37
+     - 82.6
+     - 9.39
+     - 1.67
+
+The power and standby rows hold at tt only, so those runs end with a
+non-zero status wherever the figure exceeds the tt limit (power at
+fast_worst_passives and fast_cold, standby at fast_low_supply and
+fast_worst_passives), and the table lists them as failed. The figures
+themselves are as printed.
+
+The trimmed threshold misses 20 to 31 mV at fast_cold and slow_hot, and has
+0.3 mV of margin at fast_low_supply. These are the crossings where supply and
+temperature move the rest distance the same way (high supply with cold, low
+supply with hot), the reverse of the locked corners, where they cancel. The
+cause and the trade against the locked corners are in ``doc/threshold.rst``,
+and the two misses are listed in ``signoff/pending`` under
+``crossing_threshold``.
+
+First build
+-----------
+
+The runs below were made on the first build, in which the ladder was fed
+from ``vdd`` through fixed resistors and the BS-aid was driven from ``y``.
+``doc/threshold.rst`` uses them for its analysis.
+
+Drift with the code held
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make drift`` runs the trim bench at the typical process. Each run trims at
 27 C and 1.2 V (code 16 at this process) and then bisects the threshold with
@@ -43,8 +323,8 @@ plan's rule of at most 4%. At the typical process the threshold's other terms
 move the other way and the total stays within the budget. At the slow and fast
 process corners the same trim leaves larger changes, listed below.
 
-Trimmed threshold at the process corners
-----------------------------------------
+Process corners
+~~~~~~~~~~~~~~~
 
 Trim bench, nominal devices, each corner trimmed at its own process, 27 C and
 1.2 V:
@@ -83,109 +363,3 @@ slow corner's temperature and supply taken one at a time (nominal devices):
 The supply accounts for most of the rise at the slow corner, which
 ``doc/failures.rst`` and ``doc/attempts/thr_trimmed.rst`` follow up.
 
-Standby exit under the reference tone
--------------------------------------
-
-``make exit-tone`` trims at the typical corner (code 16, threshold 25.98 mV),
-then raises ``en`` while a 25 mV tone is already applied and watches ``dout``
-and ``cd`` for 6 us. ``dout`` made no edge and ``cd`` ended at 0 V, so at the
-typical corner the generator's settling did not produce a false detection.
-The run was made at one corner only, without mismatch, so it does not show that
-a search leaving the tone on is safe. The trim search logic must still gate the
-tone on only after ``en`` is high and the bias has settled.
-
-Threshold recovery after a burst
---------------------------------
-
-The recover bench trims at the corner's process, applies a 40 mV burst for
-2 us from rest, leaves 1 us of silence and then applies 12.5 mV for 5 us, all
-at the ``rfin`` pin with the flip-flop loads on the outputs. The run fails
-unless ``dout`` rises during the burst and falls within the silence, so an
-undetected burst can't read as a quiet output. The row ``recover`` then
-counts the ``dout`` toggles under the 12.5 mV carrier. At the tt corner
-(code 16) the bench reads:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - 100 ps maximum step
-     - 50 ps maximum step
-   * - ``dout`` rise after the burst start (ns)
-     - 17.24
-     - 17.13
-   * - ``dout`` fall after the burst end (ns)
-     - 273.80
-     - 273.89
-   * - ``dout`` toggles under 12.5 mV
-     - 0
-     - 0
-   * - Transient of the recovery deck alone (s)
-     - 275
-     - 453
-
-The 50 ps column comes from the same deck, run again with the step halved.
-The two ``dout`` waveforms differ by at most 76 mV, on the rising edge where
-it moves 0.1 ns, and by less than 1 uV under the 12.5 mV carrier. The bench
-therefore runs at 100 ps. Its whole run at tt, trim included, took 340 s
-(``sim_s``).
-
-Crossing corners
-----------------
-
-``make crossings`` runs the shortest bench of each block once at the
-crossings of the specification's ranges that the three CI corners leave out.
-The slow corner (ss, 1.08 V, -20 C, wcs passives) already runs in CI.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Process
-     - Supply (V)
-     - Temperature (C)
-     - res, cap, hbt
-   * - fast_low_supply
-     - ff
-     - 1.08
-     - 85
-     - bcs
-   * - slow_best_passives
-     - ss
-     - 1.08
-     - -20
-     - bcs, bcs, wcs
-   * - fast_worst_passives
-     - ff
-     - 1.32
-     - 85
-     - wcs, wcs, bcs
-
-The corners are kept in ``signoff/crossings/bucs_crossings.toml``, which
-includes ``signoff/bucs.toml``. It must stay out of ``signoff/`` itself,
-because ``make test`` runs ``signoff run`` on every configuration there. The
-target runs loop, settle, standby, power, timing, quiet, trim and recover at
-each corner with ``signoff sim`` and nominal devices (``--samples 0``), up to
-one run per core. Each run writes its output, its log (``run.log``) and its
-exit status under ``build/crossings/CORNER_BENCH``. At the end a table lists
-every figure by bench and corner, and a run that failed or printed no
-figures is listed as failed, which makes the target fail.
-
-To repeat one run, name its log, for example
-``make build/crossings/fast_low_supply_recover/run.log``. That run gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at fast_low_supply
-     - Value
-   * - code
-     - 17
-   * - ``dout`` rise after the burst start (ns)
-     - 16.65
-   * - ``dout`` fall after the burst end (ns)
-     - 237.02
-   * - ``dout`` toggles under 12.5 mV
-     - 0
-   * - ``sim_s``
-     - 360

@@ -57,3 +57,15 @@ supply. The remaining candidates change the architecture and need the design
 review again: a Va0 that falls with the main amplifier's drive (fed from a
 scaled replica current instead of the supply), or a main amplifier with more
 current at the slow corner.
+
+Outcome
+-------
+
+The attempts above pointed to the architecture. A ramp at ``o``, ``ob`` and
+``x`` then placed the rise in the buffer and integrator rather than the main
+amplifier, and the generator was changed so that the rest distance falls
+where the replica's current falls (``doc/threshold.rst``). On that circuit
+(commit 1fb20b2) the trim bench read 25.94 to 27.06 mV at the slow corner
+and 25.94 to 28.19 mV at the fast corner over the five mismatch samples of
+the row, and 25.19 to 27.81 mV over 30 samples at the slow corner
+(``make mismatch-slow``), so the row is met and no longer pending.
