@@ -29,9 +29,10 @@ put the trimmed threshold at 21.0 to 22.8 mV instead of just above 25 mV (trim
 bench, tt, samples 1, 3, 4 and 5, with the 20 mV Va0 generator). The threshold
 moves about 1.4 times faster than t(code) over the gate gain, because a lower
 ``vl`` also lowers the rest level of ``o`` and with it the slewing part of the
-threshold. The benches now take the predicted code only as a start and step it
-with trials of the 25 mV reference tone until the smallest code that does not
-detect it is found, which is the search's own result.
+threshold. The benches now walk the code from the mid code with trials of the
+25 mV reference tone until the smallest code that does not detect it is
+found, which is the search's own result. The prediction is gone, since its
+bisection cost more trials than the walk saved.
 
 Printed lines split by ngspice notes
 ------------------------------------
@@ -45,8 +46,9 @@ Loop deck found no replica
 
 The loop bench, run as a plain deck, could not instantiate ``bucs_replica``
 and ``bucs_ladder``, because the sign-off tool supplies only the listed cells
-that a deck names. It is now a command bench that includes the full cell
-netlist and runs the same deck text.
+that a deck names, and these two are subcircuits of ``bucs_vgen``. The deck
+now includes ``ip/bucs_vgen.spice`` itself, from which the sign-off tool keeps
+the two subcircuits and drops the generator.
 
 Switch gates leak in standby
 ----------------------------

@@ -363,3 +363,151 @@ slow corner's temperature and supply taken one at a time (nominal devices):
 The supply accounts for most of the rise at the slow corner, which
 ``doc/failures.rst`` and ``doc/attempts/thr_trimmed.rst`` follow up.
 
+
+Bench run times at the typical corner
+-------------------------------------
+
+Each bench was run at tt with nominal devices
+(``signoff sim signoff/bucs.toml BENCH --corner tt --samples 0``, as ``make``
+runs it) before and after the changes that cut its CPU time, on the circuit of
+commit fe5ebd0, while other runs shared the machine as in the CPU record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures before
+     - Figures after
+     - ``sim_s`` before (s)
+     - ``sim_s`` after (s)
+   * - trim
+     - thr_mv 25.977, latched 0, code 16
+     - thr_mv 25.938, latched 0, code 16
+     - 386
+     - 162
+   * - ramp
+     - thr_mv 27.934
+     - thr_mv 27.765
+     - 102
+     - 64
+   * - quiet
+     - toggles 0
+     - toggles 0
+     - 291
+     - 140
+   * - timing
+     - detect_us 0.15541, release_us 0.40103
+     - detect_us 0.15575, release_us 0.40077
+     - 386
+     - 153
+   * - settle
+     - settle_us 2.1846
+     - settle_us 2.1871
+     - 246
+     - 68
+   * - ook
+     - bit_errors 0
+     - bit_errors 0
+     - 1931
+     - 734
+   * - power
+     - active_uw 277.69
+     - active_uw 277.63
+     - 35
+     - 7
+   * - standby
+     - standby_nw 3.378, dout_v 1.39e-7, cd_v 4.46e-8
+     - the same
+     - 36
+     - 4
+   * - loop
+     - 96.23 deg at 1945.9 MHz
+     - the same
+     - 0.4
+     - 0.2
+
+The trimmed threshold moved by 0.04 mV and the ramp's by 0.17 mV, within the
+0.375 mV that the bisection leaves. On the circuit of commit 1fb20b2 the trim
+bench read 26.312 mV both with the 22 to 34 mV bracket and with the 3 mV
+bracket that it now takes at the trim condition, where the walk in jumps of
+three codes found the same code 16.
+
+Each change of the simulator's settings was checked with the same deck at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Change
+     - What moved
+     - Run time (s)
+   * - OOK run
+     - reltol 1e-4 to 1e-3
+     - same bits, ``dout`` and ``cd`` edges within 0.7 ns
+     - 1347 to 661
+   * - timing run
+     - reltol 1e-4 to 1e-3
+     - detect and release within 0.2 ns
+     - 329 to 250
+   * - recover run
+     - reltol 1e-4 to 1e-3
+     - ``dout`` edges within 0.2 ns, ``dout`` under 12.5 mV within 50 nV
+     - 295 to 187
+   * - settle deck
+     - step limit 100 ps to 1 ns
+     - the three settling times within 1 ns
+     - 439 to 47
+   * - release check
+     - step limit 100 ps to 1 ns
+     - the same levels of ``cd`` and ``g`` to seven digits
+     - 14 to 2
+
+The quiet run gained 5% at reltol 1e-3, so it stays at 1e-4. A threshold
+trial 0.2 mV above the threshold at tt was detected at reltol 1e-4 and not at
+1e-3, so the threshold trials and the ramp keep 1e-4 and 50 ps.
+
+For the whole ``signoff run signoff/bucs.toml``, each bench's total in
+``doc/cpu.rst`` can be scaled by its ratio above. With the 3 mV bracket and
+the release check at 1 ns steps, the trim bench's run at tt comes to about
+118 s (two trials and 11 s less than the 162 s above, and 134 s on the
+circuit of commit 1fb20b2). At the other corners it is taken as 151 s, since
+there the walk in jumps saves about as much as the wider bracket costs (the
+slow corner trims to codes 10 to 16 on the circuit of commit 1fb20b2). The
+recover bench, which that run did not have, takes three runs of about 240 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Estimate (core-min)
+   * - ook
+     - 3
+     - 35.0
+   * - trim
+     - 15
+     - 30.0
+   * - ramp
+     - 20
+     - 18.4
+   * - recover
+     - 3
+     - 12.0
+   * - timing
+     - 3
+     - 8.4
+   * - quiet
+     - 3
+     - 7.1
+   * - settle
+     - 3
+     - 3.3
+   * - power, standby and the planted fault
+     - 4
+     - 0.3
+   * - all benches
+     -
+     - 114.5
+
+This is close to the limit of 120 core-minutes. The longest run is ook, at
+about 12.5 minutes.

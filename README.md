@@ -85,7 +85,7 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench once at the typical corner and prints its figures |
+| `make` | runs every bench once at the typical corner, one run per core, and prints one table of their figures |
 | `make test` | the check that CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 
 `make drift` repeats the trim bench at the typical process with the code held,
@@ -99,8 +99,8 @@ which installs the Debian packages it needs and then runs `make test`.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block, the top level and the estimated wire loads |
-| `benches/` | the benches, Tcl scripts that write and run ngspice decks |
+| `benches/` | the benches: plain ngspice decks on a shared stimulus (`stimulus.spice`), and Tcl scripts for the benches that trim or search |
 | `scripts/` | the bench plumbing (`bench.tcl`) and the measurement procedures (`measure.tcl`) |
 | `signoff/` | the sign-off configuration, the locked limits, the open items and, in `crossings/`, the crossing corners |
-| `tests/` | tests of the measurement procedures, their input cases and the planted faults |
+| `tests/` | tests of the measurement procedures and of the decks on stand-in circuits, their input cases and the planted faults |
 | `doc/` | design review, design failures, CPU record and recorded runs |
