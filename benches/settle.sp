@@ -17,7 +17,8 @@ set worst = 0
 set run = 0
 
 * Each run is 11 us long, so a node that took the whole 10 us of the limit
-* still reads its final value at the end of the run.
+* still reads its final value at the end of the run. With no carrier the step
+* may grow to 1 ns, which read the same settling times to 1 ns as 100 ps did.
 foreach start low high bias
   if $run eq 1
     alterparam vh_start=$supply

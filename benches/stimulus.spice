@@ -1,8 +1,4 @@
 * BUCS testbench stimulus
-* The including deck sets the parameters code (0 to 31) and en_rise (time of
-* the en edge, later than the run for a bench that stays in standby). With no
-* carrier on rfin, a deck can let the time step grow to 1 ns: the settle deck
-* read the same figures to 1 ns as with a 100 ps limit, in a tenth of the time.
 
 .include $ROOT/ip/bucs_top.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,7 +7,7 @@
 vmacro vdd 0 {vdd}
 vdigital vddd 0 {vdd}
 
-* trim code through 1 kohm from a rail
+* trim code through 1 kohm from a rail, code set by the deck
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -28,7 +24,8 @@ rcode2 code2 rail2 1k
 rcode3 code3 rail3 1k
 rcode4 code4 rail4 1k
 
-* en through a kit buffer
+* en through a kit buffer, rising at en_rise
+* A deck that stays in standby sets en_rise later than its run.
 venin enin 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
 xenbuf en enin vddd 0 sg13g2_buf_1
 
