@@ -61,13 +61,11 @@ mismatch-slow:
 clean:
 	rm -rf build
 
-# Threshold recovery after a burst, in the typical run too
-BENCHES += recover
 
 # Crossing corners, run outside CI with signoff sim only
 CROSSING_CONFIG := signoff/crossings/bucs_crossings.toml
 CROSSING_CORNERS := fast_low_supply slow_best_passives fast_worst_passives fast_cold slow_hot
-CROSSING_BENCHES := loop settle standby power timing quiet trim recover
+CROSSING_BENCHES := loop settle standby power timing quiet trim
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)_$(bench)/run.log))
 crossing_bench = $(lastword $(subst _, ,$1))
 crossing_corner = $(patsubst %_$(call crossing_bench,$1),%,$1)

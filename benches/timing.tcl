@@ -1,4 +1,4 @@
-# Detect and release times of cd for a 40 mV burst
+# Detect, release and recovery after a 40 mV burst
 lappend auto_path [file join [file dirname [info script]] .. scripts]
 package require bucs::bench
 
@@ -6,26 +6,29 @@ bench::main {
     set setup [bench::trimmed 0.040]
     dict with setup {}
 
-    # Apply a 2 us burst from rest, then watch the release
+    # Scale the source for 12.5 mV at the pin, since the input divider is linear
+    set weak [expr {$amplitude * 0.0125 / 0.040}]
+
+    # Apply a 2 us burst from rest, 1 us of silence, then 5 us of the weak carrier
+    set edge 10e-9
     set on 0.1e-6
     set off 2.1e-6
-    set stop 8e-6
-    set edge 10e-9
+    set gap_end [expr {$off + $edge + 1e-6}]
+    set stop [expr {$gap_end + $edge + 5e-6}]
     set vdd [bench::header_vdd [bench::header]]
 
-    # Stop once cd has fallen after the burst (the source after marks its end).
-    # reltol 1e-3 moved detect and release by under 0.2 ns at tt against 1e-4.
-    set deck [join [list "* detect and release" [bench::header] [bench::netlist] [bench::macro $code high] \
+    # reltol 1e-3 moved detect, release and the dout edges by under 0.2 ns at
+    # tt against 1e-4 and left dout under the weak carrier within 50 nV
+    set deck [join [list "* detect, release and recovery" [bench::header] [bench::netlist] [bench::macro $code high] \
         [bench::clock_edges {}] \
-        [bench::tone [list 0 0 $on 0 [expr {$on + $edge}] $amplitude $off $amplitude [expr {$off + $edge}] 0 $stop 0]] \
-        "vafter after 0 pwl(0 0 $off 0 [expr {$off + $edge}] 1)" \
+        [bench::tone [list 0 0 $on 0 [expr {$on + $edge}] $amplitude $off $amplitude [expr {$off + $edge}] 0 \
+            $gap_end 0 [expr {$gap_end + $edge}] $weak $stop $weak]] \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
         [bench::options 1e-3] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
-        "stop when v(after) > 0.5 when v(cd) < [expr {0.25 * $vdd}]" \
         "tran 100p $stop 0 100p" \
-        "wrdata timing.txt v(cd)" \
+        "wrdata timing.txt v(cd) v(dout)" \
         ".endc" ".end"] \n]
     bench::run timing $deck
 
@@ -33,9 +36,19 @@ bench::main {
     set waves [bench::waves timing]
     set time [dict get $waves time]
     set cd [dict get $waves v(cd)]
+    set dout [dict get $waves v(dout)]
     set half [expr {$vdd / 2}]
+    set hyst [expr {$vdd / 10}]
     set rise [bucs::first_crossing $time $cd $half 1 $on]
     set fall [bucs::first_crossing $time $cd $half -1 $off]
     bench::figure detect_us [expr {($rise - $on) * 1e6}]
     bench::figure release_us [expr {($fall - $off) * 1e6}]
+
+    # Check that dout rose during the burst and fell within the silence
+    lassign [bucs::pulse_edges $time $dout $half $hyst $on [expr {$off + $edge}] $gap_end] rise fall
+    bench::figure dout_detect_us [expr {($rise - $on) * 1e6}]
+    bench::figure dout_release_us [expr {($fall - $off) * 1e6}]
+
+    # Count dout edges under the weak carrier
+    bench::figure recover_toggles [bucs::count_toggles $time $dout $half $hyst $gap_end $stop]
 }

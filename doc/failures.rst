@@ -82,3 +82,49 @@ sharper buffer made ``y`` swing to ground at threshold but left the drift as
 it was (attempt 3). Neither fault is fixed yet. The row stands in
 ``signoff/pending`` and the attempts are kept in
 ``doc/attempts/thr_trimmed.rst``.
+
+Slow-corner rise in the detector, not the main amplifier
+--------------------------------------------------------
+
+The trimmed threshold rose by about 5 mV from 27 C and 1.2 V to the slow
+corner, and buffer changes did not move it. A slow amplitude ramp with ``o``,
+``ob`` and ``x`` recorded (ss, code 13, first build) showed that the main
+amplifier's swing per mV at the pin was the same at both conditions, and
+that the first buffer stage needed ``o`` about 70 mV further below its trip
+at the slow corner before ``ob`` rose, for lack of p-device overdrive. A
+buffer stage three times wider loaded ``o`` more than it gained. The fix is
+in the generator: the ladder's bottom current now passes ``xcopy``, a copy
+of the replica's n-device that cuts the current where the replica's current
+falls, so the rest distance shrinks where the detector needs more overdrive
+(``doc/threshold.rst``).
+
+Current limiter at the ladder's top
+-----------------------------------
+
+A p-device copy of the replica in series with the ladder's top resistor,
+tried first, raised the rest distance at the slow corner from 15.3 to
+20.1 mV (operating point, ss) instead of lowering it. The top current fell
+while the bottom resistor kept drawing, the replica absorbed the difference
+at ``vm``, and ``vl`` fell with it. The rest distance follows the bottom
+current, so the limiter sits at the bottom.
+
+BS-aid divider loading the rails
+--------------------------------
+
+The BS-aid's 20 kohm divider from ``vh`` to ``vl`` drew more than ten times
+the code string's 0.2 uA once ``y`` fell, so ``vh - vl`` collapsed from
+29 mV to 20 mV during a 28 mV carrier (tt, code 16). The BS-aid is now a
+plain inverter between the rails with no resistors, driven from ``doutb``,
+and ``vh`` is tapped 4 mV above ``vl`` in the ladder. ``vh - vl`` now dips
+only while the BS-aid steps ``b`` and is back within 7% after 1 us
+(``make near-threshold``).
+
+Threshold at the crossings
+--------------------------
+
+The rest distance that holds the locked corners rises about 17% for +10% of
+supply and falls with temperature, and the two terms cancel at the locked
+corners. At fast and cold (ff, 1.32 V, -20 C) and slow and hot (ss, 1.08 V,
+85 C) they add, and the trimmed threshold read 31.94 and 19.19 mV
+(``make crossings``). Neither is fixed yet; both stand in
+``signoff/pending`` under ``crossing_threshold``.

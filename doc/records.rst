@@ -122,13 +122,17 @@ tone on only after ``en`` is high and the bias has settled.
 Threshold recovery after a burst
 --------------------------------
 
-The recover bench trims at the corner's process, applies a 40 mV burst for
+The timing bench trims at the corner's process, applies a 40 mV burst for
 2 us from rest, leaves 1 us of silence and then applies 12.5 mV for 5 us, all
-at the ``rfin`` pin with the flip-flop loads on the outputs. The run fails
-unless ``dout`` rises during the burst and falls within the silence, so an
-undetected burst can't read as a quiet output. The row ``recover`` then
-counts the ``dout`` toggles under the 12.5 mV carrier. Its maximum step was
-chosen on the first build at the tt corner (code 16), where 100 ps and 50 ps
+at the ``rfin`` pin with the flip-flop loads on the outputs. Besides detect and
+release, it fails unless ``dout`` rises during the burst and falls within the
+silence, so an undetected burst can't read as a quiet output, and the row
+``recover`` counts the ``dout`` toggles under the 12.5 mV carrier. The
+recovery was first a bench of its own (``recover``), which the crossing run
+below still used; merged into the timing bench it gave the same figures at
+tt to the last digit printed (detect 0.15523 us, release 0.39995 us, ``dout``
+edges 0.01701 and 0.27291 us, no toggle) in 248 s, against 160 s and 262 s
+for the two benches. The maximum step was chosen on the first build at the tt corner (code 16), where 100 ps and 50 ps
 gave ``dout`` edges 17.24 and 17.13 ns after the burst start and 273.80 and
 273.89 ns after its end, and no toggle under 12.5 mV in either. The two
 ``dout`` waveforms differed by at most 76 mV, on the rising edge, and by less
@@ -178,8 +182,8 @@ The slow corner (ss, 1.08 V, -20 C, wcs passives) already runs in CI.
 The corners are kept in ``signoff/crossings/bucs_crossings.toml``, which
 includes ``signoff/bucs.toml``. It must stay out of ``signoff/`` itself,
 because ``make test`` runs ``signoff run`` on every configuration there. The
-target runs loop, settle, standby, power, timing, quiet, trim and recover at
-each corner with ``signoff sim`` and nominal devices (``--samples 0``), up to
+target runs loop, settle, standby, power, timing, quiet and trim at each
+corner (the run below also had the separate recover bench of the time) with ``signoff sim`` and nominal devices (``--samples 0``), up to
 one run per core. Each run writes its output, its log (``run.log``) and its
 exit status under ``build/crossings/CORNER_BENCH``. At the end a table lists
 every figure by bench and corner, and a run that failed or printed no
