@@ -36,24 +36,16 @@ bench::main {
     set rise [bucs::first_crossing $time $dout [expr {$vdd / 2}] 1 $start]
     bench::figure detect_us [expr {($rise - $start) * 1e6}]
 
-    # Report vh - vl at rest and its extremes while dout is high
+    # Report vh - vl at rest, its extremes while dout is high, and its lowest
+    # once the BS-aid's step has settled, from 1 us after the rise
     set split {}
     foreach vh [dict get $waves v(xdut.vh)] vl [dict get $waves v(xdut.vl)] {
         lappend split [expr {($vh - $vl) * 1e3}]
     }
-    bench::figure split_rest_mv [bucs::Interpolate $time $split $start]
-    set held {}
-    foreach moment $time value $split {
-        if {$moment > $rise} {lappend held $value}
-    }
-    bench::figure split_min_mv [tcl::mathfunc::min {*}$held]
-    bench::figure split_max_mv [tcl::mathfunc::max {*}$held]
-
-    # Report it once the BS-aid's step has settled, from 1 us after the rise
-    set settled {}
-    foreach moment $time value $split {
-        if {$moment > $rise + 1e-6} {lappend settled $value}
-    }
-    bench::figure split_settled_min_mv [tcl::mathfunc::min {*}$settled]
+    bench::figure split_rest_mv [lindex $split [lsearch -sorted -real -bisect $time $start]]
+    lassign [bucs::range_after $time $split $rise] low high
+    bench::figure split_min_mv $low
+    bench::figure split_max_mv $high
+    bench::figure split_settled_min_mv [lindex [bucs::range_after $time $split [expr {$rise + 1e-6}]] 0]
     bench::figure split_end_mv [lindex $split end]
 }

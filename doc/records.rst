@@ -183,12 +183,13 @@ The corners are kept in ``signoff/crossings/bucs_crossings.toml``, which
 includes ``signoff/bucs.toml``. It must stay out of ``signoff/`` itself,
 because ``make test`` runs ``signoff run`` on every configuration there. The
 target runs loop, settle, standby, power, timing, quiet and trim at each
-corner (the run below also had the separate recover bench of the time) with ``signoff sim`` and nominal devices (``--samples 0``), up to
-one run per core. Each run writes its output, its log (``run.log``) and its
-exit status under ``build/crossings/CORNER_BENCH``. At the end a table lists
-every figure by bench and corner, and a run that failed or printed no
-figures is listed as failed, which makes the target fail. To repeat one run,
-name its log, for example ``make build/crossings/fast_cold_trim/run.log``.
+corner (the run below also had the separate recover bench of the time) with
+``signoff sim`` and nominal devices (``--samples 0``), up to one run per core.
+Each run writes its output, its log (``run.log``) and its exit status under
+``build/crossings/CORNER_BENCH``. At the end a table lists every figure by
+bench and corner, and a run that failed or printed no figures is listed as
+failed, which makes the target fail. To repeat one run, name its log, for
+example ``make build/crossings/fast_cold_trim/run.log``.
 
 The run of the circuit of commit 1fb20b2 gave:
 

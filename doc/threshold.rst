@@ -211,17 +211,19 @@ through its 20 kohm divider, so ``vh - vl`` fell from 29 mV to 20 mV while a
 
 The BS-aid is now a plain inverter between ``vh`` and ``vl`` driven from
 ``doutb``, the complement of ``dout``. It steps ``b`` from ``vl`` to ``vh``
-exactly when the detector decides, however short the buffer's pulses are.
-The step B = ``vh - vl`` (4 mV at ``g``, about 0.27 of ``D`` at the mid
-code) lowers the threshold by about 7 mV at the pin once ``dout`` rises, so
-the carrier is held with margin and ``dout`` does not chatter. B is kept
-small so that the hold threshold (detect threshold less about 7 mV) stays
-above the 12.5 mV quiet level even for a die trimmed low and moved to a
-corner, so that a carrier left at 12.5 mV after a burst still releases. Both rails lie below the main
-amplifier's trip, so with no carrier ``ob`` stays low, ``dout`` falls, and
-the rest state is the only stable one. The inverter draws no current from
-the ladder, so ``vh - vl`` keeps its value while a carrier is detected. The
-second buffer stage, which only fed the BS-aid, is gone.
+exactly when the detector decides, however short the buffer's pulses are. The
+step B = ``vh - vl`` (4 mV at ``g``, about 0.27 of ``D`` at the mid code)
+lowers the threshold once ``dout`` rises by about 6.7 mV at the pin, taken
+from the measured 1.68 mV a code (1 mV at ``g``), so the carrier is held with
+margin and ``dout`` does not chatter. B is kept small so that the hold
+threshold (detect threshold less about 6.7 mV) stays above the 12.5 mV quiet
+level for a die trimmed low and moved to a locked corner, so that a carrier
+left at 12.5 mV after a burst still releases. Both rails lie below the main
+amplifier's trip, so with no carrier ``ob`` stays low, ``dout`` falls, and the
+rest state is the only stable one. The inverter draws no current from the
+ladder, so ``vh - vl`` keeps its value while a carrier is detected, apart
+from a dip while ``b`` steps (``doc/records.rst``). The second
+buffer stage, which only fed the BS-aid, is gone.
 
 The trimmed threshold
 ---------------------

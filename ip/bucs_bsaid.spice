@@ -5,7 +5,7 @@
 * detector's own decision, so the bias steps up exactly when dout rises,
 * however short the buffer's pulses are at the threshold.
 * The p-device's source sits at vh, under 0.5 V at the slow corner, where it
-* is barely on. 4u with its well at vh brings b up in about 0.3 us there.
+* is barely on, so it is 4u wide with its well at vh.
 xp b doutb vh vh sg13_lv_pmos w=4u l=0.13u
 xn b doutb vl vss sg13_lv_nmos w=1u l=0.13u
 .ends bucs_bsaid

@@ -6,7 +6,7 @@ package provide bucs::measure 1.0
 namespace eval bucs {
     namespace export read_wrdata parse_figures crossings count_toggles \
         first_crossing bisect ramp_threshold sample_levels bit_errors \
-        worst stats elapsed_seconds pulse_edges walk_code
+        worst stats elapsed_seconds pulse_edges walk_code range_after
 
     # Decimal numbers only, as ngspice prints them. Tcl itself would also take
     # hex, Inf and NaN, and would read an integer with a leading zero as octal.
@@ -494,4 +494,17 @@ proc bucs::pulse_edges {times values level hyst start stop until} {
         error "no rise between $start and $stop"
     }
     error "no fall between the rise at $rise and $until"
+}
+
+# Lowest and highest value of a waveform after a time, as a list of two
+proc bucs::range_after {times values from} {
+    CheckWave $times $values
+    set window {}
+    foreach time $times value $values {
+        if {$time > $from} {lappend window $value}
+    }
+    if {[llength $window] == 0} {
+        error "no point after $from"
+    }
+    return [list [tcl::mathfunc::min {*}$window] [tcl::mathfunc::max {*}$window]]
 }

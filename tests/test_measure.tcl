@@ -482,4 +482,22 @@ test pulse-2.8 {a missing window fails} -body {
     bucs::pulse_edges $pulseTimes $pulseValues 0.6 0.12 0.5 {} 5
 } -returnCodes error -result {window entry 1 is not a number: ""}
 
+# range_after
+
+test range-1.1 {extremes after a time, with larger values before it} -body {
+    bucs::range_after {0 1 2 3 4} {9 -9 4 2 3} 1.5
+} -result {2 4}
+
+test range-1.2 {the highest comes before the lowest} -body {
+    bucs::range_after {0 1 2 3} {0 5 1 2} 0.5
+} -result {1 5}
+
+test range-1.3 {no point after the time fails} -body {
+    bucs::range_after {0 1 2} {1 2 3} 2
+} -returnCodes error -result {no point after 2}
+
+test range-1.4 {a garbled value fails} -body {
+    bucs::range_after {0 1 2} {1 x 3} 0.5
+} -returnCodes error -result {value entry 1 is not a number: "x"}
+
 cleanupTests

@@ -7,24 +7,27 @@ the carrier-detect flag. A carrier below the detect threshold (25 mV amplitude
 at `rfin` after trim) produces no output activity. The threshold comes from a
 bistability amplifier: a CMOS inverter held at one of two bias points by a
 BS-aid feedback inverter that runs between the rails `vh` and `vl` of a replica
-generator. A 5-bit code shifts `vh` and `vl` together to trim out the offset
-between the replica and the main amplifier. The macro runs from one 1.2 V
-supply (1.08 to 1.32 V) with sg13_lv devices only.
+generator. The core rests at `vl`, below the main amplifier's trip, and the
+BS-aid steps it 4 mV up to `vh` once `dout` rises, so a detected carrier is
+held with hysteresis. A 5-bit code shifts `vh` and `vl` together
+to trim out the offset between the replica and the main amplifier. The macro
+runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
 
 ```
-          Cfb                                                buffer (zigzag cut)
- rfin ---||---+--- g ---[main amp >o]--- o ---[inv]--- ob ---[inv]--- y
-              |                                      |              |
-              R                                      |              |
-              |                                      v              |
-              b <-------- BS-aid [o<], rails vh and vl <------------+
-                                                     |
-                          integrator: fast discharge from ob, rppd release
-                                                     |
-                                  slicer D ---> dout ---> RC ---> slicer C ---> cd
- vh, vl = vm + t(code) +- Va0     generator: replica of the main amp, rppd ladder, code[4:0]
+          Cfb                                           buffer (zigzag cut)
+ rfin ---||---+--- g ---[main amp >o]--- o ---[inv]--- ob
+              |                                        |
+              R                  integrator: fast discharge from ob, rppd release
+              |                                        |
+              b <--- BS-aid [o<], rails vh, vl <--- doutb <--- slicer D ---> dout ---> RC ---> slicer C ---> cd
+ vl = vm + t(code) - D0, vh = vl + B      generator: replica of the main amp, rppd and rhigh ladder,
+                                          bottom current limited by a copy of the replica, code[4:0]
  en: standby control of every block (zigzag cut-off)
 ```
+
+The rest distance `vm - vl` is shaped so that it falls where the buffer and
+integrator slow down (ss process, low supply), which holds the trimmed
+threshold at the locked corners. `doc/threshold.rst` has the analysis.
 
 ## Results
 
@@ -88,11 +91,19 @@ Two commands do all the set-up:
 | `make` | runs every bench once at the typical corner, one run per core, and prints one table of their figures |
 | `make test` | the check that CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 
-`make drift` repeats the trim bench at the typical process with the code held,
-at 1.08 V and 1.32 V (27 C) and at -20 C and 85 C (1.2 V). `make crossings`
-runs the shortest bench of each block at three crossing corners that CI leaves
-out and prints a table of their figures (see `doc/records.rst`). CI runs `.ci/run`,
-which installs the Debian packages it needs and then runs `make test`.
+The longer runs are make targets whose results are recorded in
+`doc/records.rst`, not gated:
+
+| Command | What it does |
+|---|---|
+| `make drift` | the trim bench at the typical process with the code held, at 1.08 V and 1.32 V (27 C) and at -20 C and 85 C (1.2 V) |
+| `make crossings` | the shortest bench of each block at five crossing corners that CI leaves out, with one table of their figures |
+| `make mismatch-slow` | the trim bench on 30 mismatch samples at the slow corner |
+| `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt and slow: `dout` edges and `vh - vl` |
+| `make exit-tone` | standby exit with the 25 mV reference tone already on |
+
+CI runs `.ci/run`, which installs the Debian packages it needs and then runs
+`make test`.
 
 ## Layout of the repository
 
@@ -103,4 +114,4 @@ which installs the Debian packages it needs and then runs `make test`.
 | `scripts/` | the bench plumbing (`bench.tcl`) and the measurement procedures (`measure.tcl`) |
 | `signoff/` | the sign-off configuration, the locked limits, the open items and, in `crossings/`, the crossing corners |
 | `tests/` | tests of the measurement procedures and of the decks on stand-in circuits, their input cases and the planted faults |
-| `doc/` | design review, design failures, CPU record and recorded runs |
+| `doc/` | threshold analysis, design review, design failures, CPU record and recorded runs |
