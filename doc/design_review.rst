@@ -224,10 +224,11 @@ taken:
        -20 C, a crossing that no locked corner visits: about +4 to +5 mV at
        the pin from the reviewer's reconstruction.
      - medium
-     - None. A bisection at code 16 confirmed it: +5.9 mV at tt and +5.1 mV
-       at ff from 27 C and 1.2 V. The rhigh term that causes the cold part
-       is what holds the fast corner (85 C, 1.32 V), a locked corner, so
-       the design keeps it. The case is recorded.
+     - None yet. ``make crossings`` confirmed it: the trimmed threshold
+       reads 31.94 mV at ff, 1.32 V, -20 C (and 19.19 mV at the mirror
+       case, ss, 1.08 V, 85 C). The rhigh term that causes the cold part is
+       what holds the fast corner (85 C, 1.32 V), a locked corner, so the
+       design keeps it, and both misses are listed in ``signoff/pending``.
      - ``make crossings`` (corner ``fast_cold``), ``doc/records.rst``.
    * - AR2
      - At 1 mV a code at ``g`` and 0.82 coupling the code spans only about
@@ -236,7 +237,7 @@ taken:
      - None needed. The threshold moves 1.68 mV a code at the pin (codes 16
        and 24 at tt), because the dynamic part scales with the rest
        distance, so the span is about plus and minus 26 mV.
-     - Bisection at codes 16 and 24, ``doc/records.rst``.
+     - Bisection at codes 16 and 24 at tt, ``doc/threshold.rst``.
    * - AR3
      - The new drift budget ignores the die-to-die spread of the drift, so
        its 1 mV margins do not close.

@@ -17,7 +17,11 @@ past slicer D. It has a static part and a dynamic part:
 Trim removes the process offset of both parts at 27 C and 1.2 V, so what the
 row thr_trimmed sees is how each part moves from the trim condition to the
 corner. Every figure on this page comes from the schematic with nominal
-devices, at a held code, unless it says otherwise.
+devices, at a held code, unless it says otherwise. The held-code bisections,
+ramps and operating points were made while designing, with the procedures of
+``scripts/bench.tcl`` run on copies of the circuit under change, and are not
+make targets. The runs on the final circuit that are make targets are named
+where they are used.
 
 What moves in the first build
 -----------------------------
