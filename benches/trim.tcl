@@ -12,14 +12,14 @@ bench::main {
     set pin [dict get [bench::input_gain [bench::header] $code $vl corner] pin]
 
     # The walk left 25 mV just undetected at the trim condition, so there the
-    # threshold lies within about one code step (1.9 mV) above it, and a
+    # threshold lies within about one code step (1.7 mV) above it, and a
     # corner moves it by a few mV. The bracket at the pin is 24.25 to 27.25 mV
-    # at the trim condition and 22 to 34 mV elsewhere, and either leaves
-    # 0.375 mV.
+    # at the trim condition (0.375 mV left) and 23 to 31 mV elsewhere (0.5 mV
+    # left). A threshold outside the bracket moves it.
     if {[bench::header] eq [bench::header $bench::trim_temp $bench::trim_vdd]} {
         lassign {0.02425 0.02725 3} lo hi steps
     } else {
-        lassign {0.022 0.034 5} lo hi steps
+        lassign {0.023 0.031 4} lo hi steps
     }
     set thr [bench::threshold [bench::header] $code $vl corner [expr {$lo / $pin}] [expr {$hi / $pin}] $steps]
     bench::figure thr_mv [expr {$thr * $pin * 1e3}]

@@ -516,3 +516,18 @@ recover bench, which that run did not have, takes three runs of about 240 s.
 
 This is close to the limit of 120 core-minutes. The longest run is ook, at
 about 12.5 minutes.
+
+The signoff run of commit 3aecd23 (``.ci/run`` on a clean clone, 22.4
+minutes of wall time on 8 cores) came to 128.3 core-minutes, over the
+estimate and over the 120 allowed, although the recovery check had by then
+been folded into the timing bench, which saves one trim and one burst at
+each corner. One more change followed it. A detect trial now ends at 0.6 us
+once ``x`` still sits above 0.9 vdd, since it then settles far above slicer
+D's trip. The trim bench found the same codes and thresholds as before at
+tt, slow and fast (nominal devices) in about a quarter less time.
+
+A maximum step of 1 ns on the OOK run was tried and dropped. It cut the
+run by a third and moved the ``dout`` and ``cd`` edges by at most 6 ns, but
+the flip-flop's ``q`` at tt followed ``dout`` down at 13.47 us between two
+clock edges, so the step stays at 100 ps. ``doc/cpu.rst`` holds the record
+of the run that followed these changes.

@@ -281,10 +281,10 @@ Drift budget
      - +-2
      - sigma 0.66 over 30 samples at slow, quantisation included
    * - measurement (bisection step)
-     - +-0.4
-     - 0.375
+     - +-0.5
+     - 0.5 at the slow and fast corners, 0.375 at tt
    * - Result
-     - 20.6 to 30.6
+     - 20.5 to 30.7
      - 25.19 to 27.81 at slow (30 samples)
 
 Crossings
