@@ -13,7 +13,9 @@ Trimmed threshold over 30 mismatch samples
 ``make mismatch-slow`` runs the trim bench at the slow corner on 30 fixed-seed
 mismatch samples. Each sample is trimmed at the ss
 process, 27 C and 1.2 V, and its threshold is then bisected at the slow
-corner with the code held.
+corner with the code held. The run bisected in the 22 to 34 mV bracket of
+the time, in five steps (0.375 mV); the trim bench now takes 23 to 31 mV in
+four steps (0.5 mV).
 
 .. list-table::
    :header-rows: 1

@@ -31,37 +31,45 @@ threshold at the locked corners. `doc/threshold.rst` has the analysis.
 
 ## Results
 
-The figures below come from the CI run of commit f09fd5b, in which `make test`
-ran `signoff run signoff/bucs.toml` on a clean clone (the report lands in
-`build/signoff/bucs/report.json`). An earlier run of the same design gave the
-same figures, since every seed is fixed. Every figure is
-from the schematic: sg13_lv transistors, rppd and cap_cmim devices of the kit
-and the estimated wire loads of `ip/bucs_wires.spice`. The core is not drawn
-yet, so no figure comes from an extracted layout, although two rows ask for
-one. Amplitudes are at the `rfin` pin.
+The figures below come from the CI run of commit cbc4421, in which `make test`
+ran `signoff run signoff/bucs.toml` on a clean clone with an empty HOME (the
+report lands in `build/signoff/bucs/report.json`). Every seed is fixed. Every
+figure is from the schematic: sg13_lv transistors, rppd, rhigh and cap_cmim
+devices of the kit and the estimated wire loads of `ip/bucs_wires.spice`. The
+core is not drawn yet, so no figure comes from an extracted layout, although
+two rows ask for one. Amplitudes are at the `rfin` pin.
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| thr_trimmed, 5 samples each (mV) | 20 to 31 | 25.98 to 27.21 | 29.22 to 31.31, **not met** | 28.03 to 30.30 |
-| thr_sigma, 20 samples (mV) | at most 6 | 3.70 (mean 26.86) | | |
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.81 to 27.06 | 25.75 to 26.75 | 25.75 to 28.25 |
+| thr_sigma, 20 samples (mV) | at most 6 | 3.52 (mean 26.77) | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
-| detect (us) | at most 1 | 0.155 | 0.190 | 0.132 |
-| release (us) | at most 5 | 0.401 | 0.503 | 0.340 |
-| settle (us) | at most 10 | 2.18 | 2.57 | 1.85 |
-| active (uW) | at most 420 at tt | 277.7 | | |
-| standby (nW) | at most 30 at tt | 3.38 | | 83.4 (stretch row, at most 300) |
+| detect (us) | at most 1 | 0.155 | 0.187 | 0.131 |
+| release (us) | at most 5 | 0.400 | 0.505 | 0.338 |
+| settle (us) | at most 10 | 2.54 | 3.24 | 2.11 |
+| active (uW) | at most 420 at tt | 277.5 | | |
+| standby (nW) | at most 30 at tt | 3.11 | | 82.6 (stretch row, at most 300) |
 | receive_typical and receive (bit errors) | 0 | 0 | 0 | 0 |
-| replica_stability (deg) | at least 60 | 96.2 | 107.4 | 93.7 |
-| rest_unique, 5 samples each (latched dies) | 0 | 0 | 0 | 0 |
+| replica_stability (deg) | at least 60 | 101.6 | 107.5 | 102.3 |
+| rest_unique, 5 samples (latched dies) | 0 | 0 | | |
+| recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
 
-The run's verdict is SIGNOFF OPEN: thr_trimmed misses its limit at the slow
-corner on one mismatch sample, and the rows of the model, the trim logic and
-its flow have no bench yet. Each stands in `signoff/pending` with its reason.
-Note also that near threshold the buffer's `y` does not yet swing to ground,
-so the BS-aid does not fire there and the threshold is set by the main
-amplifier, the buffer and the integrator alone (see `doc/failures.rst`).
-The design failures met so far are in `doc/failures.rst`, the recorded runs in
-`doc/records.rst` and the CPU record in `doc/cpu.rst`.
+The run's verdict is SIGNOFF OPEN: every transistor row is met at every
+corner, and the rows of the model, the trim logic and its flow have no bench
+yet. Each stands in `signoff/pending` with its reason. At tt two samples read
+24.81 mV, just under the 25 mV reference tone that the walk left undetected.
+The walk and the bisection convert pin amplitudes to source amplitudes with
+input-gain runs at different codes, and the bisection leaves 0.375 mV, so a
+die whose threshold lies just above 25 mV can read just below it. Thirty mismatch samples at
+the slow corner read 25.19 to 27.81 mV (`make mismatch-slow`).
+
+The trimmed threshold still misses 20 to 31 mV at two crossings that no
+locked corner visits, fast and cold (31.94 mV) and slow and hot (19.19 mV),
+with nominal devices (`make crossings`). They are listed in `signoff/pending`
+under `crossing_threshold`, and `doc/threshold.rst` explains why. The whole
+run took 104.1 core-minutes (`doc/cpu.rst`). The design failures met so far are
+in `doc/failures.rst`, the recorded runs in `doc/records.rst` and the review
+findings in `doc/design_review.rst`.
 
 ## Ports
 
