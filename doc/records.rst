@@ -531,5 +531,6 @@ tt, slow and fast (nominal devices) in about a quarter less time.
 A maximum step of 1 ns on the OOK run was tried and dropped. It cut the
 run by a third and moved the ``dout`` and ``cd`` edges by at most 6 ns, but
 the flip-flop's ``q`` at tt followed ``dout`` down at 13.47 us between two
-clock edges, so the step stays at 100 ps. ``doc/cpu.rst`` holds the record
-of the run that followed these changes.
+clock edges, so the step stays at 100 ps. The trim bench's corner bracket
+then became 23 to 31 mV in four steps. ``doc/cpu.rst`` holds the record of
+the run that followed these changes (commit cbc4421, 104.1 core-minutes).
