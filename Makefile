@@ -4,13 +4,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Longest first, so that a machine with few cores finishes soonest
 BENCHES := ook trim timing quiet settle ramp power standby loop
 
-.PHONY: all typical test unit signoff drift exit-tone near-threshold mismatch-slow clean
+.PHONY: all typical test unit signoff layout layout-png drift exit-tone near-threshold mismatch-slow clean
 
 all: typical
 
 # Run every bench once at the typical corner, one run per core, and print
 # one table of their figures
-typical:
+typical: layout
 	rm -rf build/typical
 	@$(MAKE) --no-print-directory -j$(shell nproc) $(BENCHES:%=build/typical/tt_%/run.log)
 	@tclsh scripts/crossings.tcl build/typical tt "$(BENCHES)"
@@ -27,13 +27,35 @@ build/typical/tt_%/run.log:
 		echo $$status > build/typical/tt_$*/status; \
 		echo "== $* ended with status $$status"
 
+# Drawn core, from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+# Couplings kept in the simulated extraction: the nets that move at the
+# carrier or at a decision
+DYNAMIC_NETS := rfin g b o doutb en enb xamp_ph xamp_nf
+
+layout: build/extracted/bucs_core_lumped.spice
+
+build/gds/bucs_core.gds: layout/bucs_core.py
+	klayout -zz -r layout/bucs_core.py
+
+build/extracted/bucs_core_lumped.spice: build/gds/bucs_core.gds scripts/lump.tcl
+	rm -f $@
+	$(SIGNOFF) extract layout/extract.toml bucs_core
+	tclsh scripts/lump.tcl build/extracted/bucs_core.spice $@ vss $(DYNAMIC_NETS)
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -r layout/png.py
+
 # The check that CI runs
 test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -42,20 +64,20 @@ signoff:
 	done
 
 # Trimmed threshold drift at the typical process with the code held (recorded, not gated)
-drift:
+drift: layout
 	$(SIGNOFF) sim signoff/bucs.toml trim --corner tt --samples 0 --at vdd=1.08,1.32 --out build/drift_vdd
 	$(SIGNOFF) sim signoff/bucs.toml trim --corner tt --samples 0 --at temp=-20,85 --out build/drift_temp
 
 # Standby exit with the 25 mV reference tone already on (recorded, not gated)
-exit-tone:
+exit-tone: layout
 	$(SIGNOFF) sim signoff/bucs.toml exit_tone --corner tt --out build/exit_tone
 
 # Carrier 1 mV above the die's threshold at tt and slow (recorded, not gated)
-near-threshold:
+near-threshold: layout
 	$(SIGNOFF) sim signoff/bucs.toml near --corner tt,slow --samples 0 --out build/near
 
 # Thirty mismatch samples of the trimmed threshold at the slow corner (recorded, not gated)
-mismatch-slow:
+mismatch-slow: layout
 	$(SIGNOFF) sim signoff/bucs.toml trim --corner slow --samples 30 --out build/mismatch_slow
 
 clean:
@@ -73,7 +95,7 @@ crossing_corner = $(patsubst %_$(call crossing_bench,$1),%,$1)
 .PHONY: crossings crossing-runs
 
 # Start from an empty folder, since the circuits change between runs
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	@$(MAKE) --no-print-directory -j$(shell nproc) crossing-runs
 	@tclsh scripts/crossings.tcl build/crossings "$(CROSSING_CORNERS)" "$(CROSSING_BENCHES)"

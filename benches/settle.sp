@@ -37,7 +37,15 @@ foreach start low high bias
     alterparam held_start=$supply
     reset
   end
-  tran 100p 11u 0 1n uic
+  * Only the start from low skips the operating point. The others solve it
+  * with the start nodes held, because under uic the inner plate node of
+  * each cap_cmim (behind its 55 mohm) starts at 0 V and drags vh, vl and g
+  * towards it in the first step.
+  if $run eq 0
+    tran 100p 11u 0 1n uic
+  else
+    tran 100p 11u 0 1n
+  end
 
   * keep the supply and the rest point for the later starts
   if $run eq 0

@@ -290,3 +290,10 @@ the three corners, and the charge kick on ``vh`` and ``vl`` when ``doutb``
 switches. It also asked for a bound on R times (Cfb plus Cg) so that the
 settle chain fits in 10 us at the slow corner. R is 25 kohm and Cfb 2 pF,
 about 60 ns, well under the 0.5 us it derived.
+
+After the core was drawn, the rest-state uniqueness that the reviewer found
+on paper failed on the extracted core at the slow corner under mismatch, and
+B went from 4 to 3 mV (``doc/failures.rst``, "Latched at the slow corner on
+the extracted core"). AR5's 4 mV is therefore no longer the design value.
+The drawn core is a layout of the reviewed circuit, with its reference halves
+re-centred and B changed, and was not reviewed again.

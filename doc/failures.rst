@@ -128,3 +128,73 @@ corners. At fast and cold (ff, 1.32 V, -20 C) and slow and hot (ss, 1.08 V,
 85 C) they add, and the trimmed threshold read 31.94 and 19.19 mV
 (``make crossings``). Neither is fixed yet; both stand in
 ``signoff/pending`` under ``crossing_threshold``.
+
+Drawn core
+----------
+
+The first draw of the core, checked with ``signoff run`` on its DRC, LVS and
+extraction, met these failures.
+
+- **Ladder bottom on the BS-aid's net.** LVS found the schematic nets ``t``
+  and ``b`` unmatched. The ladder's bottom node is called ``b`` inside
+  ``bucs_ladder``, and the layout's net table had given it the same track as
+  the core's ``b``, the BS-aid output that biases ``g``. The ladder's bottom
+  now has a track of its own (``bot``).
+- **Short pieces beside full strips.** The 6.87 um and 16.115 um pieces that
+  complete R_top and R_bot had their head contacts 0.17 um from the SalBlock
+  of the full strip beside them (Sal.e, Rppd.c). They now sit 0.6 um further
+  out than the row's 1.3 um pitch. The same rule moved the reference strips
+  to a 2.5 um pitch, where rhigh and rppd meet.
+- **Generated buried layer in the BS-aid's well.** The rule deck grows
+  nBuLay inside every NWell wider than 3 um. In the BS-aid's 4 um well, that
+  layer and the tap's own nBuLay left a 0.74 um sliver (NBL.a). The well is
+  now 2 um wide.
+- **Dummy strips tied through the substrate.** The ladder's end dummies had
+  both heads on substrate taps only, which LVS treats as open. Each is now on
+  a metal column to ``vss``.
+- **Cfb's bottom plate on ``g``.** With ``g`` on the Metal5 plate, the
+  extraction gave ``g`` 44 fF to ``vss`` and 8 fF to ``o``, and the trim bench
+  at tt moved from code 16 (schematic) to code 12. ``g`` is now the top
+  plate, the bias resistor sits beside Cfb, the MOS rows keep their gate bars
+  within 1 um of the bus, and ``g``'s track runs between the two supply
+  tracks. ``g`` now has 14 fF to ``vss`` and 5.5 fF to ``o``.
+- **Run time with every coupling.** The power bench took 68.7 s with
+  Magic's netlist, against 6.9 s on the schematic (tt), because of its 1,700
+  coupling capacitors. With every coupling moved to ground it took 9.2 s, and
+  keeping the couplings of the nets that move (``rfin``, ``g``, ``b``, ``o``,
+  ``doutb``, ``en``, ``enb`` and the main amplifier's inner nodes) cost only
+  0.4 s more. ``scripts/lump.tcl`` makes that netlist from Magic's, and
+  merges each device's fingers into one instance with ``ng`` as in the
+  schematic, so that each device draws one mismatch sample.
+
+Start states under uic
+----------------------
+
+Under ``uic`` the inner plate node of each cap_cmim, behind the model's
+55 mohm, starts at 0 V. In the standby-exit decks this pulled ``vh``, ``vl``
+and ``g`` from their ``.ic`` values to nearly 0 V in the first step, so the
+start from the supply and the start from the detected state did not begin
+where they claimed. Only the start from 0 V uses ``uic`` now. The other
+starts solve the operating point with the start nodes held.
+
+Latched at the slow corner on the extracted core
+------------------------------------------------
+
+With B = 4 mV, two of the five mismatch samples of the trim bench at the slow
+corner stayed latched from the detected state with no carrier (``signoff sim
+signoff/bucs.toml trim --corner slow --samples 5``, extracted core). One such
+sample held ``g`` at ``vh`` (0.503 V) for the whole 2 us with ``cd`` high.
+The extraction adds about 4 mV of overdrive at ``g`` at 433.92 MHz. The trim
+takes that from the static rest distance, which at the slow corner then lies
+within B of the main amplifier's trip, so ``vh`` sits above it. B is now
+3 mV. The same five samples read the same trimmed thresholds and none is
+latched. With B = 2 mV none was latched either, but the near-threshold
+bench gave three ``dout`` edges at the slow corner.
+
+Two problems stay open and are listed in ``signoff/pending``. At ss, 1.08 V,
+85 C, a crossing that no locked corner visits, the nominal die is still
+latched with B = 3 mV (``crossing_rest``). A carrier 1 mV above the
+threshold gives three ``dout`` edges in 5 us at the slow corner with B = 3 mV
+(``near_threshold_slow``). The real fix is less overdrive at 433.92 MHz, that
+is, less load on ``o`` or a faster main amplifier, which leaves the trim a
+larger static rest distance. It is not built.

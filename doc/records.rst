@@ -1,11 +1,58 @@
 Recorded runs
 =============
 
-These runs are made outside CI with the make targets named below. Every figure
-comes from the schematic (transistors with estimated wire loads) and is the
-amplitude at the ``rfin`` pin. Runs without mismatch use nominal devices. The
-runs of this page, except the first build's, were made on the circuit of
-commit 1fb20b2.
+These runs are made outside CI with the make targets named below. Every
+figure is the amplitude at the ``rfin`` pin, and runs without mismatch use
+nominal devices. The first section compares the extracted core with the
+schematic. The other sections, except the first build's, were made on the
+schematic of commit 1fb20b2 (transistors with estimated wire loads), before
+the core was drawn.
+
+Extracted core against the schematic
+------------------------------------
+
+Each figure below comes from ``signoff sim signoff/bucs.toml BENCH --corner
+tt --samples 0`` on the work tree, with the core simulated from its
+extraction (``make layout``) or, with ``--schematic``, from
+``ip/bucs_core.spice``. The buffer and the integrator are schematics in
+both. The drawn core first had the reference halves of the schematic
+(17.2 um and 23.4 um of rppd beside the rhigh).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Gain rfin to g
+     - Trimmed code
+     - Trimmed threshold (mV)
+     - Mid-code ramp threshold (mV)
+   * - schematic, first reference halves
+     - 0.821
+     - 16
+     - 26.31
+     - 26.95
+   * - extracted, first reference halves
+     - 0.817
+     - 13
+     - 25.19
+     - 32.21
+   * - extracted, reference halves of 21.48 um and 19.12 um
+     - 0.824
+     - 16
+     - 25.94
+     - 26.78
+
+The extraction raised the untrimmed threshold by 5.3 mV, ten times the trim
+bench's 0.5 mV bisection step, and moved the typical die three codes down.
+The extraction adds about 14 fF on ``o`` (5.5 fF of it to ``g``, mostly
+between the fingers of the main amplifier), which slows ``o``'s slew at
+433.92 MHz. Moving 1.1 kohm from the lower reference half to the upper one
+lowered the rest distance by three codes and put the typical die back on
+the mid code. The trimmed threshold moves less, because the trim takes out
+most of the shift. At the slow corner the extracted core reads 27.25 to
+29.25 mV over the five mismatch samples of the CI configuration (first
+reference halves, ``signoff run signoff/bucs.toml`` on the work tree),
+where the schematic read 25.75 to 26.75 mV.
 
 Trimmed threshold over 30 mismatch samples
 ------------------------------------------

@@ -6,5 +6,5 @@
 xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 en enb vdd vss bucs_core
 xbuffer o ob en enb vdd vss bucs_buffer
 xinteg ob dout doutb cd en enb vdd vss bucs_integ
-xwires g b o ob doutb vh vl vm dout cd vss bucs_wires
+xwires o ob doutb dout cd vss bucs_wires
 .ends bucs_top

@@ -12,60 +12,106 @@ xnmos out in bottom vss sg13_lv_nmos w=2u l=0.5u ng=1
 xfooter bottom vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 .ends bucs_replica
 
+* Ladder unit resistor
+* One strip of the drawn row: 19.19 um of 1 um wide rppd is 5 kohm at tt
+* (256.9 ohm/um plus 70 ohm of heads). Every ladder resistor is a series of
+* these, so the layout's units match and LVS merges them as drawn.
+.subckt bucs_ru a b vss
+xr a b vss rppd w=1u l=19.19u
+.ends bucs_ru
+
+* Series groups of units
+.subckt bucs_ru2 a b vss
+x1 a m vss bucs_ru
+x2 m b vss bucs_ru
+.ends bucs_ru2
+
+.subckt bucs_ru4 a b vss
+x1 a m vss bucs_ru2
+x2 m b vss bucs_ru2
+.ends bucs_ru4
+
+.subckt bucs_ru8 a b vss
+x1 a m vss bucs_ru4
+x2 m b vss bucs_ru4
+.ends bucs_ru8
+
+.subckt bucs_ru16 a b vss
+x1 a m vss bucs_ru8
+x2 m b vss bucs_ru8
+.ends bucs_ru16
+
 * Resistor ladder with code switches and decoupling
 * Unit Ru is 5 kohm of 1 um wide rppd (256.9 ohm/um plus 70 ohm of heads at
 * tt). The code string carries I1 = 0.2 uA at tt, so a code step is
 * I1*Ru = 1.0 mV at g. vl, the rest bias, lies about 15 mV below the
 * replica's trip at the mid code, and vh, the detected bias, sits
-* B = I1*20 kohm = 4 mV above it, so both lie below the main amplifier's trip
-* and the rest state is the only one without a carrier. The reference halves
-* take the other 2.8 uA. The rest distance vm - vl follows the current out of
-* the bottom of the string (about 7 kohm times I_bottom), which sets how it
-* moves with supply, temperature and process.
+* B = I1*15 kohm = 3 mV above it, so both lie below the main amplifier's trip
+* and the rest state is the only one without a carrier. With 4 mV, two of
+* five mismatch samples of the extracted core stayed latched at the slow
+* corner. The reference halves take the other 2.8 uA. The rest distance
+* vm - vl follows the current out of the bottom of the string (about 7 kohm
+* times I_bottom), which sets how it moves with supply, temperature and
+* process.
 .subckt bucs_ladder vh vl vm code0 code1 code2 code3 code4 enb vdd vss
 
 * supply cut
 * 2u keeps its on-resistance (about 0.9 kohm) under 0.5% of R_top
 xcut top enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* 196.8 kohm, with the cut it sets 3 uA
-xrtop top t vss rppd w=1u l=765.655u
+* 196.8 kohm, with the cut it sets 3 uA: 39 units and a 1.8 kohm head piece
+xrtopx top rt0 vss rppd w=1u l=6.87u
+xrtop16a rt0 rt1 vss bucs_ru16
+xrtop16b rt1 rt2 vss bucs_ru16
+xrtop4 rt2 rt3 vss bucs_ru4
+xrtop2 rt3 rt4 vss bucs_ru2
+xrtop1 rt4 t vss bucs_ru
 
 * Bottom current limiter
-* 154 kohm in series with a copy of the replica's n-device, gate at vm. At
-* tt the copy is in triode and the resistor sets 2.8 uA. Where the replica's
-* current falls (ss process, low supply) the copy saturates and cuts the
-* bottom current, so the rest distance shrinks where the buffer and
-* integrator need more overdrive. L = 4u keeps its mismatch near 2 mV.
-xrbot b cb vss rppd w=1u l=600u
+* 154 kohm (30 units and a 4.2 kohm tail piece) in series with a copy of
+* the replica's n-device, gate at vm. At tt the copy is in triode and the
+* resistor sets 2.8 uA. Where the replica's current falls (ss process, low
+* supply) the copy saturates and cuts the bottom current, so the rest
+* distance shrinks where the buffer and integrator need more overdrive.
+* L = 4u keeps its mismatch near 2 mV.
+xrbot16 b rb0 vss bucs_ru16
+xrbot8 rb0 rb1 vss bucs_ru8
+xrbot4 rb1 rb2 vss bucs_ru4
+xrbot2 rb2 rb3 vss bucs_ru2
+xrbotx rb3 cb vss rppd w=1u l=16.115u
 xcopy cb vm vss vss sg13_lv_nmos w=1u l=4u
 
 * Reference string, midpoint held by the replica
 * Half of each half is rhigh, whose -0.23 %/K gives the rest distance a
 * negative temperature coefficient against the detector's slowing when hot.
-* The lower half is 1.6 kohm longer than the upper, which centres the
-* 25 mV threshold on the mid code.
-xrefup t tm vss rppd w=1u l=17.2u
+* The upper half is 0.6 kohm longer than the lower, which centres the
+* 25 mV threshold on the mid code of the extracted core. The extraction's
+* load on g and o raises the threshold by 5 mV at the pin, so the schematic
+* alone trims about three codes higher.
+xrefup t tm vss rppd w=1u l=21.48u
 xrefuph tm vm vss rhigh w=1u l=3.845u
 xrefdownh vm bm vss rhigh w=1u l=3.845u
-xrefdown bm b vss rppd w=1u l=23.4u
+xrefdown bm b vss rppd w=1u l=19.12u
 
 * upper code segments, 16 Ru down to 1 Ru
-xru4 t u3 vss rppd w=1u l=311.133u
-xru3 u3 u2 vss rppd w=1u l=155.430u
-xru2 u2 u1 vss rppd w=1u l=77.579u
-xru1 u1 u0 vss rppd w=1u l=38.653u
-xru0 u0 u0x vss rppd w=1u l=19.190u
+xru4 t u3 vss bucs_ru16
+xru3 u3 u2 vss bucs_ru8
+xru2 u2 u1 vss bucs_ru4
+xru1 u1 u0 vss bucs_ru2
+xru0 u0 u0x vss bucs_ru
 
-* spread resistor Rs, 140 kohm, with vh tapped 20 kohm above vl
-xrsupper u0x vh vss rppd w=1u l=467.1u
-xrslower vh vl vss rppd w=1u l=77.6u
+* spread resistor Rs, 28 units, with vh tapped 3 units above vl
+xrsupper16 u0x rs0 vss bucs_ru16
+xrsupper8 rs0 rs1 vss bucs_ru8
+xrsupper1 rs1 vh vss bucs_ru
+xrslower2 vh rs2 vss bucs_ru2
+xrslower1 rs2 vl vss bucs_ru
 
 * lower code segments, 1 Ru up to 16 Ru
-xrl0 vl l1 vss rppd w=1u l=19.190u
-xrl1 l1 l2 vss rppd w=1u l=38.653u
-xrl2 l2 l3 vss rppd w=1u l=77.579u
-xrl3 l3 l4 vss rppd w=1u l=155.430u
-xrl4 l4 b vss rppd w=1u l=311.133u
+xrl0 vl l1 vss bucs_ru
+xrl1 l1 l2 vss bucs_ru2
+xrl2 l2 l3 vss bucs_ru4
+xrl3 l3 l4 vss bucs_ru8
+xrl4 l4 b vss bucs_ru16
 
 * Segment switches, all one size so their on-resistance cancels between the
 * upper and lower strings. They sit near mid-rail with the gate at vdd and

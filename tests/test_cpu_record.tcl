@@ -34,6 +34,16 @@ test print-1.1 {the table sums each bench and the run} -body {
         [regexp {all benches\n     -\n     -\n     - 6.5} $text]
 } -result {1 1 1}
 
+test collect-1.2 {two configurations name each bench after its own} -body {
+    set core [file join $work bucs_core]
+    Log $core coresettle tt post.log "sim_s = 28\n"
+    cpu::collect [list $run $core]
+} -result {{run settle} 30.5 {run trim} {240 120} {bucs_core coresettle} 28}
+
+test collect-2.3 {a second folder without logs fails} -body {
+    cpu::collect [list $run [file join $work empty]]
+} -returnCodes error -match glob -result {no command or post logs under *empty}
+
 test collect-2.1 {a log without sim_s fails} -body {
     set broken [file join $work broken]
     Log $broken ook tt command.log "bit_errors = 0\n"

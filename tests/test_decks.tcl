@@ -10,6 +10,7 @@ lappend auto_path [file join $here .. scripts]
 package require bucs::bench
 set benches [file join $here .. benches]
 set fixtures [file join $here fixtures]
+set cases [file join $here cases]
 set work [makeDirectory decks]
 
 # Keep any user start-up file out of the runs
@@ -32,14 +33,17 @@ proc Spit {path text} {
 }
 
 # Run a bench deck in a folder of its own, with stand-ins in place of the
-# macro, the generator and the kit's cells, and the given parameters in
-# place of the corner. Return the figures, then fail on any ngspice error.
-proc Figures {deck tag parameters {top standin_top.spice}} {
-    global benches fixtures work
+# macro, the core, the buffer, the generator and the kit's cells, and the
+# given parameters in place of the corner. Return the figures, then fail on
+# any ngspice error.
+proc Figures {deck tag parameters {top standin_top.spice} {core standin_core.spice}} {
+    global benches fixtures cases work
     set folder [file join $work $tag]
     file mkdir $folder
     set map [list \
         {$ROOT/ip/bucs_top.spice} [file join $fixtures $top] \
+        {$ROOT/ip/bucs_core.spice} [file join $cases $core] \
+        {$ROOT/ip/bucs_buffer.spice} [file join $cases standin_buffer.spice] \
         {$ROOT/ip/bucs_vgen.spice} [file join $fixtures standin_loop.spice] \
         {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice} \
         [file join $fixtures standin_cells.spice]]
@@ -123,6 +127,70 @@ test settle-2.1 {a macro without vh fails} -setup {
 } -body {
     Figures settle no_vh $slowGate [file join $work no_vh.spice]
 } -returnCodes error -result {ngspice failed on no_vh: child process exited abnormally}
+
+# coresettle
+
+# Settling time in us of g in the detected start of the core alone. g starts
+# at vh_final and heads back for it from the en edge until doutb rises, when
+# the release node has charged half-way through 300 kohm and 1 pF, and only
+# then charges towards its final value.
+proc Released {high final tau} {
+    set step 0.2005e-6
+    set release [expr {300e3 * 1e-12 * log(2)}]
+    set level [expr {$high * exp(-$step / $tau)}]
+    set level [expr {$high - ($high - $level) * exp(-$release / $tau)}]
+    return [expr {($step - 0.2e-6 + $release + $tau * log(abs($level - $final) / 1e-3)) * 1e6}]
+}
+
+# g far below vh, so the detected start is worst
+set slowRelease [dict merge $loads {
+    vh_final 1.0 vl_final 0.9 vm_final 0.95 g_final 0.1
+    vh_tau 100n vl_tau 150n g_tau 300n}]
+
+test coresettle-1.1 {g slowest towards mid-rail, and the worst is the start from low} -body {
+    set figures [Figures coresettle gate $slowGate]
+    lmap name {settle_low_us settle_high_us settle_detected_us settle_us} {dict get $figures $name}
+} -match within -result [list \
+    [list 0.002 [Settle 0 0.58 300e-9]] \
+    [list 0.002 [Settle 1.2 0.58 300e-9]] \
+    [list 0.002 [Released 0.62 0.58 300e-9]] \
+    [list 0.002 [Settle 0 0.58 300e-9]]]
+
+test coresettle-1.2 {vh slowest, and the worst is the start from high} -body {
+    set figures [Figures coresettle high $slowHigh]
+    lmap name {settle_low_us settle_high_us settle_detected_us settle_us} {dict get $figures $name}
+} -match within -result [list \
+    [list 0.002 [Settle 0 0.12 300e-9]] \
+    [list 0.002 [Settle 1.2 0.12 300e-9]] \
+    [list 0.002 [Settle 0.12 0.12 300e-9]] \
+    [list 0.002 [Settle 1.2 0.12 300e-9]]]
+
+test coresettle-1.3 {doutb held low after the en edge makes the detected start worst} -body {
+    set figures [Figures coresettle release $slowRelease]
+    lmap name {settle_low_us settle_high_us settle_detected_us settle_us} {dict get $figures $name}
+} -match within -result [list \
+    [list 0.002 [Settle 0 0.1 300e-9]] \
+    [list 0.002 [Settle 1.2 0.1 300e-9]] \
+    [list 0.002 [Released 1.0 0.1 300e-9]] \
+    [list 0.002 [Released 1.0 0.1 300e-9]]]
+
+# A 3 mV ring at 2 MHz in series with g last leaves the 1 mV band asin(1/3)
+# of a cycle before the end of the 11 us run.
+test coresettle-2.1 {a g that rings to the end reads the whole run, over the limit} -setup {
+    set core [Slurp [file join $cases standin_core.spice]]
+    Spit [file join $work ringing.spice] [string map [list \
+        "rg tg g 1k" "rg tg inner 1k\nbring g inner v = 3m*v(on)*sin(2*3.14159265*2e6*time)" \
+        "cg g vss" "cg inner vss"] $core]
+} -body {
+    dict get [Figures coresettle ringing $slowGate standin_top.spice [file join $work ringing.spice]] settle_us
+} -match within -result [list [list 0.005 [expr {11 - asin(1 / 3.0) / (2 * acos(-1) * 2) - 0.2}]]]
+
+test coresettle-2.2 {a core without vh fails} -setup {
+    set core [Slurp [file join $cases standin_core.spice]]
+    Spit [file join $work core_no_vh.spice] [string map {"rvh tvh vh" "rvh tvh vhx" "cvh vh" "cvh vhx"} $core]
+} -body {
+    Figures coresettle core_no_vh $slowGate standin_top.spice [file join $work core_no_vh.spice]
+} -returnCodes error -result {ngspice failed on core_no_vh: child process exited abnormally}
 
 # power and standby
 

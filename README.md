@@ -8,7 +8,7 @@ at `rfin` after trim) produces no output activity. The threshold comes from a
 bistability amplifier: a CMOS inverter held at one of two bias points by a
 BS-aid feedback inverter that runs between the rails `vh` and `vl` of a replica
 generator. The core rests at `vl`, below the main amplifier's trip, and the
-BS-aid steps it 4 mV up to `vh` once `dout` rises, so a detected carrier is
+BS-aid steps it 3 mV up to `vh` once `dout` rises, so a detected carrier is
 held with hysteresis. A 5-bit code shifts `vh` and `vl` together
 to trim out the offset between the replica and the main amplifier. The macro
 runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
@@ -28,6 +28,19 @@ runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
 The rest distance `vm - vl` is shaped so that it falls where the buffer and
 integrator slow down (ss process, low supply), which holds the trimmed
 threshold at the locked corners. `doc/threshold.rst` has the analysis.
+
+![Layout of the drawn core](doc/layout.png)
+
+The core (main amplifier, BS-aid, generator with its ladder, switches and
+decoupling, Cfb and R) is one drawn cell, 43,961 um2, made by
+`layout/bucs_core.py` from the kit's PCells (`make layout`; the picture comes
+from `make layout-png`). From left to right it holds the decoupling MIMs of
+`vh` and `vl` and then Cfb, over a bus with one Metal2 track a net. Next come
+the MOS rows, with p-devices above the bus and n-devices below it. In each row
+the main amplifier's devices are split in two halves around the replica's,
+with the same finger and orientation and a dummy at each end. Then come the
+ladder's 161 rppd strips in two matched rows with dummies at their ends, and
+the ten 30 um code switches. The buffer and the integrator stay schematics.
 
 ## Results
 
@@ -87,7 +100,8 @@ Both outputs are low at rest and in standby.
 ## Getting started
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Tcl 8.6 with tcllib, GNU make, and `signoff`, the sign-off command
+`$PDK_ROOT`, KLayout with the kit's PCells, Tcl 8.6 with tcllib, GNU make, and
+`signoff`, the sign-off command
 that judges every row of the specification. `signoff` ends its report with a
 verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the list of open items in `signoff/pending`.
@@ -98,6 +112,8 @@ Two commands do all the set-up:
 |---|---|
 | `make` | runs every bench once at the typical corner, one run per core, and prints one table of their figures |
 | `make test` | the check that CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the core into `build/gds/bucs_core.gds`, extracts it with Magic through `signoff extract`, and writes the netlist that the benches simulate (`build/extracted/bucs_core_lumped.spice`) |
+| `make layout-png` | redraws `doc/layout.png` from the GDS |
 
 The longer runs are make targets whose results are recorded in
 `doc/records.rst`, not gated:
@@ -118,8 +134,9 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block, the top level and the estimated wire loads |
+| `layout/` | the core's layout script, its picture script, and the configuration that extracts it |
 | `benches/` | the benches: plain ngspice decks on a shared stimulus (`stimulus.spice`), and Tcl scripts for the benches that trim or search |
-| `scripts/` | the bench plumbing (`bench.tcl`) and the measurement procedures (`measure.tcl`) |
-| `signoff/` | the sign-off configuration, the locked limits, the open items and, in `crossings/`, the crossing corners |
+| `scripts/` | the bench plumbing (`bench.tcl`), the measurement procedures (`measure.tcl`) and the reduction of the extracted netlist (`lump.tcl`) |
+| `signoff/` | the sign-off configurations of the macro (`bucs.toml`) and of the drawn core (`bucs_core.toml`), the locked limits, the open items and, in `crossings/`, the crossing corners |
 | `tests/` | tests of the measurement procedures and of the decks on stand-in circuits, their input cases and the planted faults |
 | `doc/` | threshold analysis, design review, design failures, CPU record and recorded runs |
