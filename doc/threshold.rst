@@ -216,7 +216,8 @@ through its 20 kohm divider, so ``vh - vl`` fell from 29 mV to 20 mV while a
 The BS-aid is now a plain inverter between ``vh`` and ``vl`` driven from
 ``doutb``, the complement of ``dout``. It steps ``b`` from ``vl`` to ``vh``
 exactly when the detector decides, however short the buffer's pulses are. The
-step B = ``vh - vl`` (4 mV at ``g``, about 0.27 of ``D`` at the mid code)
+step B = ``vh - vl`` (4 mV at ``g`` in this analysis, 3 mV in the drawn core
+for the reason in ``doc/failures.rst``, about 0.27 of ``D`` at the mid code)
 lowers the threshold once ``dout`` rises by about 6.7 mV at the pin, taken
 from the measured 1.68 mV a code (1 mV at ``g``), so the carrier is held with
 margin and ``dout`` does not chatter. B is kept small so that the hold

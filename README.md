@@ -44,45 +44,52 @@ the ten 30 um code switches. The buffer and the integrator stay schematics.
 
 ## Results
 
-The figures below come from the CI run of commit cbc4421, in which `make test`
-ran `signoff run signoff/bucs.toml` on a clean clone with an empty HOME (the
-report lands in `build/signoff/bucs/report.json`). Every seed is fixed. Every
-figure is from the schematic: sg13_lv transistors, rppd, rhigh and cap_cmim
-devices of the kit and the estimated wire loads of `ip/bucs_wires.spice`. The
-core is not drawn yet, so no figure comes from an extracted layout, although
-two rows ask for one. Amplitudes are at the `rfin` pin.
+The figures below come from the CI run of commit 647f7b4, in which `make test`
+ran `signoff run` on both configurations on a clean clone with an empty HOME
+(the reports land in `build/signoff/bucs/report.json` and
+`build/signoff/bucs_core/report.json`). Every seed is fixed. The core is
+simulated from its extracted layout: Magic's capacitance extraction, with
+the couplings between static nets moved to ground by `scripts/lump.tcl`.
+The buffer and the integrator are schematics with the estimated wire loads
+of `ip/bucs_wires.spice`, which is why signoff marks the macro's rows "met on
+the schematic". The loop bench runs the replica and ladder from their
+schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.81 to 27.06 | 25.75 to 26.75 | 25.75 to 28.25 |
-| thr_sigma, 20 samples (mV) | at most 6 | 3.52 (mean 26.77) | | |
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.81 to 27.06 | 27.75 to 30.75 | 26.75 to 28.25 |
+| thr_sigma, 20 samples (mV) | at most 6 | 3.18 (mean 27.68) | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
-| detect (us) | at most 1 | 0.155 | 0.187 | 0.131 |
-| release (us) | at most 5 | 0.400 | 0.505 | 0.338 |
-| settle (us) | at most 10 | 2.54 | 3.24 | 2.11 |
-| active (uW) | at most 420 at tt | 277.5 | | |
+| detect (us) | at most 1 | 0.155 | 0.191 | 0.131 |
+| release (us) | at most 5 | 0.400 | 0.504 | 0.338 |
+| settle (us) | at most 10 | 3.04 | 4.09 | 2.43 |
+| active (uW) | at most 420 at tt | 279.9 | | |
 | standby (nW) | at most 30 at tt | 3.11 | | 82.6 (stretch row, at most 300) |
 | receive_typical and receive (bit errors) | 0 | 0 | 0 | 0 |
-| replica_stability (deg) | at least 60 | 101.6 | 107.5 | 102.3 |
+| replica_stability (deg), schematic of the generator | at least 60 | 105.2 | 109.8 | 105.5 |
 | rest_unique, 5 samples (latched dies) | 0 | 0 | | |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
+| core_settle, drawn core alone (us) | at most 10 | 3.03 | 6.04 | 2.25 |
 
-The run's verdict is SIGNOFF OPEN: every transistor row is met at every
-corner, and the rows of the model, the trim logic and its flow have no bench
-yet. Each stands in `signoff/pending` with its reason. At tt two samples read
-24.81 mV, just under the 25 mV reference tone that the walk left undetected.
-The walk and the bisection convert pin amplitudes to source amplitudes with
-input-gain runs at different codes, and the bisection leaves 0.375 mV, so a
-die whose threshold lies just above 25 mV can read just below it. Thirty mismatch samples at
-the slow corner read 25.19 to 27.81 mV (`make mismatch-slow`).
+The core's own configuration reads SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck (density and antenna rules are not run), an LVS match,
+and core_settle on its extraction. The macro's verdict is SIGNOFF OPEN: every
+transistor row is met at every corner, and the rows of the model, the trim
+logic and its flow have no bench yet. Each stands in `signoff/pending` with
+its reason.
 
-The trimmed threshold still misses 20 to 31 mV at two crossings that no
-locked corner visits, fast and cold (31.94 mV) and slow and hot (19.19 mV),
-with nominal devices (`make crossings`). They are listed in `signoff/pending`
-under `crossing_threshold`, and `doc/threshold.rst` explains why. The whole
-run took 104.1 core-minutes (`doc/cpu.rst`). The design failures met so far are
-in `doc/failures.rst`, the recorded runs in `doc/records.rst` and the review
-findings in `doc/design_review.rst`.
+The slow corner has the least margin, 0.25 mV under the 31 mV limit on one
+sample. The extraction raised the untrimmed threshold by 5.3 mV and the
+reference halves were re-centred for it (`doc/records.rst`). The extra
+overdrive also leaves the trimmed rest state with little static margin at
+the slow corner, so B is 3 mV. Three problems stay open in `signoff/pending`:
+the trimmed threshold misses 20 to 31 mV at two crossings that no locked
+corner visits (`crossing_threshold`), the nominal die latches at ss, 1.08 V,
+85 C (`crossing_rest`), and a carrier 1 mV above the threshold gives three
+`dout` edges at the slow corner (`near_threshold_slow`). `doc/failures.rst`
+has their causes. The whole run took 177.5 core-minutes (`doc/cpu.rst`).
+The design failures are in `doc/failures.rst`, the recorded runs in
+`doc/records.rst` and the review findings in `doc/design_review.rst`.
 
 ## Ports
 
