@@ -23,6 +23,7 @@ module bucs(rfin, en, code4, code3, code2, code1, code0, dout, cd, vdd, vss);
 
     // main amplifier and buffer
     parameter real trip = 0.559 from (0:inf);
+    parameter real offset = 0;
     parameter real gain = 35 from (0:inf);
     parameter real overdrive = 10e-3;
     parameter real buffer_trip = 0.612 from (0:inf);
@@ -79,7 +80,9 @@ module bucs(rfin, en, code4, code3, code2, code1, code0, dout, cd, vdd, vss);
 
         // The trip is shifted by the overdrive that the core and buffer
         // need at 433.92 MHz, because the stages themselves have no delay here.
-        otarget = half * (1 - tanh((V(g, vss) - trip - overdrive) * gain / span));
+        // offset is the main amplifier's trip against the replica's, for dies
+        // away from the mean.
+        otarget = half * (1 - tanh((V(g, vss) - trip - offset - overdrive) * gain / span));
         I(o, vss) <+ (V(o, vss) - otarget) / rout + cnode * ddt(V(o, vss));
         obtarget = half * (1 + tanh((buffer_trip - V(o, vss)) * buffer_gain / span));
         I(ob, vss) <+ (V(ob, vss) - obtarget) / rout + cnode * ddt(V(ob, vss));
