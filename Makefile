@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Longest first, so that a machine with few cores finishes soonest
 BENCHES := ook trim timing quiet settle ramp power standby loop
 
-.PHONY: all typical test unit signoff layout layout-png drift exit-tone near-threshold mismatch-slow clean
+.PHONY: all typical test unit signoff layout layout-png drift exit-tone near-threshold mismatch-slow model-records plots clean
 
 all: typical
 
@@ -79,6 +79,34 @@ near-threshold: layout
 # Thirty mismatch samples of the trimmed threshold at the slow corner (recorded, not gated)
 mismatch-slow: layout
 	$(SIGNOFF) sim signoff/bucs.toml trim --corner slow --samples 30 --out build/mismatch_slow
+
+# Model threshold at every code and release after a 300 mV burst, one run a
+# corner (recorded, not gated)
+MODEL_CORNERS := tt slow fast
+
+model-records: layout
+	rm -rf build/model_records
+	@$(MAKE) --no-print-directory -j3 $(MODEL_CORNERS:%=build/model_records/%/run.log)
+
+build/model_records/%/run.log:
+	@mkdir -p build/model_records
+	$(SIGNOFF) sim signoff/bucs.toml model_records --corner $* --samples 0 \
+		--out build/model_records/$* > build/model_records/$*.log 2>&1
+	mv build/model_records/$*.log $@
+
+# Datasheet plots, from the model records (make model-records), the last
+# sign-off run (make signoff) and a timing run of their own at tt
+plots: layout
+	@command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh scripts/plots.tcl codes build/plots/threshold_code.dat build/model_records
+	tclsh scripts/plots.tcl trimmed build/plots/trimmed_threshold.dat \
+		build/signoff/bucs/spec/values.csv signoff/bucs.limits.toml
+	rm -rf build/plots/timing
+	$(SIGNOFF) sim signoff/bucs.toml timing --corner tt --samples 0 --out build/plots/timing
+	tclsh scripts/plots.tcl timing build/plots/detect_release.dat build/plots/timing
+	gnuplot doc/plots/threshold_code.gp
+	gnuplot doc/plots/trimmed_threshold.gp
+	gnuplot doc/plots/detect_release.gp
 
 clean:
 	rm -rf build

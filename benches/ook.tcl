@@ -6,11 +6,11 @@ bench::main {
     set setup [bench::trimmed 0.040]
     dict with setup {}
 
-    # Leave standby, give the bias 3 us (longer than the settle bench reads at
-    # any corner), then send 1 0 1 at 100 kbit/s
+    # Leave standby, give the bias 4 us (the settle bench reads 3.4 us from a
+    # start at 0 V at the slow corner), then send 1 0 1 at 100 kbit/s
     set bits {1 0 1}
     set exit 0.2e-6
-    set first 3.2e-6
+    set first 4.2e-6
     set period 10e-6
     set edge 10e-9
     set envelope [list 0 0]

@@ -166,6 +166,24 @@ extraction, met these failures.
   0.4 s more. ``scripts/lump.tcl`` makes that netlist from Magic's, and
   merges each device's fingers into one instance with ``ng`` as in the
   schematic, so that each device draws one mismatch sample.
+- **Run time of the ladder strips.** The whole CI run took 177.5
+  core-minutes with the drawn core, which left no room in the 180 allowed
+  for the model and logic benches. A 0.3 us detect trial took 37.8 s of one
+  core at tt. With the ladder's rppd strips as ideal resistors it took
+  12.8 s, so the kit's r3 model of the 163 strips cost two thirds of the
+  run. ``scripts/lump.tcl`` now joins each run of 1 um strips whose inner
+  nodes carry only capacitance into one strip of the summed length, as LVS
+  merges them, and multiplies the strip's head resistance (the kit's
+  ``rzspec``) by the number of strips joined. One strip 45.25 um long with
+  three strips' heads read the same resistance as the three strips to five
+  digits at tt, slow and fast. The script splits each inner node's
+  capacitance between the run's ends, leaves out the four end dummies, and
+  sums parallel capacitors. The same trial then took 18 to 20 s. Over the 32
+  codes at tt, ``vh``, ``vl`` and ``vm`` of the joined netlist were within
+  0.1 uV of the full one. The kit draws rppd mismatch per unit area (60 unit
+  strips read 0.41% sigma and 60 strips 16 units long 0.11%), so one long
+  strip keeps the spread of its run, but the seeds now draw different
+  samples.
 
 Start states under uic
 ----------------------

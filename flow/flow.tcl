@@ -38,4 +38,7 @@ logic::main {
     logic::figure hold_slack_ns $hold
     logic::figure route_violations $violations
     logic::figure run_s [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    # Report the CPU time of the flow's programs, every thread counted
+    logic::figure sim_s [logic::children_seconds]
 }

@@ -83,3 +83,26 @@ proc logic::route_violations {json} {
     }
     return $count
 }
+
+# Seconds of CPU that the finished children of a process took, from the
+# text of its /proc/PID/stat (cutime and cstime) and the clock ticks a second
+proc logic::child_cpu {stat ticks} {
+    set close [string last ")" $stat]
+    if {$close < 0} {
+        error "not a process status line"
+    }
+    set fields [regexp -all -inline {\S+} [string range $stat $close+1 end]]
+    lassign [lrange $fields 13 14] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "no child times in the process status line"
+    }
+    if {![string is integer -strict $ticks] || $ticks <= 0} {
+        error "clock ticks a second must be a positive whole number, got \"$ticks\""
+    }
+    return [expr {($user + $system) / double($ticks)}]
+}
+
+# CPU seconds of every program that this script has run and waited for
+proc logic::children_seconds {} {
+    return [child_cpu [Slurp /proc/[pid]/stat] [exec getconf CLK_TCK]]
+}

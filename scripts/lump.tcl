@@ -8,6 +8,16 @@
 # 1,700 couplings of the ladder and its tracks. Parallel fingers of a MOS
 # device become one instance with ng, as in the schematic, so that the
 # device draws one mismatch sample.
+#
+# A run of 1 um rppd strips in series, whose inner nodes touch nothing but
+# capacitors, becomes one strip of the summed length, as LVS merges it. Its
+# head resistance (the kit's rzspec, 35e-6 ohm m) is multiplied by the number
+# of strips, so that it keeps the run's resistance at every corner and
+# temperature. The kit draws rppd mismatch per unit area, so the long strip
+# has the spread of the run. Each inner node's capacitance goes half to
+# either end. Dummy strips with every terminal on GROUND are left out, and
+# parallel capacitors are summed. The r3 resistors cost two thirds of a
+# run's time when every strip is simulated.
 
 proc Fail {message} {
     puts stderr "lump: $message"
@@ -55,6 +65,9 @@ set inside 0
 set seen_end 0
 set coupled 0
 set grounded 0
+set dummies 0
+set strips [dict create]
+set ports {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     set first [string index $line 0]
@@ -62,6 +75,7 @@ foreach line $lines {
         lappend [expr {$inside ? "body" : "head"}] $line
     } elseif {[lindex $words 0] eq ".subckt"} {
         set inside 1
+        set ports [lrange $words 2 end]
         lappend head $line
     } elseif {[lindex $words 0] eq ".ends"} {
         set inside 0
@@ -91,6 +105,13 @@ foreach line $lines {
         }
         set key [list {*}[lsort [list $drain $source]] $gate $bulk $model [dict get $parameters l]]
         dict lappend devices $key [list $name $drain $source $parameters]
+    } elseif {$first eq "X" && [lindex $words 4] in {rppd rhigh} && [llength $words] >= 6} {
+        lassign $words name a b bulk model
+        if {$a eq $ground && $b eq $ground && $bulk eq $ground} {
+            incr dummies
+            continue
+        }
+        dict set strips $name [list $a $b $bulk $model [Parameters [lrange $words 5 end]]]
     } elseif {$first eq "X"} {
         lappend body $line
     } else {
@@ -123,10 +144,149 @@ dict for {key fingers} $devices {
     incr merged
 }
 
+# Join series strips through inner nodes that carry only capacitors
+set head_resistance 35e-6
+set touches [dict create]
+set ends [dict create]
+foreach line $body {
+    set words [regexp -all -inline {\S+} $line]
+    if {$line eq "" || [string index $line 0] in {* C}} {continue}
+    set terminals {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {break}
+        lappend terminals $word
+    }
+    if {[string index $line 0] eq "X"} {
+        set terminals [lrange $terminals 0 end-1]
+    }
+    foreach node $terminals {dict incr touches $node}
+}
+dict for {name strip} $strips {
+    lassign $strip a b bulk
+    dict incr touches $bulk
+    foreach node [list $a $b] {dict lappend ends $node $name}
+}
+set kind [dict create]
+dict for {name strip} $strips {
+    lassign $strip a b bulk model parameters
+    dict set kind $name [list $bulk $model [dict get $parameters w] [dict get $parameters b]]
+}
+set inner [dict create]
+dict for {node names} $ends {
+    if {$node in $ports || $node eq $ground || [dict exists $touches $node] || [llength $names] != 2} {continue}
+    lassign $names one two
+    set unit [dict get $kind $one]
+    if {$one eq $two || $unit ne [dict get $kind $two] || [lrange $unit 1 3] ne {rppd 1u 0}} {continue}
+    dict set inner $node $names
+}
+
+set joined 0
+set done [dict create]
+set moved [dict create]
+dict for {name strip} $strips {
+    if {[dict exists $done $name]} {continue}
+    lassign $strip a b bulk model parameters
+
+    # Walk out from this strip to both ends of its run
+    set run [list $name]
+    dict set done $name 1
+    set outer {}
+    set passed {}
+    foreach start [list $a $b] {
+        set node $start
+        set from $name
+        while {[dict exists $inner $node]} {
+            set next [lindex [dict get $inner $node] [expr {[lindex [dict get $inner $node] 0] eq $from}]]
+            if {[dict exists $done $next]} {
+                Fail "strips $next and $from close a loop"
+            }
+            dict set done $next 1
+            lappend run $next
+            lassign [dict get $strips $next] na nb
+            lappend passed $node
+            set node [expr {$na eq $node ? $nb : $na}]
+            set from $next
+        }
+        lappend outer $node
+    }
+    set length 0
+    foreach strip_name $run {
+        set length [expr {$length + [Value [dict get [lindex [dict get $strips $strip_name] 4] l]]}]
+    }
+    set values $parameters
+    if {[llength $run] > 1} {
+        dict set values l [format %.6g $length]
+        dict set values rzspec [format %.6g [expr {[llength $run] * $head_resistance}]]
+    }
+    set line "$name [lindex $outer 0] [lindex $outer 1] $bulk $model"
+    dict for {parameter value} $values {
+        append line " $parameter=$value"
+    }
+    lappend body $line
+    foreach node $passed {
+        dict set moved $node $outer
+    }
+    incr joined [expr {[llength $run] - 1}]
+}
+
+# Sum capacitors by node pair, inner nodes split half to either end
+set capacitors [dict create]
+set order {}
+set kept_body {}
+foreach line $body {
+    if {[string index $line 0] ne "C"} {
+        lappend kept_body $line
+        continue
+    }
+    lassign $line name a b value
+    set pieces [list [list $a $b [Value $value]]]
+    foreach side {0 1} {
+        set split {}
+        foreach piece $pieces {
+            set node [lindex $piece $side]
+            if {[dict exists $moved $node]} {
+                foreach end [dict get $moved $node] {
+                    lappend split [lreplace $piece 2 2 [expr {[lindex $piece 2] / 2.0}]]
+                    lset split end $side $end
+                }
+            } else {
+                lappend split $piece
+            }
+        }
+        set pieces $split
+    }
+    foreach piece $pieces {
+        lassign $piece a b value
+        if {$a eq $b} {continue}
+        set key [lsort [list $a $b]]
+        if {![dict exists $capacitors $key]} {
+            lappend order $key
+            dict set capacitors $key [list $name 0]
+        }
+        dict set capacitors $key [list [lindex [dict get $capacitors $key] 0] [expr {[lindex [dict get $capacitors $key] 1] + $value}]]
+    }
+}
+set body $kept_body
+set summed 0
+set names [dict create]
+foreach key $order {
+    lassign [dict get $capacitors $key] name value
+    lassign $key a b
+
+    # Name the halves of one capacitor apart
+    set unique $name
+    while {[dict exists $names $unique]} {
+        set unique ${name}s[incr suffix($name)]
+    }
+    dict set names $unique 1
+    lappend body [format "%s %s %s %.6g" $unique $a $b $value]
+    incr summed
+}
+
 set file [open $output w]
 puts $file "* Generated by scripts/lump.tcl from $input; do not edit"
 puts $file [join $head \n]
 puts $file [join $body \n]
 puts $file $tail
 close $file
-puts "lump: $merged devices, $coupled capacitors kept, $grounded moved to $ground, in $output"
+puts "lump: $merged devices, $coupled capacitors kept, $grounded moved to $ground, $joined strips joined, $dummies dummies left out, $summed capacitors after summing, in $output"

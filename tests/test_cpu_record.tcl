@@ -40,6 +40,14 @@ test collect-1.2 {two configurations name each bench after its own} -body {
     cpu::collect [list $run $core]
 } -result {{run settle} 30.5 {run trim} {240 120} {bucs_core coresettle} 28}
 
+test collect-1.3 {a planted fault's rerun is named after the fault} -body {
+    set faulted [file join $work faulted]
+    Log $faulted model tt command.log "sim_s = 100\n"
+    Log [file join $faulted faults release_short run] model slow command.log "sim_s = 60\n"
+    Log [file join $faulted faults release_short run] model fast command.log "sim_s = 50\n"
+    cpu::collect $faulted
+} -result {{fault release_short} {50 60} model 100}
+
 test collect-2.3 {a second folder without logs fails} -body {
     cpu::collect [list $run [file join $work empty]]
 } -returnCodes error -match glob -result {no command or post logs under *empty}

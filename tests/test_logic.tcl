@@ -80,4 +80,32 @@ test run-1.2 {a program that passes returns its output} -setup {
     removeFile run_pass.log
 } -result {failures = 0}
 
+# child CPU time
+
+set stat {4242 (tclsh8.6) S 4200 4242 4200 0 -1 4194304 900 5000 0 0 12 3 250 75 20 0 1 0 100 1000 500}
+
+test cpu-1.1 {children's user and system ticks over the tick rate} -body {
+    logic::child_cpu $stat 100
+} -result 3.25
+
+test cpu-1.2 {the process's own times are not counted} -body {
+    logic::child_cpu [string map {" 12 3 250 75 " " 900 900 250 75 "} $stat] 100
+} -result 3.25
+
+test cpu-1.3 {a command name with spaces and parentheses is skipped whole} -body {
+    logic::child_cpu [string map {(tclsh8.6) {(a (b) c)}} $stat] 50
+} -result 6.5
+
+test cpu-1.4 {a cut status line fails} -body {
+    logic::child_cpu {4242 (tclsh8.6) S 4200 4242} 100
+} -returnCodes error -result {no child times in the process status line}
+
+test cpu-1.5 {a garbled tick rate fails} -body {
+    logic::child_cpu $stat zero
+} -returnCodes error -match glob -result {clock ticks*}
+
+test cpu-1.6 {this process's children are read from /proc} -body {
+    expr {[logic::children_seconds] >= 0}
+} -result 1
+
 cleanupTests

@@ -42,21 +42,21 @@ proc Garbled {text} {
 
 test couplings-1.1 {a coupling to a named net is kept} -body {
     Line [Lump $case g] Cw0
-} -result {Cw0 g o 2f}
+} -result {Cw0 g o 2e-15}
 
 test couplings-1.2 {a coupling between static nets goes to ground at both ends} -body {
     set text [Lump $case g]
     list [Line $text Cw1] [Line $text Cw1a] [Line $text Cw1b]
-} -result {{} {Cw1a tap vss 3f} {Cw1b vdd vss 3f}}
+} -result {{} {Cw1a tap vss 8e-15} {Cw1b vdd vss 3e-15}}
 
-test couplings-1.3 {a capacitor already to ground stays one capacitor} -body {
+test couplings-1.3 {parallel capacitors are summed under the first name} -body {
     set text [Lump $case g]
-    list [Line $text Cw2] [Line $text Cw2a]
-} -result {{Cw2 tap vss 5f} {}}
+    list [Line $text Cw2] [Line $text Cw2a] [Line $text Cw1a]
+} -result {{} {} {Cw1a tap vss 8e-15}}
 
 test couplings-1.4 {the net named second keeps its coupling too} -body {
     Line [Lump $case vdd] Cw1
-} -result {Cw1 tap vdd 3f}
+} -result {Cw1 tap vdd 3e-15}
 
 # devices
 
@@ -78,6 +78,39 @@ test devices-1.4 {resistors and floating-net ties pass unchanged} -body {
     set text [Lump $case g]
     list [Line $text X3] [Line $text Rfloat0]
 } -result {{X3 o tap vss rppd l=19.19u w=1u b=0} {Rfloat0 loose 0 1e15}}
+
+# strips
+
+set ladder [file join $here cases lump_ladder.spice]
+
+test strips-1.1 {three strips through bare inner nodes become one with three strips' heads} -body {
+    set text [Lump $ladder sw]
+    list [Line $text X1] [Line $text X2] [Line $text X3]
+} -result {{X1 top tap vss rppd l=4.525e-05 w=1u b=0 rzspec=0.000105} {} {}}
+
+test strips-1.2 {two unit strips join into 38.38 um with two strips' heads} -body {
+    Line [Lump [Garbled ".subckt pair a b vss\nX1 a mid vss rppd l=19.19u w=1u b=0\nX2 b mid vss rppd l=19.19u w=1u b=0\n.ends pair"] a] X1
+} -result {X1 a b vss rppd l=3.838e-05 w=1u b=0 rzspec=7e-05}
+
+test strips-1.3 {a node that a device or a port touches ends a run} -body {
+    set text [Lump $ladder sw]
+    set pair [Lump [Garbled ".subckt pair a mid b vss\nX1 a mid vss rppd l=19.19u w=1u b=0\nX2 mid b vss rppd l=19.19u w=1u b=0\n.ends pair"] a]
+    list [Line $text X4] [Line $text X5] [Line $pair X1] [Line $pair X2]
+} -result {{X4 tap m3 vss rppd l=19.19u w=1u b=0} {X5 m3 bottom vss rppd l=19.19u w=1u b=0} {X1 a mid vss rppd l=19.19u w=1u b=0} {X2 mid b vss rppd l=19.19u w=1u b=0}}
+
+test strips-1.4 {strips of another width stay apart} -body {
+    set text [Lump $ladder sw]
+    list [Line $text X6] [Line $text X7]
+} -result {{X6 bottom m4 vss rppd l=19.19u w=0.5u b=0} {X7 m4 vss vss rppd l=19.19u w=1u b=0}}
+
+test strips-1.5 {a dummy with every terminal on ground is left out} -body {
+    Line [Lump $ladder sw] X8
+} -result {}
+
+test strips-1.6 {an inner node's capacitance goes half to either end of the run} -body {
+    set text [Lump $ladder sw]
+    list [Line $text Cw0] [Line $text Cw0s1] [Line $text Cw2] [Line $text Cw2s1] [Line $text Cw3]
+} -result {{Cw0 top vss 1.5e-15} {Cw0s1 tap vss 1.5e-15} {Cw2 sw top 2e-15} {Cw2s1 sw tap 2e-15} {Cw3 m3 vss 1e-15}}
 
 # failures
 
@@ -104,5 +137,9 @@ test failures-1.5 {a netlist cut off before .ends fails} -body {
 test failures-1.6 {no net to keep is a usage error} -body {
     Lump $case
 } -returnCodes error -match glob -result {*usage*}
+
+test failures-1.7 {two strips that close a loop fail} -body {
+    Lump [Garbled ".subckt ring a vss\nX0 a vss vss rppd l=1u w=1u b=0\nX1 m1 m2 vss rppd l=19.19u w=1u b=0\nX2 m2 m1 vss rppd l=19.19u w=1u b=0\n.ends ring"] a
+} -returnCodes error -match glob -result {*close a loop*}
 
 cleanupTests

@@ -1,0 +1,269 @@
+# Trim search co-simulated with the model
+lappend auto_path [file join [file dirname [info script]] .. scripts]
+package require bucs::bench
+package require bucs::cosim
+
+# The settle count is the trim search bench's, which leaves the model's rails
+# the 5 us that they need after en rises. The listen window (0.5 us) is
+# longer than the model takes to detect a tone 1 mV above its threshold, and
+# the expected codes come from trials of the same length.
+namespace eval cosim {
+    variable settle 60
+    variable listen 6
+    variable period 100e-9
+    variable target 0.025
+    variable trials {}
+    variable count 0
+
+    # Die offsets in volts. At -20 mV even code 31 detects, and at -30 mV
+    # and +25 mV the die lies well outside the code range at either end.
+    variable offsets {-0.020 -0.005 0.005 0.011 -0.030 0.025}
+}
+
+# Supply, trim pins through 1 kohm from rails, and the model with an offset
+proc cosim::instance {code offset} {
+    set lines [list "vmacro vdd 0 {vdd}"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "vrail$bit rail$bit 0 $level" "rcode$bit code$bit rail$bit 1k"
+    }
+    lappend lines "venin enin 0 {vdd}" "ren en enin 1k"
+    lappend lines [model $offset]
+    return [join $lines \n]
+}
+
+proc cosim::model {offset} {
+    return [join [list \
+        "ndut rfin en code4 code3 code2 code1 code0 dout cd vdd 0 bucs_model" \
+        ".model bucs_model bucs offset=[format %.6g $offset]"] \n]
+}
+
+# Pin over source amplitude of the model from a small tone
+proc cosim::pin_ratio {header osdi} {
+    set amplitude 0.005
+    set stop 0.3e-6
+    set deck [join [list "* model input divider" $header [instance 16 0] \
+        [bench::tone [list 0 $amplitude $stop $amplitude]] [bench::options] \
+        ".control" "pre_osdi $osdi" \
+        "tran 50p $stop 0 50p" \
+        "meas tran pin_pp pp v(rfin) from=0.2u to=$stop" \
+        "meas tran source_pp pp v(source) from=0.2u to=$stop" \
+        ".endc" ".end"] \n]
+    set figures [bench::figures_of pin_ratio $deck {pin_pp source_pp}]
+    return [expr {[dict get $figures pin_pp] / [dict get $figures source_pp]}]
+}
+
+# Return 1 when the model, at rest with the code set, detects a tone of the
+# given pin amplitude within the search's listen window. The window ends
+# where the search samples cd, two clock cycles ahead of its last count,
+# and allows 4 ns for the bridges.
+proc cosim::detects {header osdi pin offset code amplitude} {
+    variable trials
+    variable count
+    variable listen
+    variable period
+    set key [format "%.6g %d %.9g" $offset $code $amplitude]
+    if {[dict exists $trials $key]} {
+        return [dict get $trials $key]
+    }
+
+    incr count
+    set level [expr {$amplitude / $pin}]
+    set stop [expr {21e-9 + ($listen - 1) * $period - 4e-9}]
+    set vdd [bench::header_vdd $header]
+    set deck [join [list "* model detect trial" $header [instance $code $offset] \
+        [bench::tone [list 0 0 20n 0 21n $level $stop $level]] [bench::options] \
+        ".control" "pre_osdi $osdi" \
+        "stop when v(cd) > [expr {0.75 * $vdd}]" \
+        "tran 50p $stop 0 50p" \
+        "meas tran cd_max max v(cd)" \
+        "echo \"trial_ok = 1\"" \
+        ".endc" ".end"] \n]
+    set figures [bench::figures_of trial_$count $deck {cd_max trial_ok}]
+    set answer [expr {[dict get $figures cd_max] > $vdd / 2.0 ? 1 : 0}]
+    dict set trials $key $answer
+    return $answer
+}
+
+proc cosim::detects_code {header osdi pin offset amplitude code} {
+    return [detects $header $osdi $pin $offset $code $amplitude]
+}
+
+# Threshold of one code at the pin. The first trial falls on the target, so
+# the estimate lies on the same side of it as that trial. The end codes get
+# a wide bracket because a die out of range leaves them far from the target,
+# and one whose rest bias detects with no carrier is taken as 0 V, as the
+# model bench records it.
+proc cosim::threshold {header osdi pin offset code} {
+    variable target
+    set command [list cosim::detects $header $osdi $pin $offset $code]
+    if {$code == 0 || $code == 31} {
+        if {[{*}$command $target] && [{*}$command 0.5e-3]} {
+            return 0.0
+        }
+        set lo 0.001
+        set hi [expr {2 * $target - $lo}]
+        set steps 6
+    } else {
+        set lo [expr {$target - 0.002}]
+        set hi [expr {$target + 0.002}]
+        set steps 5
+    }
+    return [bucs::bisect $lo $hi $steps $command]
+}
+
+# Expected code and flag of a die from the model's thresholds around the
+# crossing of the target
+proc cosim::expect {header osdi pin offset} {
+    variable target
+    set miss [cosim::first_miss [list cosim::detects_code $header $osdi $pin $offset $target]]
+
+    # Bisect the codes on both sides of the crossing
+    set thresholds {}
+    foreach code [list [expr {$miss - 1}] $miss] {
+        if {$code >= 0 && $code <= 31} {
+            dict set thresholds $code [threshold $header $osdi $pin $offset $code]
+        }
+    }
+    return [list $thresholds [cosim::expected $thresholds $target]]
+}
+
+# Build the search with the bench's counts
+proc cosim::build {dir} {
+    variable settle
+    variable listen
+    set vvp [file join $dir search.vvp]
+    set sources [list [file join $bench::root rtl bucs_trim.sv] [file join $bench::root benches cosim_search.sv]]
+    puts "bench: building $vvp"
+    flush stdout
+    if {[catch {exec iverilog -g2012 -Wall -P cosim_search.SETTLE=$settle -P cosim_search.LISTEN=$listen \
+            -s cosim_search -o $vvp {*}$sources 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    if {![file exists $vvp]} {
+        error "iverilog left no $vvp"
+    }
+    return $vvp
+}
+
+# Compile a Verilog-A file into the run folder
+proc cosim::compile {source dir} {
+    set osdi [file join $dir [file rootname [file tail $source]].osdi]
+    puts "bench: compiling $source"
+    flush stdout
+    exec openvaf $source -o $osdi 2>@1
+    if {![file exists $osdi]} {
+        error "openvaf left no $osdi"
+    }
+    return $osdi
+}
+
+# Run the search on the model with one offset and return its result
+proc cosim::search {header osdi bound vvp pin offset tag} {
+    variable settle
+    variable listen
+    variable period
+    variable target
+    set vdd [bench::header_vdd $header]
+    set half [expr {$vdd / 2.0}]
+    set codes {code4 code3 code2 code1 code0}
+    set fuses {fuse4 fuse3 fuse2 fuse1 fuse0}
+
+    # Every code of a full scan, with room to spare
+    set cycles [expr {32 * (2 * $settle + $listen + 5) + 20}]
+    set stop [expr {$cycles * $period}]
+
+    set digital {}
+    foreach name [concat $codes en tone $fuses done range] {
+        lappend digital ${name}_d
+    }
+    set lines [list "* trim search co-simulation, $tag" $header "vmacro vdd 0 {vdd}"]
+
+    lappend lines "* 10 MHz clock and a reset released between its edges"
+    lappend lines "vclock clock 0 pulse(0 {vdd} 50n 1n 1n 49n $period)"
+    lappend lines "vreset reset 0 pwl(0 0 120n 0 121n {vdd})"
+
+    lappend lines "* search in Icarus between bridges"
+    lappend lines ".model logic_in adc_bridge in_low=$half in_high=$half"
+    lappend lines ".model pin_drive dac_bridge out_low=0 out_high=$vdd t_rise=1n t_fall=1n"
+    lappend lines ".model unit_level dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n"
+    lappend lines ".model trim_search d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
+    lappend lines "ainputs \[clock reset cd\] \[clock_d reset_d cd_d\] logic_in"
+    lappend lines "asearch \[clock_d reset_d cd_d\] \[[join $digital]\] trim_search"
+    lappend lines "apins \[[join [lrange $digital 0 5]]\] \[[join [lmap name [concat $codes en] {set name ${name}_drive}]]\] pin_drive"
+    lappend lines "alevels \[[join [lrange $digital 6 end]]\] \[tone [join $fuses] done range\] unit_level"
+
+    lappend lines "* model pins through 1 kohm from the bridges"
+    foreach name [concat $codes en] {
+        lappend lines "r$name $name ${name}_drive 1k"
+    }
+    lappend lines [model $offset]
+
+    lappend lines "* reference tone while tone_on is high, and its step bound"
+    lappend lines "venvelope envelope 0 [format %.9g [expr {$target / $pin}]]"
+    lappend lines "bsource source 0 v = v(envelope)*v(tone)*sin(6.283185307*433.92e6*time)"
+    lappend lines "rsource source rfin 500"
+    lappend lines "nbound tone carrier_bound"
+    lappend lines ".model carrier_bound step_bound fine=50p coarse=5n"
+
+    lappend lines [bench::options] ".control" "pre_osdi $osdi" "pre_osdi $bound"
+    lappend lines "save v(done) v(range) [join [lmap name $fuses {format v(%s) $name}]]"
+    lappend lines "stop when v(done) > 0.9"
+    lappend lines "tran 50p $stop 0 5n"
+    lappend lines "let last = length(time) - 1" "let end_s = time\[last\]" "echo \"end_s = \$&end_s\""
+    foreach name [concat $fuses done range] {
+        lappend lines "let ${name}_end = v($name)\[last\]" "echo \"${name}_end = \$&${name}_end\""
+    }
+    lappend lines ".endc" ".end"
+
+    set log [bench::run search_$tag [join $lines \n]]
+    return [cosim::search_result [bucs::parse_figures $log]]
+}
+
+bench::main {
+    set header [bench::header]
+    set dir [bench::env DIR]
+
+    # Build the search and compile the model and the step bound
+    set vvp [cosim::build $dir]
+    set osdi [cosim::compile [file join $bench::root model bucs.va] $dir]
+    set bound [cosim::compile [file join $bench::root benches step_bound.va] $dir]
+
+    # Measure the pin's share of the source once
+    set pin [cosim::pin_ratio $header $osdi]
+    bench::figure pin_ratio $pin
+
+    set total 0
+    set unfinished 0
+    foreach offset $cosim::offsets {
+        set tag [format "%+.0fmv" [expr {$offset * 1e3}]]
+        set tag [string map {+ p - m} $tag]
+
+        # Take the expected result from the model's own thresholds
+        lassign [cosim::expect $header $osdi $pin $offset] thresholds expected
+        set curve {}
+        dict for {code value} $thresholds {
+            lappend curve [format "%d:%.3f" $code [expr {$value * 1e3}]]
+        }
+
+        # Run the search and compare
+        set result [cosim::search $header $osdi $bound $vvp $pin $offset $tag]
+        set away [cosim::code_error $result $expected]
+        incr total $away
+        if {![dict get $result finished]} {
+            incr unfinished
+        }
+        puts [format "case offset %+.1f mV: expected code %d flag %d (mV at codes %s, margin %.3f mV),\
+            got code %d flag %d, done %d at %.2f us, error %d" \
+            [expr {$offset * 1e3}] [dict get $expected code] [dict get $expected flag] [join $curve {, }] \
+            [expr {[dict get $expected margin] * 1e3}] [dict get $result code] [dict get $result flag] \
+            [dict get $result finished] [expr {[dict get $result end_s] * 1e6}] $away]
+        flush stdout
+    }
+
+    bench::figure trials $cosim::count
+    bench::figure code_error $total
+    if {$unfinished} {
+        error "$unfinished searches never raised done"
+    }
+}
