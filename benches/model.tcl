@@ -5,6 +5,7 @@ package require bucs::model
 
 namespace eval model {
     variable code 16
+    variable answers {}
     variable instance "xdut rfin en code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
 }
 
@@ -34,7 +35,7 @@ proc model::static_transfer {header code} {
     set deck [join [list "* static transfer of the core and buffer" $header [bench::netlist] [blocks $code] \
         "vgate g 0 0.5" "vsource rfin 0 0" [bench::options] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "dc vgate 0.3 0.9 0.1m" \
+        "dc vgate 0.3 0.9 0.2m" \
         "wrdata transfer.txt v(g) v(o) v(ob)" \
         ".endc" ".end"] \n]
     bench::run transfer $deck
@@ -42,27 +43,108 @@ proc model::static_transfer {header code} {
     return [model::transfer [dict get $waves v(g)] [dict get $waves v(o)] [dict get $waves v(ob)] [bench::header_vdd $header]]
 }
 
-# Ramp a tone at rfin and return the pin amplitude at which ob first reaches
-# half the supply
-proc model::ob_crossing {header code vl pin start} {
-    set vdd [bench::header_vdd $header]
-    set settle 0.15e-6
-    set length 1e-6
-    set rate 40e-3
-    set stop [expr {$settle + $length}]
-    set end [expr {$start + $rate * $length * 1e6}]
-    set deck [join [list "* tone ramp into the core and buffer" $header [bench::netlist] [blocks $code] \
-        [bench::tone [list 0 0 20n [expr {$start / $pin}] $settle [expr {$start / $pin}] $stop [expr {$end / $pin}]]] \
-        ".nodeset v(g)=$vl v(b)=$vl" [bench::options] \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save v(ob)" \
-        "tran 50p $stop 0 50p" \
-        "wrdata ramp.txt v(ob)" \
+# Drive g and then o at the carrier with the core and buffer at the point
+# where ob crosses half the supply, and split their loads
+proc model::small_signal_run {header code transfer} {
+    set frequency 433.92e6
+
+    # Print the real and imaginary parts of each source's current and of ob
+    set names {}
+    set measure {}
+    foreach run {a b} {
+        set lines {}
+        foreach {vector quantity} {vsource i(vsource) vgate i(vgate) vo i(vo) ob v(ob)} {
+            lappend names ${run}_${vector}_re ${run}_${vector}_im
+            lappend lines "let ${run}_${vector}_re = real($quantity)" "let ${run}_${vector}_im = imag($quantity)" \
+                "print ${run}_${vector}_re ${run}_${vector}_im"
+        }
+        dict set measure $run $lines
+    }
+
+    set deck [join [list "* core and buffer at the carrier" $header [bench::netlist] [blocks $code] \
+        "vgate g 0 dc [dict get $transfer pair] ac 1" "vo o 0 dc [dict get $transfer buffer_trip]" \
+        "vsource rfin 0 0" [bench::options] \
+        ".control" "set num_threads=1" \
+        "ac lin 1 $frequency $frequency" {*}[dict get $measure a] \
+        "alter @vgate\[acmag\] = 0" "alter @vo\[acmag\] = 1" \
+        "ac lin 1 $frequency $frequency" {*}[dict get $measure b] \
         ".endc" ".end"] \n]
-    bench::run ramp $deck
-    set waves [bench::waves ramp]
-    return [bucs::ramp_threshold [dict get $waves time] [dict get $waves v(ob)] [expr {$vdd / 2.0}] \
-        $settle $start [expr {$rate * 1e6}] 10e-9]
+    set figures [bench::figures_of carrier $deck $names]
+    set driven_gate {}
+    set driven_out {}
+    foreach vector {vsource vgate vo} {
+        dict set driven_gate $vector [list [dict get $figures a_${vector}_re] [dict get $figures a_${vector}_im]]
+    }
+    foreach vector {vgate vo ob} {
+        dict set driven_out $vector [list [dict get $figures b_${vector}_re] [dict get $figures b_${vector}_im]]
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+    return [model::small_signal $omega $driven_gate $driven_out [dict get $transfer buffer_gain]]
+}
+
+# Sweep o with ob held at half the supply and return the buffer's knee
+proc model::buffer_knee {header code transfer} {
+    set trip [dict get $transfer buffer_trip]
+    set span 0.12
+    set deck [join [list "* buffer drive" $header [bench::netlist] [blocks $code] \
+        "vgate g 0 dc [dict get $transfer pair]" "vo o 0 dc $trip" "vob ob 0 dc {vdd / 2}" "vsource rfin 0 0" \
+        [bench::options] \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "dc vo [expr {$trip - $span - 0.01}] [expr {$trip + $span + 0.01}] 2m" \
+        "wrdata drive.txt i(vob)" \
+        ".endc" ".end"] \n]
+    bench::run drive $deck
+    set waves [bench::waves drive]
+    return [model::knee [dict get $waves v-sweep] [dict get $waves i(vob)] $trip $span]
+}
+
+# Feed a current into b with the BS-aid at vl and return the rails' source
+proc model::rail_run {header code} {
+    set lines {}
+    foreach {name frequency} {low 1e4 middle 1e6 high 1e8} {
+        lappend lines "ac lin 1 $frequency $frequency" \
+            "let ${name}_re = real(v(b))" "let ${name}_im = imag(v(b))" "print ${name}_re ${name}_im"
+    }
+    set deck [join [list "* source impedance at b" $header [bench::netlist] [blocks $code] \
+        "iinject 0 b dc 0 ac 1" "vsource rfin 0 0" [bench::options] \
+        ".control" "set num_threads=1" {*}$lines ".endc" ".end"] \n]
+    set figures [bench::figures_of rail $deck {low_re low_im middle_re middle_im high_re high_im}]
+    set impedance {}
+    foreach name {low middle high} {
+        dict set impedance $name [list [dict get $figures ${name}_re] [dict get $figures ${name}_im]]
+    }
+    return [model::rail [dict get $impedance low] [dict get $impedance middle] [expr {2 * acos(-1) * 1e6}] \
+        [dict get $impedance high]]
+}
+
+# Hold x at slicer D's trip, sweep ob, and fit the release and discharge
+proc model::discharge_run {header level} {
+    set vdd [bench::header_vdd $header]
+    set file [open [bench::env NETLIST]]
+    set text [read $file]
+    close $file
+
+    # Bring x of the integrator out as a pin
+    if {![regexp {(?s)\n\.subckt bucs_integ ob dout doutb cd en enb vdd vss\s*\n(.*?)\n\.ends bucs_integ} $text -> body]} {
+        error "the netlist has no bucs_integ with the pins ob dout doutb cd en enb vdd vss"
+    }
+    if {![regexp -line {^\S+ x } $body]} {
+        error "bucs_integ has no device on x"
+    }
+    set probe ".subckt bucs_integ_x ob dout doutb cd en enb vdd vss x\n$body\n.ends bucs_integ_x"
+
+    set deck [join [list "* integrator discharge" $header [bench::netlist] $probe \
+        "vmacro vdd 0 {vdd}" "vdigital vddd 0 {vdd}" \
+        "venin enin 0 {vdd}" "xenbuf en enin vddd 0 sg13g2_buf_1" "xenbinv enb en vddd 0 sg13g2_inv_1" \
+        "vob ob 0 0" "vx x 0 $level" "xinteg ob dout doutb cd en enb vdd 0 x bucs_integ_x" \
+        [bench::options] \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "dc vob 0 $vdd 10m" \
+        "wrdata discharge.txt i(vx)" \
+        ".endc" ".end"] \n]
+    bench::run discharge $deck
+    set waves [bench::waves discharge]
+    return [model::discharge [dict get $waves v-sweep] [dict get $waves i(vx)] $vdd $level]
 }
 
 # Hold ob high for 1 us and then release it, and return the release time
@@ -166,6 +248,16 @@ proc model::release {header osdi parameters code pin amplitude} {
     return [expr {$fall - $off}]
 }
 
+# bench::trial_at, answering an amplitude tried before from memory
+proc model::transistor_detects {header code vl amplitude} {
+    variable answers
+    set key [format %.9g $amplitude]
+    if {![dict exists $answers $key]} {
+        dict set answers $key [bench::trial_at $header $code $vl model $amplitude]
+    }
+    return [dict get $answers $key]
+}
+
 # The argument records replaces the comparison with the transistors by the
 # model's threshold at every code and its release after a 300 mV burst
 set records [expr {[lindex $argv 0] eq "records"}]
@@ -202,20 +294,36 @@ bench::main {
 
     # Measure the main amplifier and buffer, statically and at the carrier
     set transfer [model::static_transfer $header $code]
-    set start [expr {max(1e-3, 0.9 * ([dict get $transfer pair] - $vl) / $gate)}]
-    set crossing [model::ob_crossing $header $code $vl $pin $start]
-    set overdrive [model::overdrive [expr {$gate * $crossing}] $vl $transfer $vdd]
+    set carrier [model::small_signal_run $header $code $transfer]
+    set knee [model::buffer_knee $header $code $transfer]
 
-    # Measure the integrator's release and slicers
+    # Measure the rails' source at b
+    set rails [model::rail_run $header $code]
+
+    # Measure the integrator's release, discharge and slicers
     set integrator [model::integrator $header]
+    set discharge [model::discharge_run $header [dict get $integrator slicer_trip]]
 
     set parameters [dict create \
-        gate_gain $gate vm [dict get $mid vm] \
-        rest_distance [expr {[dict get $mid vm] - $vl}] code_step $code_step bs_step $bs_step \
-        trip [dict get $transfer trip] gain [dict get $transfer gain] overdrive $overdrive \
-        buffer_trip [dict get $transfer buffer_trip] buffer_gain [dict get $transfer buffer_gain] \
-        release_time [dict get $integrator release_time] slicer_trip [dict get $integrator slicer_trip] \
-        cd_delay [dict get $integrator cd_delay] cd_trip [expr {$vdd / 2.0}]]
+        vm [dict get $mid vm] rest_distance [expr {[dict get $mid vm] - $vl}] \
+        code_step $code_step bs_step $bs_step]
+    foreach name {cfb cg cgo gm gm_delay co buffer_time} {
+        dict set parameters $name [dict get $carrier $name]
+    }
+    dict set parameters buffer_knee $knee
+    foreach name {raid rrail crail} {
+        dict set parameters $name [dict get $rails $name]
+    }
+    foreach name {trip gain tail_low tail_high buffer_trip buffer_gain buffer_tail_low buffer_tail_high} {
+        dict set parameters $name [dict get $transfer $name]
+    }
+    foreach name {release_time slicer_trip cd_delay} {
+        dict set parameters $name [dict get $integrator $name]
+    }
+    dict set parameters cx [expr {[dict get $integrator release_time] / [dict get $discharge rx]}]
+    dict set parameters kdis [dict get $discharge kdis]
+    dict set parameters vtdis [dict get $discharge vtdis]
+    dict set parameters cd_trip [expr {$vdd / 2.0}]
     dict for {name value} $parameters {
         bench::figure param_$name $value
     }
@@ -230,11 +338,11 @@ bench::main {
         error "openvaf left no $osdi"
     }
 
-    # Bisect the model's threshold at the pin
+    # Bisect the model's threshold at the pin to 0.23 mV
     set model_pin [model::model_pin $header $osdi $parameters]
     set model::trials 0
     set command [list model::detects $header $osdi $parameters $code]
-    set model_thr [expr {[bucs::bisect [expr {0.005 / $model_pin}] [expr {0.065 / $model_pin}] 9 $command] * $model_pin}]
+    set model_thr [expr {[bucs::bisect [expr {0.015 / $model_pin}] [expr {0.045 / $model_pin}] 7 $command] * $model_pin}]
     bench::figure model_thr_mv [expr {$model_thr * 1e3}]
 
     # Record every code and the release, or compare with the transistors
@@ -249,19 +357,33 @@ bench::main {
                 continue
             }
 
-            # Bisect in an 8 mV bracket around the step that the rails predict
+            # Bisect in an 8 mV bracket around the step that the rails predict,
+            # no lower than the 0.5 mV that was just missed
             set center [expr {$model_thr + ($index - $code) * $code_step / $gate}]
-            set lo [expr {max(1e-3, $center - 0.004) / $model_pin}]
+            set lo [expr {max(0.5e-3, $center - 0.004) / $model_pin}]
             set hi [expr {($center + 0.004) / $model_pin}]
             bench::figure thr_code_${index}_mv [expr {[bucs::bisect $lo $hi 6 $command 4] * $model_pin * 1e3}]
         }
         bench::figure release_300mv_us [expr {[model::release $header $osdi $parameters $code $model_pin 0.3] * 1e6}]
     } else {
-        # Bisect the transistors' threshold in a 6 mV bracket around the
-        # model's, which leaves 0.375 mV and moves when it lies outside
-        set lo [expr {($model_thr - 0.003) / $pin}]
-        set hi [expr {($model_thr + 0.003) / $pin}]
-        set thr [expr {[bench::threshold $header $code $vl model $lo $hi 3] * $pin}]
+        # Bisect the transistors' threshold in a 3 mV bracket around the
+        # model's, which leaves 0.19 mV. A threshold outside it is bisected
+        # again in a 30 mV bracket to 0.94 mV, which costs fewer trials than
+        # moving the narrow bracket step by step.
+        set bench::trials 0
+        set command [list model::transistor_detects $header $code $vl]
+        set lo [expr {($model_thr - 0.0015) / $pin}]
+        set hi [expr {($model_thr + 0.0015) / $pin}]
+        if {[catch {bucs::bisect $lo $hi 3 $command 0} found]} {
+            if {![string match "no threshold within 0 moves*" $found]} {
+                error $found $::errorInfo
+            }
+            puts "bench: the transistors' threshold lies outside 1.5 mV of the model's"
+            set lo [expr {max(1e-3, $model_thr - 0.015) / $pin}]
+            set hi [expr {($model_thr + 0.015) / $pin}]
+            set found [bucs::bisect $lo $hi 5 $command 0]
+        }
+        set thr [expr {$found * $pin}]
         bench::figure transistor_thr_mv [expr {$thr * 1e3}]
         bench::figure thr_error_mv [expr {abs($model_thr - $thr) * 1e3}]
     }

@@ -28,8 +28,8 @@ depends on, *low* costs CPU or margin.
        phase with ``o``. The residual ``e`` is budgeted.
      - ``trim`` bench (row thr_trimmed) at every corner. Near the
        threshold ``y`` never swung to ground, so the BS-aid is now driven
-       from ``doutb`` instead (R4 below). The model's ``e`` parameter is not
-       built yet.
+       from ``doutb`` instead (R4 below). The model drives its BS-aid from
+       a smooth ``doutb`` too, so it has no ``e`` parameter.
    * - DR2
      - In the detected state ``ob`` has a duty of only 0.2 to 0.37, so a
        plain RC on ``y`` settles near the slicer's trip and ``cd`` never
@@ -44,15 +44,19 @@ depends on, *low* costs CPU or margin.
      - high
      - The code shifts the common level ``t`` of ``vh`` and ``vl`` and
        leaves their spread fixed.
-     - ``trim`` bench under mismatch. The cosim case at +11 mV needs the
-       model and the trim logic, not built yet.
+     - ``trim`` bench under mismatch, and the ``cosim`` bench's case at
+       +11 mV offset (row logic_cosim).
    * - DR4
      - A successive-approximation search with the tone on latches at the
        first detected trial and returns code 31.
      - high
      - Each trial changes the code with ``en`` low, the scan runs down
        from 31, and the result is the first detected code plus one.
-     - Trim logic and its cosim bench, not built yet.
+     - ``trimtb`` (row logic_bench, with a die latched by an early tone)
+       and ``cosim`` at offsets of -20, -5, +5 and +11 mV and at both range
+       flags (row logic_cosim). The planted fault
+       ``trim_result_off_by_one`` returns the first detected code and is
+       caught by logic_bench.
    * - DR5
      - A replica at 28% of the main amplifier's area gives 6 to 6.6 mV of
        untrimmed sigma at ``rfin``.
@@ -130,8 +134,10 @@ Each was checked with the shortest run that could show it.
        and the bias has settled, and off before ``en`` falls. One standby
        exit under the 25 mV tone was run on transistors at the typical
        corner and gave no false detection.
-     - ``make exit-tone`` (recorded in ``doc/records.rst``); the trim
-       logic is not built yet and its rule stands in ``signoff/pending``.
+     - ``make exit-tone`` (recorded in ``doc/records.rst``), and
+       ``trimtb``, which fails on a tone that comes on within the settle
+       count after ``en`` rises or stays on after ``en`` falls (row
+       logic_bench).
 
 Review of the first build
 -------------------------
@@ -270,9 +276,9 @@ taken:
        replica's trip and drives its BS-aid from the core, which no longer
        matches the circuit.
      - medium
-     - The model, not built yet, must carry the rest distance and B as
-       separate parameters and drive its BS-aid from a smooth ``doutb``.
-     - Row model_agreement, pending with the model.
+     - The model carries the rest distance and B as separate parameters
+       and drives its BS-aid from a smooth ``doutb``.
+     - Row model_agreement at every corner.
    * - AR8
      - A ramp or settle bench on the core and buffer alone has no path to
        ``doutb`` and can't start from the detected state.

@@ -25,6 +25,23 @@ customMatch microvolt {Near 1e-6}
 customMatch tenth {Near 0.1}
 customMatch nanosecond {Near 1e-9}
 
+# Values within a relative tolerance of the expected ones
+proc Relative {tolerance expected actual} {
+    set expected [concat {*}$expected]
+    set actual [concat {*}$actual]
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > $tolerance * abs($e)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch percent {Relative 1e-2}
+customMatch part {Relative 1e-6}
+
 # Inverter pair with main gain 30 around 0.56 V and buffer gain 10 around 0.62 V, at 1.2 V
 proc Pair {{step 0.05e-3}} {
     set g {}
@@ -55,6 +72,41 @@ test transfer-1.2 {the gains read 30 and 10} -body {
     set result [model::transfer $g $o $ob 1.2]
     list [dict get $result gain] [dict get $result buffer_gain]
 } -match tenth -result {30 10}
+
+test transfer-1.3 {a tanh pair reads the atanh tails of its gains} -body {
+    lassign [Pair] g o ob
+    set result [model::transfer $g $o $ob 1.2]
+    list [dict get $result tail_low] [dict get $result tail_high] \
+        [dict get $result buffer_tail_low] [dict get $result buffer_tail_high]
+} -match percent -result {0.0338918 0.0338918 0.101675 0.101675}
+
+# Main amplifier with one gain above its trip and another below, so its tails differ
+proc Lopsided {above below} {
+    set g {}
+    set o {}
+    set ob {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set gate [expr {0.46 + $index * 0.05e-3}]
+        set gain [expr {$gate > 0.56 ? $above : $below}]
+        set out [expr {0.6 * (1 - tanh(($gate - 0.56) * $gain / 0.6))}]
+        lappend g $gate
+        lappend o $out
+        lappend ob [expr {0.6 * (1 + tanh((0.62 - $out) * 10 / 0.6))}]
+    }
+    return [list $g $o $ob]
+}
+
+test transfer-1.4 {the steeper side below o's mid level reads the smaller low tail} -body {
+    lassign [Lopsided 30 20] g o ob
+    set result [model::transfer $g $o $ob 1.2]
+    list [dict get $result gain] [dict get $result tail_low] [dict get $result tail_high]
+} -match percent -result {25 0.025103 0.064024}
+
+test transfer-1.5 {the gains swapped, the steeper side reads the smaller high tail} -body {
+    lassign [Lopsided 20 30] g o ob
+    set result [model::transfer $g $o $ob 1.2]
+    list [dict get $result tail_low] [dict get $result tail_high]
+} -match percent -result {0.064024 0.025103}
 
 test transfer-2.1 {a buffer output that never switches fails} -body {
     lassign [Pair] g o ob
@@ -140,24 +192,191 @@ test release-2.2 {times and values of unequal length fail} -body {
     model::rise_time_constant $times [lrange $values 1 end] 1e-6
 } -returnCodes error -match glob -result {times and values differ in length*}
 
-# overdrive
+# small_signal
 
-puts "testing the overdrive"
+puts "testing the split of the loads at the carrier"
 
-test overdrive-1.1 {a buffer at mid supply leaves the trip as the static point} -body {
-    model::overdrive 0.025 0.545 {trip 0.56 gain 30 buffer_trip 0.6} 1.2
-} -match microvolt -result 0.010
+# AC currents of a core with the given values, as the bench's two runs print them
+proc Carrier {{cgo 20e-15} {delay 25e-12}} {
+    set omega [expr {2 * acos(-1) * 433.92e6}]
+    set cfb 2e-12
+    set cg 0.2e-12
+    set gm 2e-3
+    set co 30e-15
+    set gain 17
+    set tau 0.5e-9
+    set wt [expr {$omega * $tau}]
+    set driven_gate [dict create \
+        vsource [list 0 [expr {$omega * $cfb}]] \
+        vgate [list -3e-5 [expr {-$omega * ($cfb + $cg + $cgo)}]] \
+        vo [list [expr {-$gm}] [expr {$omega * ($cgo + $gm * $delay)}]]]
+    set driven_out [dict create \
+        vgate [list 0 [expr {$omega * $cgo}]] \
+        vo [list -1e-4 [expr {-$omega * ($co + $cgo)}]] \
+        ob [list [expr {-$gain / (1 + $wt ** 2)}] [expr {$gain * $wt / (1 + $wt ** 2)}]]]
+    return [list $omega $driven_gate $driven_out $gain]
+}
 
-test overdrive-1.2 {a buffer trip above mid supply lowers the static point} -body {
-    model::overdrive 0.025 0.545 {trip 0.56 gain 30 buffer_trip 0.62} 1.2
-} -match microvolt -result 0.0106669
+test carrier-1.1 {known loads and delays read back} -body {
+    set result [model::small_signal {*}[Carrier]]
+    lmap name {cfb cg cgo gm gm_delay co buffer_time} {dict get $result $name}
+} -match part -result {2e-12 0.2e-12 20e-15 2e-3 25e-12 30e-15 0.5e-9}
 
-test overdrive-2.1 {a buffer trip outside the supply fails} -body {
-    model::overdrive 0.025 0.545 {trip 0.56 gain 30 buffer_trip 1.3} 1.2
-} -returnCodes error -match glob -result {buffer trip 1.3 lies outside the supply}
+test carrier-1.2 {a larger feedback capacitance moves into cgo, out of cg and co} -body {
+    set result [model::small_signal {*}[Carrier 40e-15]]
+    lmap name {cg cgo co gm_delay} {dict get $result $name}
+} -match part -result {0.2e-12 40e-15 30e-15 25e-12}
 
-test overdrive-2.2 {a transfer without a gain fails} -body {
-    model::overdrive 0.025 0.545 {trip 0.56 buffer_trip 0.62} 1.2
-} -returnCodes error -match glob -result {*gain*}
+test carrier-2.1 {an output current that leads g fails} -body {
+    model::small_signal {*}[Carrier 20e-15 -5e-12]
+} -returnCodes error -match glob -result {gm_delay reads -5e-12, not a positive value}
+
+test carrier-2.2 {a missing current fails} -body {
+    lassign [Carrier] omega driven_gate driven_out gain
+    model::small_signal $omega [dict remove $driven_gate vsource] $driven_out $gain
+} -returnCodes error -result {driven_gate has no vsource}
+
+test carrier-2.3 {a garbled current fails} -body {
+    lassign [Carrier] omega driven_gate driven_out gain
+    model::small_signal $omega $driven_gate [dict replace $driven_out ob {-5 nan}] $gain
+} -returnCodes error -match glob -result {driven_out ob entry 1 is not a number*}
+
+test carrier-2.4 {a current with one part fails} -body {
+    lassign [Carrier] omega driven_gate driven_out gain
+    model::small_signal $omega [dict replace $driven_gate vo -2e-3] $driven_out $gain
+} -returnCodes error -match glob -result {driven_gate vo is not a {real imaginary} pair*}
+
+test carrier-2.5 {a missing frequency fails} -body {
+    lassign [Carrier] omega driven_gate driven_out gain
+    model::small_signal "" $driven_gate $driven_out $gain
+} -returnCodes error -match glob -result {angular frequency is not a positive number*}
+
+# rail
+
+puts "testing the rails' source"
+
+# Impedance of raid in series with rrail parallel to crail
+proc Rail {frequency {raid 5e3} {rrail 65e3} {crail 5e-12}} {
+    set x [expr {2 * acos(-1) * $frequency * $rrail * $crail}]
+    return [list [expr {$raid + $rrail / (1 + $x ** 2)}] [expr {-$rrail * $x / (1 + $x ** 2)}]]
+}
+
+test rail-1.1 {a 5 kohm switch before 65 kohm and 5 pF reads back} -body {
+    set result [model::rail [Rail 1e4] [Rail 1e6] [expr {2 * acos(-1) * 1e6}] [Rail 1e8]]
+    lmap name {raid rrail crail} {dict get $result $name}
+} -match percent -result {5e3 65e3 5e-12}
+
+test rail-1.2 {2 pF reads 2 pF} -body {
+    set result [model::rail [Rail 1e4 5e3 65e3 2e-12] [Rail 1e6 5e3 65e3 2e-12] \
+        [expr {2 * acos(-1) * 1e6}] [Rail 1e8 5e3 65e3 2e-12]]
+    dict get $result crail
+} -match percent -result 2e-12
+
+test rail-2.1 {impedances in the wrong order fail} -body {
+    model::rail [Rail 1e8] [Rail 1e6] [expr {2 * acos(-1) * 1e6}] [Rail 1e4]
+} -returnCodes error -match glob -result {impedances * do not fall with frequency}
+
+test rail-2.2 {a garbled impedance fails} -body {
+    model::rail {x 0} [Rail 1e6] [expr {2 * acos(-1) * 1e6}] [Rail 1e8]
+} -returnCodes error -match glob -result {low impedance entry 0 is not a number*}
+
+test rail-2.3 {a missing impedance fails} -body {
+    model::rail [Rail 1e4] {} [expr {2 * acos(-1) * 1e6}] [Rail 1e8]
+} -returnCodes error -match glob -result {middle impedance is not a {real imaginary} pair*}
+
+# discharge
+
+puts "testing the discharge law"
+
+# Current from x into a source at 0.7 V: 1.5 uA of release less k (ob - vt)^2
+proc Discharge {{k 4e-4} {vt 0.4}} {
+    set ob {}
+    set current {}
+    for {set index 0} {$index <= 120} {incr index} {
+        set gate [expr {$index * 0.01}]
+        lappend ob $gate
+        lappend current [expr {1.5e-6 - ($gate > $vt ? $k * ($gate - $vt) ** 2 : 0)}]
+    }
+    return [list $ob $current]
+}
+
+test discharge-1.1 {a square law reads its factor, threshold and release resistor} -body {
+    set result [model::discharge {*}[Discharge] 1.2 0.7]
+    lmap name {kdis vtdis rx} {dict get $result $name}
+} -match part -result {4e-4 0.4 333333.33}
+
+test discharge-1.2 {twice the factor and a higher threshold read back} -body {
+    set result [model::discharge {*}[Discharge 8e-4 0.45] 1.2 0.7]
+    lmap name {kdis vtdis} {dict get $result $name}
+} -match part -result {8e-4 0.45}
+
+test discharge-2.1 {a sweep that does not start at 0 fails} -body {
+    lassign [Discharge] ob current
+    model::discharge [lrange $ob 1 end] [lrange $current 1 end] 1.2 0.7
+} -returnCodes error -result {the sweep starts at ob = 0.01, not 0}
+
+test discharge-2.2 {no release current fails} -body {
+    lassign [Discharge] ob current
+    model::discharge $ob [lmap value $current {expr {$value - 2e-6}}] 1.2 0.7
+} -returnCodes error -match glob -result {no release current into x*}
+
+test discharge-2.3 {a current of the wrong sign fails} -body {
+    lassign [Discharge] ob current
+    model::discharge $ob [lmap value $current {expr {3e-6 - $value}}] 1.2 0.7
+} -returnCodes error -match glob -result {*does not discharge x}
+
+test discharge-2.4 {a garbled current fails} -body {
+    lassign [Discharge] ob current
+    model::discharge $ob [lreplace $current 80 80 nan] 1.2 0.7
+} -returnCodes error -match glob -result {value entry 80 is not a number*}
+
+test discharge-2.5 {a short current list fails} -body {
+    lassign [Discharge] ob current
+    model::discharge $ob [lrange $current 0 end-1] 1.2 0.7
+} -returnCodes error -match glob -result {times and values differ in length*}
+
+# knee
+
+puts "testing the buffer's knee"
+
+# Current of a drive around a trip of 0.55 V, as a sinh with the given knee
+# or in proportion to the distance when the knee is empty
+proc Drive {knee {scale 1.0}} {
+    set input {}
+    set current {}
+    for {set index 0} {$index <= 150} {incr index} {
+        set level [expr {0.40 + $index * 0.002}]
+        set distance [expr {$level - 0.55}]
+        lappend input $level
+        lappend current [expr {$knee eq "" ? 1e-4 * $distance : 1e-4 * $knee * sinh($distance / $knee) * $scale}]
+    }
+    return [list $input $current]
+}
+
+test knee-1.1 {a sinh drive with a 0.1 V knee reads 0.1 V} -body {
+    model::knee {*}[Drive 0.1] 0.55 0.12
+} -match percent -result 0.1
+
+test knee-1.2 {a 0.05 V knee reads 0.05 V, whatever the current's sign} -body {
+    list [model::knee {*}[Drive 0.05] 0.55 0.12] [model::knee {*}[Drive 0.05 -1.0] 0.55 0.12]
+} -match percent -result {0.05 0.05}
+
+test knee-1.3 {a drive in proportion reads 10 V} -body {
+    model::knee {*}[Drive ""] 0.55 0.12
+} -result 10.0
+
+test knee-2.1 {a flat current fails} -body {
+    lassign [Drive 0.1] input current
+    model::knee $input [lrepeat [llength $input] 1e-6] 0.55 0.12
+} -returnCodes error -result {the drive's current does not move with its input}
+
+test knee-2.2 {a garbled current fails} -body {
+    lassign [Drive 0.1] input current
+    model::knee $input [lreplace $current 3 3 x] 0.55 0.12
+} -returnCodes error -match glob -result {value entry 3 is not a number*}
+
+test knee-2.3 {a span beyond the sweep fails} -body {
+    model::knee {*}[Drive 0.1] 0.55 0.3
+} -returnCodes error -match glob -result {time 0.85* lies outside the data*}
 
 cleanupTests
