@@ -362,7 +362,16 @@ bench::main {
             set center [expr {$model_thr + ($index - $code) * $code_step / $gate}]
             set lo [expr {max(0.5e-3, $center - 0.004) / $model_pin}]
             set hi [expr {($center + 0.004) / $model_pin}]
-            bench::figure thr_code_${index}_mv [expr {[bucs::bisect $lo $hi 6 $command 4] * $model_pin * 1e3}]
+            set floor [expr {0.5e-3 / $model_pin}]
+            if {[catch {bucs::bisect $lo $hi 6 $command 4} found options]} {
+
+                # Bisect down to the 0.5 mV miss when the code detects below the bracket
+                if {![string match "detected at *would reach 0" $found]} {
+                    error $found [dict get $options -errorinfo]
+                }
+                set found [bucs::bisect $floor [expr {max($lo, 2 * $floor)}] 6 $command 0]
+            }
+            bench::figure thr_code_${index}_mv [expr {$found * $model_pin * 1e3}]
         }
         bench::figure release_300mv_us [expr {[model::release $header $osdi $parameters $code $model_pin 0.3] * 1e6}]
     } else {

@@ -216,3 +216,39 @@ threshold gives three ``dout`` edges in 5 us at the slow corner with B = 3 mV
 (``near_threshold_slow``). The real fix is less overdrive at 433.92 MHz, that
 is, less load on ``o`` or a faster main amplifier, which leaves the trim a
 larger static rest distance. It is not built.
+
+Verilog-A model
+---------------
+
+- **Stages without delay.** The first model had no delay in its stages and
+  made up for it with an overdrive fitted where ``ob`` first reached half
+  the supply in a ramp. Past that point its ``ob`` went to full swing at
+  once, while the transistors needed about 1.35 mV more at the pin, so the
+  model read low. The bench now takes the gate-drain capacitance, the
+  transconductance, its delay and the output capacitance of the main
+  amplifier from AC runs at 433.92 MHz, and the overdrive is gone.
+- **Miller capacitance from one AC run.** With ``o`` held, the quadrature
+  current implied more capacitance than the whole ``o`` node showed in the
+  free-running response, which asked for a negative output capacitance. The
+  excess was a transconductance delay of about 22 ps. The bench now drives
+  ``o`` with ``g`` held to read the true gate-drain capacitance (22.7 fF at
+  tt) and puts the rest into the delay.
+- **Symmetric tanh transfer.** A tanh put ``o``'s high level 0.1 V too high,
+  because the devices leave saturation well before the rails, and the model
+  read high. The transfer now has straight tails beyond a quarter of the
+  swing from each rail, fitted from the static sweep.
+- **Linear buffer drive at the slow corner.** Near the threshold at the slow
+  corner the buffer's current grows about 25% faster than linear at 120 mV
+  of drive. The drive is now a sinh with a knee from a DC sweep. A hard clamp
+  on the sinh made the operating point's matrix singular, so it continues
+  in a straight line beyond eight knees.
+- **Planted fault followed by the model.** The first model fault shortened
+  the integrator's release resistor. Once the bench extracted the release
+  time from the block, the model followed it and the fault was no longer
+  caught. The fault now moves the BS-aid's drive inverter to ``x``, which no
+  block run of the bench measures, and model_agreement reads 8.0, 5.2 and
+  6.1 mV at tt, slow and fast under it.
+- **Records below the bracket.** At the fast corner code 6 did not detect
+  0.5 mV but detected at the bottom of its 8 mV bracket, and the bisection
+  refused to move below 0 mV. The records now bisect down to the 0.5 mV miss
+  in that case.

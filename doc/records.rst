@@ -4,9 +4,9 @@ Recorded runs
 These runs are made outside CI with the make targets named below. Every
 figure is the amplitude at the ``rfin`` pin, and runs without mismatch use
 nominal devices. The first section compares the extracted core with the
-schematic. The other sections, except the first build's, were made on the
-schematic of commit 1fb20b2 (transistors with estimated wire loads), before
-the core was drawn.
+schematic, and the second holds the model's records. The other sections,
+except the first build's, were made on the schematic of commit 1fb20b2
+(transistors with estimated wire loads), before the core was drawn.
 
 Extracted core against the schematic
 ------------------------------------
@@ -53,6 +53,185 @@ most of the shift. At the slow corner the extracted core reads 27.25 to
 29.25 mV over the five mismatch samples of the CI configuration (first
 reference halves, ``signoff run signoff/bucs.toml`` on the work tree),
 where the schematic read 25.75 to 26.75 mV.
+
+Model threshold against code
+----------------------------
+
+``make model-records`` runs the model bench with the argument ``records``
+(bench ``model_records``) at tt, slow and fast. The fast run was made on
+commit 148586b with the fallback described below. The tt and slow runs were
+made on the work tree just before it, with the same model, and read the same
+model threshold at code 16 as the CI run (26.84 and 36.68 mV). At each
+corner the bench extracts the model's parameters from block simulations of the extracted core and the schematic buffer and
+integrator, then bisects the model's threshold at every code in six steps
+(0.125 mV), and measures the model's release of ``cd`` after a 2 us burst of
+300 mV. A code at which the model detects 0.5 mV is listed as 0: its rest
+bias lies above the main amplifier's trip, so the die detects with no
+carrier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (mV)
+     - slow (mV)
+     - fast (mV)
+   * - 0
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 1
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 2
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 3
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 4
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 5
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 6
+     - 0.00
+     - 0.00
+     - 1.44
+   * - 7
+     - 5.33
+     - 0.00
+     - 4.53
+   * - 8
+     - 9.33
+     - 9.93
+     - 7.31
+   * - 9
+     - 12.95
+     - 15.03
+     - 10.03
+   * - 10
+     - 15.94
+     - 19.38
+     - 12.66
+   * - 11
+     - 18.06
+     - 22.98
+     - 14.92
+   * - 12
+     - 20.05
+     - 26.34
+     - 16.43
+   * - 13
+     - 21.79
+     - 29.44
+     - 17.94
+   * - 14
+     - 23.54
+     - 32.41
+     - 19.33
+   * - 15
+     - 25.28
+     - 35.02
+     - 20.72
+   * - 16
+     - 26.90
+     - 36.62
+     - 21.98
+   * - 17
+     - 28.52
+     - 38.09
+     - 23.36
+   * - 18
+     - 30.13
+     - 39.57
+     - 24.62
+   * - 19
+     - 31.75
+     - 40.92
+     - 25.88
+   * - 20
+     - 33.25
+     - 42.40
+     - 27.02
+   * - 21
+     - 34.86
+     - 43.75
+     - 28.28
+   * - 22
+     - 36.36
+     - 45.10
+     - 29.54
+   * - 23
+     - 37.85
+     - 46.45
+     - 30.68
+   * - 24
+     - 39.34
+     - 47.80
+     - 31.94
+   * - 25
+     - 40.96
+     - 49.03
+     - 33.07
+   * - 26
+     - 42.33
+     - 50.38
+     - 34.34
+   * - 27
+     - 43.70
+     - 51.61
+     - 35.47
+   * - 28
+     - 45.07
+     - 52.96
+     - 36.61
+   * - 29
+     - 46.43
+     - 54.19
+     - 37.87
+   * - 30
+     - 47.80
+     - 55.41
+     - 39.00
+   * - 31
+     - 49.17
+     - 56.64
+     - 40.14
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release after 300 mV (us)
+     - Simulation (s)
+   * - tt
+     - 0.406
+     - 419
+   * - slow
+     - 0.510
+     - 628
+   * - fast
+     - 0.347
+     - 504
+
+Around the mid code the model's threshold moves 1.62 mV per code at tt,
+where the generator sweep of the trim bench moves ``vl`` by 1.07 mV per code
+(1.30 mV at the pin through the coupling of 0.82). The remaining 0.32 mV
+per code is the change of the threshold's dynamic part.
+The model's release after the overload is within 0.01 us of the timing
+bench's release after 40 mV on the transistors (0.400, 0.504 and 0.338 us),
+so the model holds ``cd`` no longer after an overload than after a normal
+burst. The runs of tt and slow were made before the bench's fallback for a
+code that detects below its bracket but not at 0.5 mV. The fast run needed
+it at code 6.
+
 
 Trimmed threshold over 30 mismatch samples
 ------------------------------------------

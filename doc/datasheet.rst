@@ -1,0 +1,322 @@
+BUCS datasheet
+==============
+
+BUCS is a carrier-sense amplifier macro for the 433.92 MHz on-off-keyed
+wake-up receiver of a wearable patch chip, on IHP SG13G2 with sg13_lv devices
+only. It follows the receiver's front-end amplifier. A carrier whose amplitude
+at ``rfin`` exceeds the detect threshold (25 mV after trim) sets ``dout``, the
+demodulated data bit, and, a little later, ``cd``, the carrier-detect flag. A
+carrier below the threshold leaves both outputs low.
+
+The threshold comes from a bistability amplifier. A CMOS inverter, the main
+amplifier, is AC-coupled to ``rfin`` through Cfb and biased through a
+high-pass resistor from node ``b``. A BS-aid inverter drives ``b`` between two
+rails, ``vl`` at rest and ``vh`` = ``vl`` + 3 mV once ``dout`` rises, so a
+detected carrier is held with hysteresis and nothing is amplified until the
+carrier's swing at ``g`` crosses the main amplifier's trip. The rails come
+from a replica of the main amplifier with a switched rppd ladder. A 5-bit
+code shifts both rails together, so that the trim takes out the offset
+between the replica and the main amplifier without changing the hysteresis.
+A buffer with zigzag cut-off drives an RC integrator with a fast discharge,
+and two inverter slicers of different time constants give ``dout`` and
+``cd``. In standby every block is cut off.
+
+.. image:: layout.png
+   :alt: Layout of the drawn core
+
+The core (main amplifier, BS-aid, generator with its ladder and switches,
+Cfb and the high-pass resistor) is one drawn cell of 43,961 um2, made from
+the kit's PCells by ``layout/bucs_core.py``. The replica and the main
+amplifier are matched neighbours in both MOS rows. The buffer and the
+integrator are schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``rfin``
+     - input
+     - RF input, AC-coupled inside, from a source of about 500 ohm
+   * - ``en``
+     - input
+     - 1 active, 0 standby
+   * - ``code4`` .. ``code0``
+     - input
+     - trim code, 16 is the mid code, a higher code gives a higher threshold
+   * - ``dout``
+     - output
+     - data bit, high while a carrier above the threshold is present
+   * - ``cd``
+     - output
+     - carrier-detect flag, slower than ``dout``
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V nominal
+
+Both outputs are low at rest and in standby. Each output is meant to drive
+one sg13g2_stdcell flip-flop.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply ``vdd``
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -20 C to 85 C
+   * - Carrier
+     - 433.92 MHz, on-off keyed, 100 kbit/s in the benches
+   * - Source at ``rfin``
+     - 500 ohm
+   * - Trim condition
+     - 27 C and 1.2 V, code held afterwards
+
+Electrical characteristics
+--------------------------
+
+The figures below come from the CI run of commit 148586b (``make test`` on
+a clean clone, which runs ``signoff run`` on ``signoff/bucs.toml`` and
+``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
+passives). Mismatch samples use fixed seeds. Amplitudes are at the ``rfin``
+pin. The source column says what was simulated: *extracted* is the drawn
+core from its extraction (Magic's capacitances, reduced by
+``scripts/lump.tcl``) with the buffer and integrator as schematics, which
+``signoff`` reports as "met on the schematic". *Schematic* is the whole
+circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Detect threshold after trim, 5 mismatch samples each (mV)
+     - 20 to 31
+     - 24.44 to 27.44
+     - 27.75 to 30.75
+     - 25.75 to 28.25
+     - extracted
+   * - Threshold sigma before trim, mid code, 20 samples (mV)
+     - at most 6
+     - 4.22 (mean 26.13)
+     - 
+     - 
+     - extracted
+   * - Data output toggles in 5 us of a 12.5 mV carrier
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Detect time, 40 mV carrier start to ``cd`` high (us)
+     - at most 1
+     - 0.155
+     - 0.191
+     - 0.131
+     - extracted
+   * - Release time, carrier stop to ``cd`` low (us)
+     - at most 5
+     - 0.400
+     - 0.504
+     - 0.338
+     - extracted
+   * - Settling from standby, worst of three start states (us)
+     - at most 10
+     - 3.05
+     - 4.09
+     - 2.43
+     - extracted
+   * - Active power with no carrier (uW)
+     - at most 420 at tt
+     - 279.9
+     - 
+     - 
+     - extracted
+   * - Standby power (nW)
+     - at most 30 at tt, 300 at fast (stretch)
+     - 3.11
+     - 
+     - 82.6
+     - extracted
+   * - Bit errors, OOK 1 0 1 at 40 mV and 100 kbit/s from standby into a flip-flop
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Phase margin of the replica loop (deg)
+     - at least 60
+     - 105.2
+     - 109.8
+     - 105.5
+     - schematic
+   * - Trimmed dies latched with no carrier, 5 samples
+     - 0
+     - 0
+     - 
+     - 
+     - extracted
+   * - Data output toggles in 5 us of 12.5 mV, 1 us after a 40 mV burst
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Model threshold against the transistors at code 16 (mV)
+     - at most 3
+     - 0.94
+     - 0.56
+     - 0.56
+     - model and extracted
+   * - Trim search bench failures and unknown outputs after reset
+     - 0
+     - 0 and 0
+     - 
+     - 
+     - logic (Icarus)
+   * - Trim search around the model, codes away from the expected
+     - 0
+     - 0
+     - 
+     - 
+     - logic and model
+   * - Routed trim search: setup and hold slack (ns), router violations
+     - at least 0, at least 0, 0
+     - 9.717, 0.097, 0
+     - 
+     - 
+     - routed logic
+   * - Settling of the drawn core alone (us)
+     - at most 10
+     - 3.03
+     - 6.04
+     - 2.25
+     - extracted
+
+The thresholds and power figures are for one die at each corner, except
+where samples are named. The trimmed-threshold row holds the worst margin,
+0.25 mV under 31 mV on one sample at the slow corner. The logic rows are
+corner-free: the flow script times the routed search at the kit's slow and
+fast Liberty corners with a 5% derate and reports the worse one. The stretch
+row for standby power at the fast corner gates nothing. In the runs that
+``signoff/pending`` names, three conditions outside the locked corners are
+not met:
+
+* At two supply and temperature crossings (ff, 1.32 V, -20 C and ss,
+  1.08 V, 85 C) the trimmed threshold reads 32.25 mV and 19.75 mV.
+* At ss, 1.08 V, 85 C a nominal die stays latched after a detection with
+  no carrier.
+* At the slow corner a carrier 1 mV above the die's threshold gives three
+  ``dout`` edges in 5 us instead of one.
+
+``doc/failures.rst`` gives their causes.
+
+Trimming
+--------
+
+Each die is trimmed once, at 27 C and 1.2 V, with a 25 mV reference tone at
+``rfin``. The trim search ``bucs_trim`` (``rtl/bucs_trim.sv``) runs from the
+tester's 10 MHz clock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``, ``rst_n``
+     - input
+     - tester clock and active-low reset
+   * - ``tester``
+     - input
+     - 1 runs the search, 0 passes ``fuse_in`` to ``code`` and ``host_en`` to ``en``
+   * - ``settle[7:0]``, ``listen[7:0]``
+     - input
+     - clock cycles of park and bias settling, and of the listen window
+   * - ``fuse_in[4:0]``, ``host_en``
+     - input
+     - the blown fuses and the host's enable, used outside tester mode
+   * - ``cd``
+     - input
+     - the macro's ``cd``, synchronised in two flip-flops
+   * - ``code[4:0]``, ``en``
+     - output
+     - to the macro's code pins and ``en``
+   * - ``tone_on``
+     - output
+     - switches the tester's reference tone
+   * - ``fuse_out[4:0]``, ``done``, ``out_of_range``
+     - output
+     - the code to blow into the fuses, the end of the search, and a die
+       that no code can trim
+
+The search scans the code down from 31. For each code it holds ``en`` low
+for ``settle`` cycles while the code changes, raises ``en``, waits another
+``settle`` cycles for the bias, switches the tone on for ``listen`` cycles,
+samples ``cd``, and switches the tone off one cycle before ``en`` falls. The
+first code at which the tone is detected ends the scan, and the result is
+that code plus one, the lowest code whose threshold is above 25 mV. A scan
+in which code 31 already detects, or code 0 still does not, raises
+``out_of_range``. Parking the core between trials matters: with the tone left
+on, the first detection would latch through the hysteresis and every later
+trial would read detected. Choose ``settle`` so that ``en`` is high for at
+least 5 us before the tone comes on (the settle row reads at most 4.1 us)
+and ``listen`` so that the window is at least 1 us long.
+
+Around the model (``cosim`` bench of the same CI run, settle 60 and listen 6
+cycles), the search returned codes 20, 10 and 4 for dies whose main
+amplifier trips 5 mV low, 5 mV high and 11 mV high, each the code expected
+from the model's own thresholds. A die 20 mV low already detects at code 31,
+and one 25 mV high does not detect at code 0, and both raised
+``out_of_range``.
+
+After trim, ``tester`` is held low, the fuses drive the code and the host
+drives ``en``.
+
+Typical curves
+--------------
+
+The curves below are drawn by ``make plots`` (gnuplot) from the runs that
+each caption names.
+
+.. image:: threshold_code.png
+   :alt: Detect threshold against trim code
+
+Detect threshold against trim code for a die without offset, from the Verilog-A
+model with parameters extracted at each corner (``make model-records``). The
+model moves about 1.6 mV per code at the pin around the mid code at tt. Codes far below the die's own code put the
+rest bias above the main amplifier's trip, so the die detects with no
+carrier (plotted as 0 mV). The search never returns such a code for a die
+within the code range. After a 300 mV burst the model releases ``cd`` in
+0.41 us at tt and 0.51 us at slow.
+
+.. image:: trimmed_threshold.png
+   :alt: Trimmed threshold over the mismatch samples
+
+Trimmed threshold of the five mismatch samples at each corner, from the
+trim bench of the CI run named above (extracted core). Each die is trimmed at
+its own process, 27 C and 1.2 V, and bisected at the corner with the code
+held.
+
+.. image:: detect_release.png
+   :alt: Detect and release of a 40 mV burst
+
+``dout`` and ``cd`` through a 40 mV burst at tt, trimmed code 16, from the
+timing bench run by ``make plots`` (extracted core).
+
+The layout picture at the top of this page comes from ``make layout-png``.
+

@@ -42,41 +42,56 @@ with the same finger and orientation and a dummy at each end. Then come the
 ladder's 161 rppd strips in two matched rows with dummies at their ends, and
 the ten 30 um code switches. The buffer and the integrator stay schematics.
 
+Around the macro sit a Verilog-A model (`model/bucs.va`) whose parameters
+are extracted from block simulations at each corner, and the trim search
+`bucs_trim` (`rtl/bucs_trim.sv`), which finds each die's code on the tester
+and goes through the kit's stock OpenROAD flow. The datasheet,
+[`doc/datasheet.rst`](doc/datasheet.rst), is the user guide: pins,
+operating conditions, every figure at each corner, how to trim, and the main
+curves.
+
 ## Results
 
-The figures below come from the CI run of commit 647f7b4, in which `make test`
+The figures below come from the CI run of commit 148586b, in which `make test`
 ran `signoff run` on both configurations on a clean clone with an empty HOME
 (the reports land in `build/signoff/bucs/report.json` and
 `build/signoff/bucs_core/report.json`). Every seed is fixed. The core is
-simulated from its extracted layout: Magic's capacitance extraction, with
-the couplings between static nets moved to ground by `scripts/lump.tcl`.
-The buffer and the integrator are schematics with the estimated wire loads
-of `ip/bucs_wires.spice`, which is why signoff marks the macro's rows "met on
-the schematic". The loop bench runs the replica and ladder from their
-schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
+simulated from its extracted layout: Magic's capacitance extraction, reduced
+by `scripts/lump.tcl`, which moves the couplings between static nets to
+ground, merges MOS fingers and joins the ladder's series strips into one
+strip each with the same resistance. The buffer and the integrator are
+schematics with the estimated wire loads of `ip/bucs_wires.spice`, which is
+why signoff marks the macro's rows "met on the schematic". The loop bench
+runs the replica and ladder from their schematic (`ip/bucs_vgen.spice`).
+Amplitudes are at the `rfin` pin.
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.81 to 27.06 | 27.75 to 30.75 | 26.75 to 28.25 |
-| thr_sigma, 20 samples (mV) | at most 6 | 3.18 (mean 27.68) | | |
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.44 to 27.44 | 27.75 to 30.75 | 25.75 to 28.25 |
+| thr_sigma, 20 samples (mV) | at most 6 | 4.22 (mean 26.13) | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
 | detect (us) | at most 1 | 0.155 | 0.191 | 0.131 |
 | release (us) | at most 5 | 0.400 | 0.504 | 0.338 |
-| settle (us) | at most 10 | 3.04 | 4.09 | 2.43 |
+| settle (us) | at most 10 | 3.05 | 4.09 | 2.43 |
 | active (uW) | at most 420 at tt | 279.9 | | |
 | standby (nW) | at most 30 at tt | 3.11 | | 82.6 (stretch row, at most 300) |
 | receive_typical and receive (bit errors) | 0 | 0 | 0 | 0 |
 | replica_stability (deg), schematic of the generator | at least 60 | 105.2 | 109.8 | 105.5 |
 | rest_unique, 5 samples (latched dies) | 0 | 0 | | |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
+| model_agreement (mV), model against the extracted core | at most 3 | 0.94 | 0.56 | 0.56 |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | |
+| logic_cosim (codes away from the expected) | 0 | 0 | | |
+| flow_setup, flow_hold (ns), flow_violations | at least 0, at least 0, 0 | 9.717, 0.097, 0 | | |
 | core_settle, drawn core alone (us) | at most 10 | 3.03 | 6.04 | 2.25 |
 
-The core's own configuration reads SIGNOFF PASS: zero DRC errors in the
-kit's KLayout deck (density and antenna rules are not run), an LVS match,
-and core_settle on its extraction. The macro's verdict is SIGNOFF OPEN: every
-transistor row is met at every corner, and the rows of the model, the trim
-logic and its flow have no bench yet. Each stands in `signoff/pending` with
-its reason.
+Both configurations read SIGNOFF PASS. The core's own configuration has
+zero DRC errors in the kit's KLayout deck (density and antenna rules are not
+run), an LVS match, and core_settle on its extraction. The macro's
+configuration meets every locked row at every corner, and each of its three
+planted faults (the ladder's cut switch always on, the BS-aid drive taken
+from the wrong node, an off-by-one search result) turns its row from met to
+missed.
 
 The slow corner has the least margin, 0.25 mV under the 31 mV limit on one
 sample. The extraction raised the untrimmed threshold by 5.3 mV and the
@@ -87,7 +102,7 @@ the trimmed threshold misses 20 to 31 mV at two crossings that no locked
 corner visits (`crossing_threshold`), the nominal die latches at ss, 1.08 V,
 85 C (`crossing_rest`), and a carrier 1 mV above the threshold gives three
 `dout` edges at the slow corner (`near_threshold_slow`). `doc/failures.rst`
-has their causes. The whole run took 177.5 core-minutes (`doc/cpu.rst`).
+has their causes. The whole run took 146.5 core-minutes (`doc/cpu.rst`).
 The design failures are in `doc/failures.rst`, the recorded runs in
 `doc/records.rst` and the review findings in `doc/design_review.rst`.
 
@@ -107,7 +122,8 @@ Both outputs are low at rest and in standby.
 ## Getting started
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, KLayout with the kit's PCells, Tcl 8.6 with tcllib, GNU make, and
+`$PDK_ROOT`, KLayout with the kit's PCells, OpenVAF, Icarus Verilog, Yosys and
+OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, GNU make, and
 `signoff`, the sign-off command
 that judges every row of the specification. `signoff` ends its report with a
 verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -132,6 +148,8 @@ The longer runs are make targets whose results are recorded in
 | `make mismatch-slow` | the trim bench on 30 mismatch samples at the slow corner |
 | `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt and slow: `dout` edges and `vh - vl` |
 | `make exit-tone` | standby exit with the 25 mV reference tone already on |
+| `make model-records` | the model's threshold at every code and its release after a 300 mV burst, at tt, slow and fast |
+| `make plots` | the datasheet's curves (`doc/*.png`) from the model records, the last `make signoff` run and a timing run of its own; installs gnuplot-nox if gnuplot is missing |
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 `make test`.
@@ -142,8 +160,11 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 |---|---|
 | `ip/` | one SPICE subcircuit per block, the top level and the estimated wire loads |
 | `layout/` | the core's layout script, its picture script, and the configuration that extracts it |
-| `benches/` | the benches: plain ngspice decks on a shared stimulus (`stimulus.spice`), and Tcl scripts for the benches that trim or search |
-| `scripts/` | the bench plumbing (`bench.tcl`), the measurement procedures (`measure.tcl`) and the reduction of the extracted netlist (`lump.tcl`) |
+| `model/` | the Verilog-A model of the macro, for OpenVAF |
+| `rtl/` | the trim search in SystemVerilog |
+| `flow/` | the trim search's configuration, constraints and script for the stock OpenROAD flow |
+| `benches/` | the benches: plain ngspice decks on a shared stimulus (`stimulus.spice`), Tcl scripts for the benches that trim, search or extract the model, and the trim search's Icarus and d_cosim benches |
+| `scripts/` | the bench plumbing (`bench.tcl`, `logic.tcl`), the measurement procedures (`measure.tcl`, `model.tcl`, `cosim.tcl`, `plots.tcl`), the reduction of the extracted netlist (`lump.tcl`) and the CPU record (`cpu_record.tcl`) |
 | `signoff/` | the sign-off configurations of the macro (`bucs.toml`) and of the drawn core (`bucs_core.toml`), the locked limits, the open items and, in `crossings/`, the crossing corners |
 | `tests/` | tests of the measurement procedures and of the decks on stand-in circuits, their input cases and the planted faults |
-| `doc/` | threshold analysis, design review, design failures, CPU record and recorded runs |
+| `doc/` | datasheet, threshold analysis, design review, design failures, CPU record, recorded runs and the datasheet's plot scripts |
