@@ -40,17 +40,7 @@ proc cosim::model {offset} {
 
 # Pin over source amplitude of the model from a small tone
 proc cosim::pin_ratio {header osdi} {
-    set amplitude 0.005
-    set stop 0.3e-6
-    set deck [join [list "* model input divider" $header [instance 16 0] \
-        [bench::tone [list 0 $amplitude $stop $amplitude]] [bench::options] \
-        ".control" "pre_osdi $osdi" \
-        "tran 50p $stop 0 50p" \
-        "meas tran pin_pp pp v(rfin) from=0.2u to=$stop" \
-        "meas tran source_pp pp v(source) from=0.2u to=$stop" \
-        ".endc" ".end"] \n]
-    set figures [bench::figures_of pin_ratio $deck {pin_pp source_pp}]
-    return [expr {[dict get $figures pin_pp] / [dict get $figures source_pp]}]
+    return [bench::model_pin_ratio pin_ratio [join [list $header [instance 16 0]] \n] $osdi 50p]
 }
 
 # Return 1 when the model, at rest with the code set, detects a tone of the

@@ -117,6 +117,14 @@ proc model::rail_run {header code} {
         [dict get $impedance high]]
 }
 
+# Supplies and enable of the integrator run alone
+proc model::integrator_supplies {} {
+    return [join {
+        "vmacro vdd 0 {vdd}" "vdigital vddd 0 {vdd}"
+        "venin enin 0 {vdd}" "xenbuf en enin vddd 0 sg13g2_buf_1" "xenbinv enb en vddd 0 sg13g2_inv_1"
+    } \n]
+}
+
 # Hold x at slicer D's trip, sweep ob, and fit the release and discharge
 proc model::discharge_run {header level} {
     set vdd [bench::header_vdd $header]
@@ -134,8 +142,7 @@ proc model::discharge_run {header level} {
     set probe ".subckt bucs_integ_x ob dout doutb cd en enb vdd vss x\n$body\n.ends bucs_integ_x"
 
     set deck [join [list "* integrator discharge" $header [bench::netlist] $probe \
-        "vmacro vdd 0 {vdd}" "vdigital vddd 0 {vdd}" \
-        "venin enin 0 {vdd}" "xenbuf en enin vddd 0 sg13g2_buf_1" "xenbinv enb en vddd 0 sg13g2_inv_1" \
+        [model::integrator_supplies] \
         "vob ob 0 0" "vx x 0 $level" "xinteg ob dout doutb cd en enb vdd 0 x bucs_integ_x" \
         [bench::options] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
@@ -154,8 +161,7 @@ proc model::integrator {header} {
     set fall 1.02e-6
     set stop 3e-6
     set deck [join [list "* integrator release" $header [bench::netlist] \
-        "vmacro vdd 0 {vdd}" "vdigital vddd 0 {vdd}" \
-        "venin enin 0 {vdd}" "xenbuf en enin vddd 0 sg13g2_buf_1" "xenbinv enb en vddd 0 sg13g2_inv_1" \
+        [model::integrator_supplies] \
         "vdrive drive 0 pwl(0 0 20n 0 21n {vdd} [expr {$fall - 1e-9}] {vdd} $fall 0)" \
         "rdrive drive ob 1k" \
         "xinteg ob dout doutb cd en enb vdd 0 bucs_integ" \
@@ -195,17 +201,8 @@ proc model::kit_lines {header} {
 
 # Pin over source amplitude of the model from a small tone
 proc model::model_pin {header osdi parameters} {
-    set amplitude 0.005
-    set stop 0.3e-6
-    set deck [join [list "* model input divider" [kit_lines $header] [instance $model::code $parameters] \
-        [bench::tone [list 0 $amplitude $stop $amplitude]] [bench::options] \
-        ".control" "pre_osdi $osdi" "set num_threads=1" \
-        "tran 100p $stop 0 100p" \
-        "meas tran pin_pp pp v(rfin) from=0.2u to=$stop" \
-        "meas tran source_pp pp v(source) from=0.2u to=$stop" \
-        ".endc" ".end"] \n]
-    set figures [bench::figures_of model_gain $deck {pin_pp source_pp}]
-    return [expr {[dict get $figures pin_pp] / [dict get $figures source_pp]}]
+    return [bench::model_pin_ratio model_gain [join [list [kit_lines $header] \
+        [instance $model::code $parameters]] \n] $osdi 100p]
 }
 
 # Return 1 when the model detects a steady tone within the trial, as

@@ -306,6 +306,22 @@ proc bench::input_gain {header code vl tag} {
     return [dict create pin $pin gate $gate]
 }
 
+# Pin over source amplitude of a compiled model, placed by the given lines,
+# from a small tone at the given step
+proc bench::model_pin_ratio {name lines osdi step} {
+    set amplitude 0.005
+    set stop 0.3e-6
+    set deck [join [list "* model input divider" $lines \
+        [tone [list 0 $amplitude $stop $amplitude]] [options] \
+        ".control" "pre_osdi $osdi" "set num_threads=1" \
+        "tran $step $stop 0 $step" \
+        "meas tran pin_pp pp v(rfin) from=0.2u to=$stop" \
+        "meas tran source_pp pp v(source) from=0.2u to=$stop" \
+        ".endc" ".end"] \n]
+    set figures [figures_of $name $deck {pin_pp source_pp}]
+    return [expr {[dict get $figures pin_pp] / [dict get $figures source_pp]}]
+}
+
 # Bisect the detect threshold of one code under one header, the bracket in
 # source volts
 proc bench::threshold {header code vl tag lo hi steps} {

@@ -161,14 +161,11 @@ foreach line $body {
     }
     foreach node $terminals {dict incr touches $node}
 }
-dict for {name strip} $strips {
-    lassign $strip a b bulk
-    dict incr touches $bulk
-    foreach node [list $a $b] {dict lappend ends $node $name}
-}
 set kind [dict create]
 dict for {name strip} $strips {
     lassign $strip a b bulk model parameters
+    dict incr touches $bulk
+    foreach node [list $a $b] {dict lappend ends $node $name}
     dict set kind $name [list $bulk $model [dict get $parameters w] [dict get $parameters b]]
 }
 set inner [dict create]
