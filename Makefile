@@ -141,3 +141,86 @@ build/crossings/%/run.log:
 		mv build/crossings/$*.log $@; \
 		echo $$status > build/crossings/$*/status; \
 		echo "== $(call crossing_bench,$*) at $(call crossing_corner,$*) ended with status $$status"
+
+
+# Detect and release amplitudes of dout on a slow ramp at the locked corners,
+# run outside CI with signoff sim only (recorded, not gated)
+HYST_CONFIG := signoff/records/bucs_records.toml
+HYST_CORNERS := tt slow fast
+
+.PHONY: hysteresis hysteresis-runs
+
+hysteresis: layout
+	rm -rf build/hysteresis
+	@$(MAKE) --no-print-directory -j3 hysteresis-runs
+	@tclsh scripts/crossings.tcl build/hysteresis "$(HYST_CORNERS)" hyst
+
+hysteresis-runs: $(HYST_CORNERS:%=build/hysteresis/%_hyst/run.log)
+
+# Keep the status of each run, so that the table lists a failed run
+build/hysteresis/%_hyst/run.log:
+	@echo "== hyst at $* started"
+	@mkdir -p build/hysteresis
+	@$(SIGNOFF) sim $(HYST_CONFIG) hyst --corner $* --samples 0 \
+		--out build/hysteresis/$*_hyst > build/hysteresis/$*_hyst.log 2>&1; \
+		status=$$?; \
+		mkdir -p build/hysteresis/$*_hyst; \
+		mv build/hysteresis/$*_hyst.log $@; \
+		echo $$status > build/hysteresis/$*_hyst/status; \
+		echo "== hyst at $* ended with status $$status"
+
+
+# Operating box, worst-point mismatch and code steps, run outside CI with
+# signoff sim only (recorded, not gated)
+BOX_CONFIG := signoff/box/bucs_box.toml
+BOX_BENCH ?= trim
+BOX_CORNERS := $(foreach setting,tt_typ sf_typ fs_typ ss_wcs ss_bcs ff_wcs ff_bcs,$(foreach supply,low high,$(foreach climate,cold hot,$(setting)_$(supply)_$(climate))))
+WORST ?= ss_wcs_low_hot
+WORST_SAMPLES ?= 30
+STEPS_CORNERS ?= tt slow fast
+
+.PHONY: box box-runs mismatch-worst code-steps code-steps-runs
+
+# Run one bench at one corner and keep its status, so that the table lists
+# a failed run (bench, corner, run folder)
+box_run = echo "== $1 at $2 started"; \
+	mkdir -p $(dir $3); \
+	$(SIGNOFF) sim $(BOX_CONFIG) $1 --corner $2 --samples 0 --out $3 > $3.log 2>&1; \
+	status=$$?; \
+	mkdir -p $3; \
+	mv $3.log $3/run.log; \
+	echo $$status > $3/status; \
+	echo "== $1 at $2 ended with status $$status"
+
+# The trim bench at the 28 corners of the box, with verdicts and the two
+# corners of least margin. Another bench (BOX_BENCH=near) gets the plain
+# table of its figures.
+box: layout
+	rm -rf build/box
+	@$(MAKE) --no-print-directory -j$(shell nproc) box-runs
+	@tclsh scripts/crossings.tcl $(if $(filter trim,$(BOX_BENCH)),--box) build/box "$(BOX_CORNERS)" $(BOX_BENCH)
+
+box-runs: $(BOX_CORNERS:%=build/box/%_$(BOX_BENCH)/run.log)
+
+build/box/%_$(BOX_BENCH)/run.log:
+	@$(call box_run,$(BOX_BENCH),$*,build/box/$*_$(BOX_BENCH))
+
+# Mismatch samples of the trim bench at one corner of the box, with every
+# missed sample listed. The summary is printed even when a sample failed.
+mismatch-worst: layout
+	rm -rf build/mismatch_worst
+	@$(SIGNOFF) sim $(BOX_CONFIG) trim --corner $(WORST) --samples $(WORST_SAMPLES) --out build/mismatch_worst; \
+		status=$$?; \
+		tclsh scripts/crossings.tcl --samples build/mismatch_worst trim $(WORST) $(WORST_SAMPLES) && exit $$status
+
+# Threshold at every code within 8 of the trimmed one, at the trim
+# condition, with one table of code against threshold
+code-steps: layout
+	rm -rf build/code_steps
+	@$(MAKE) --no-print-directory -j3 code-steps-runs
+	@tclsh scripts/crossings.tcl --codes build/code_steps "$(STEPS_CORNERS)" steps
+
+code-steps-runs: $(STEPS_CORNERS:%=build/code_steps/%_steps/run.log)
+
+build/code_steps/%_steps/run.log:
+	@$(call box_run,steps,$*,build/code_steps/$*_steps)

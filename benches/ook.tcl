@@ -3,24 +3,30 @@ lappend auto_path [file join [file dirname [info script]] .. scripts]
 package require bucs::bench
 
 bench::main {
-    set setup [bench::trimmed 0.040]
-    dict with setup {}
+    # Trim, then scale the source for 40 mV at the pin
+    set trim [bench::trim]
+    set code [dict get $trim code]
+    set setup [bench::corner_setup $trim corner]
+    set amplitude [expr {0.040 / [dict get $setup pin]}]
 
     # Leave standby, give the bias 4 us (the settle bench reads 3.4 us from a
-    # start at 0 V at the slow corner), then send 1 0 1 at 100 kbit/s
+    # start at 0 V at the slow corner), then send 1 0 1 at 250 kbit/s. Detect
+    # and release have rows of their own, so a bit only has to outlast them.
+    # A 4 us bit leaves 2 us from each edge to its sample, four times the
+    # slow corner's release of 0.5 us.
     set bits {1 0 1}
+    set bit_time 4e-6
     set exit 0.2e-6
     set first 4.2e-6
-    set period 10e-6
     set edge 10e-9
     set envelope [list 0 0]
     set samples {}
     set index 0
     foreach bit $bits {
-        set begin [expr {$first + $index * $period}]
+        set begin [expr {$first + $index * $bit_time}]
         set level [expr {$bit ? $amplitude : 0}]
         lappend envelope $begin [lindex $envelope end] [expr {$begin + $edge}] $level
-        lappend samples [expr {$begin + $period / 2}]
+        lappend samples [expr {$begin + $bit_time / 2}]
         incr index
     }
 

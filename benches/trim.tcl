@@ -4,26 +4,44 @@ package require bucs::bench
 
 bench::main {
     # Trim at 27 C and 1.2 V by the search's rule
-    set code [dict get [bench::trim] code]
+    set trim [bench::trim]
+    set code [dict get $trim code]
 
-    # Bisect the threshold at the corner with the code held
-    set rails [bench::corner_rails $code corner]
-    set vl [dict get $rails vl]
-    set pin [dict get [bench::input_gain [bench::header] $code $vl corner] pin]
+    # Take the rails and pin ratio at the corner with the code held
+    set header [bench::header]
+    set setup [bench::corner_setup $trim corner]
+    set pin [dict get $setup pin]
 
-    # The walk left 25 mV just undetected at the trim condition, so there the
-    # threshold lies within about one code step (1.7 mV) above it, and a
-    # corner moves it by a few mV. The bracket at the pin is 24.25 to 27.25 mV
-    # at the trim condition (0.375 mV left) and 23 to 31 mV elsewhere (0.5 mV
-    # left). A threshold outside the bracket moves it.
-    if {[bench::header] eq [bench::header $bench::trim_temp $bench::trim_vdd]} {
-        lassign {0.02425 0.02725 3} lo hi steps
+    # At the trim condition the walk found this code blind to the 25 mV tone
+    # and the code below it detecting it, so the threshold lies within one
+    # code step (about 1.7 mV) above 25 mV. The bracket runs 2 mV up from the
+    # walk's own amplitude (25 mV at the mid code's pin ratio), whose answer
+    # is reused, and two halvings leave 0.5 mV. Elsewhere a corner moves the threshold by a few mV, so the
+    # bracket is 23 to 31 mV with four halvings. A threshold outside the
+    # bracket moves it.
+    if {$header eq [dict get $trim header]} {
+        set lo [dict get $trim amplitude]
+        set hi [expr {$lo + 0.002 / $pin}]
+        set steps 2
+        set known [dict create $lo 0]
     } else {
-        lassign {0.023 0.031 4} lo hi steps
+        set lo [expr {0.023 / $pin}]
+        set hi [expr {0.031 / $pin}]
+        set steps 4
+        set known {}
     }
-    set thr [bench::threshold [bench::header] $code $vl corner [expr {$lo / $pin}] [expr {$hi / $pin}] $steps]
-    bench::figure thr_mv [expr {$thr * $pin * 1e3}]
+
+    # Bisect, and print the threshold with the ends of its final bracket
+    set search [bench::threshold_bracket $header $code [dict get $setup vl] corner $lo $hi $steps $known]
+    set thr_lo [expr {[dict get $search lo] * $pin * 1e3}]
+    set thr_hi [expr {[dict get $search hi] * $pin * 1e3}]
+    if {$thr_hi - $thr_lo > 0.5 + 1e-9} {
+        error "final bracket $thr_lo to $thr_hi mV is wider than 0.5 mV"
+    }
+    bench::figure thr_mv [expr {[dict get $search thr] * $pin * 1e3}]
+    bench::figure thr_lo_mv $thr_lo
+    bench::figure thr_hi_mv $thr_hi
 
     # Check that this die returns to rest from the detected state
-    bench::figure latched [bench::latches [bench::header] $code $vl [dict get $rails vh] corner]
+    bench::figure latched [bench::latches $header $code [dict get $setup vl] [dict get $setup vh] corner]
 }

@@ -3,353 +3,266 @@ Threshold analysis
 
 The detect threshold of BUCS is the carrier amplitude at ``rfin`` at which
 the core starts to pulse ``ob`` hard enough for the integrator to pull ``x``
-past slicer D. It has a static part and a dynamic part:
+past slicer D. The trim search sets it just above 25 mV at 27 C and 1.2 V,
+once for each die, and the row thr_trimmed asks that it stays within 20 to
+31 mV at every point of the operating range: every process, 1.08 to 1.32 V
+and -20 to 85 C. This page shows what moves it, what the design does about
+each term, and what is left.
 
-* The static part is the rest distance ``D = vm - vl`` from the replica's trip
-  to the rest bias, plus the buffer's trip referred to ``g``, divided by the
-  coupling from ``rfin`` to ``g`` (0.82). The code moves ``vl`` and with it
-  ``D``, and the trim search sets ``D`` for each die at 27 C and 1.2 V.
-* The dynamic part is the extra amplitude that the main amplifier, the
-  buffer and the integrator need to turn a swing that only just crosses the
-  buffer's trip into ``ob`` pulses that discharge ``x`` within a carrier
-  cycle.
+Two parts
+---------
 
-Trim removes the process offset of both parts at 27 C and 1.2 V, so what the
-row thr_trimmed sees is how each part moves from the trim condition to the
-corner. Every figure on this page comes from the schematic with nominal
-devices, at a held code, unless it says otherwise. The held-code bisections,
-ramps and operating points were made while designing, with the procedures of
-``scripts/bench.tcl`` run on copies of the circuit under change, and are not
-make targets. The runs on the final circuit that are make targets are named
-where they are used.
+The threshold has a static part and a dynamic part:
 
-What moves in the first build
------------------------------
+* The static part follows the rest distance ``D``, the distance from the
+  rest bias ``vl`` to the main amplifier's trip, at ``g``. The code moves
+  ``vl`` and with it ``D``.
+* The dynamic part ``e`` is the extra amplitude that the main amplifier
+  needs to slew ``o`` across the buffer's trip within a carrier cycle, hard
+  enough for ``ob`` to discharge ``x``.
 
-The first build fed the ladder from ``vdd`` through fixed resistors, so ``D``
-followed the supply by 10% over 1.08 to 1.32 V and did not move with
-temperature. The trimmed threshold moved as follows (trim bench of the first
-build, the runs of ``make drift`` and of the slow-corner attempts, recorded in
-``doc/records.rst`` and ``doc/attempts/thr_trimmed.rst``):
+Held-code bisections with an ideal rest distance (``vl`` made from the
+replica's ``vm`` by a controlled source, schematic with 14 fF more on ``o``
+in place of the extraction, 0.3 mV bisection) give, at the typical corner,
+13.47 mV at ``D`` = 6 mV and 24.09 mV at ``D`` = 12 mV. So
+
+    threshold = c D + e,  c = 1.77,  e = 2.85 mV
+
+and at 1.08 V and -20 C, c = 1.82 and e = 6.3 mV. The slope c hardly moves
+over the range (1.72 to 1.93 in every run), so what moves the threshold is
+``e`` and whatever ``D`` does. The trim takes out both at 27 C and 1.2 V,
+and what thr_trimmed sees is how each moves from there.
+
+These exploration runs were made while designing, with the procedures of
+``scripts/bench.tcl`` run on copies of the circuit under change. They are
+not make targets. The figures of the drawn design come from the make
+targets named below.
+
+What the dynamic part does
+--------------------------
+
+With ``D`` held at 12 mV, the threshold moves as follows from each process's
+own 27 C and 1.2 V point (main amplifier at L 0.5 um, the design of
+8c494c5):
 
 .. list-table::
    :header-rows: 1
 
    * - Process
-     - Condition against 27 C and 1.2 V
-     - Change (mV)
+     - At 27 C, 1.2 V (mV)
+     - 1.08 V, -20 C
+     - 1.08 V, 85 C
+     - 1.32 V, -20 C
+     - 1.32 V, 85 C
    * - tt
-     - 1.08 V
-     - +0.22
-   * - tt
-     - 1.32 V
-     - +1.02
-   * - tt
-     - -20 C
-     - +0.31
-   * - tt
-     - 85 C
-     - +1.04
+     - 24.09
+     - +4.06
+     - +3.12
+     - -2.50
+     - -1.88
    * - ss
-     - 1.08 V
-     - +3.76
-   * - ss
-     - -20 C
-     - +0.43
-   * - ss
-     - 1.08 V and -20 C (slow corner)
-     - +5.07
+     - 29.72
+     - +7.50
+     - +5.31
+     - -4.69
+     - -3.44
    * - ff
-     - 1.32 V and 85 C (fast corner)
-     - about +2.5
+     - 20.66
+     - +2.19
+     - +1.88
+     - -1.56
+     - -0.94
+   * - sf
+     - 23.47
+     - +3.12
+     - +2.81
+     - -2.19
+     - -1.56
+   * - fs
+     - 24.72
+     - +4.69
+     - +3.75
+     - -2.81
+     - -1.56
 
-Removing the supply term of ``D`` (about 1.9 mV at the pin for 10% of
-supply) from these changes leaves the dynamic part: about +2.1 mV at tt and
-1.08 V, -0.9 mV at tt and 1.32 V, +5.7 mV at ss and 1.08 V and +7.0 mV at
-the slow corner. It grows where the devices have little overdrive, and it
-tracks the inverse of the crowbar current of an inverter at its trip. That
-current (replica inverter at its own trip, operating point) is:
+The dynamic part is mostly a supply term. It grows where the main
+amplifier's current falls (low supply, slow n-devices) and moves only about
+1 mV over temperature. It also sets the process offset that the trim must
+take from ``D``: an ss die needs ``D`` 3 mV smaller than a tt die, and that
+is what left the first design no room for hysteresis at the slow corner.
+
+Several changes were tried on the same probe:
 
 .. list-table::
    :header-rows: 1
 
-   * - Condition
-     - tt (uA)
-     - ss (uA)
-     - ff (uA)
-   * - 27 C, 1.2 V
-     - 45.9
-     - 31.7
-     - 63.9
-   * - 27 C, 1.08 V
-     - 29.1
-     - 18.5
-     -
-   * - 27 C, 1.32 V
-     - 66.8
-     -
-     - 88.7
-   * - -20 C, 1.2 V
-     - 45.2
-     - 30.1
-     -
-   * - 85 C, 1.2 V
-     - 47.3
-     -
-     - 63.8
-   * - -20 C, 1.08 V (slow)
-     -
-     - 16.2
-     -
-   * - 85 C, 1.32 V (fast)
-     -
-     -
-     - 85.6
+   * - Change
+     - tt at 27 C, 1.2 V (mV)
+     - ss at 27 C, 1.2 V (mV)
+     - ss, 1.08 V, -20 C, rise (mV)
+   * - Design of 8c494c5
+     - 24.09
+     - 29.72
+     - +7.50
+   * - Buffer without its header cut
+     - 23.78
+     - 29.09
+     - +7.50
+   * - Integrator pull-up three times higher, so ``ob`` needs a third of
+       the charge
+     - 23.47
+     - 28.78
+     - +6.88
+   * - 14 fF less on ``o`` (the extraction's share)
+     - 21.28
+     - 25.03
+     - +5.63
+   * - Main amplifier 1.5 times wider
+     - 30.03
+     - 35.66
+     - +6.87
+   * - Main amplifier and replica at L 0.35 um
+     - 20.97
+     - 25.34
+     - +6.88
 
-A fit of the form ``k/I`` to the dynamic part gives k of about 680 mV uA at
-tt and 1000 mV uA at ss, referred to the main amplifier's current (four
-times the replica's).
+Neither the buffer nor the integrator is the stage that slows. The main
+amplifier is: its own gate and Miller load set how much of the pin reaches
+``g`` (a wider amplifier loses more than it gains), and its drive into ``o``
+sets the slew. A shorter gate lowers the dynamic part by 3 to 4.4 mV at
+27 C and 1.2 V and cuts the ss offset from 5.6 to 4.4 mV, which the trim
+returns to ``D``. It barely changes the supply term.
 
-Where the dynamic part sits
+What the rest distance does
 ---------------------------
 
-A slow amplitude ramp (5 to 40 mV over 4 us, ss process, code 13, first
-build) was run at 27 C and 1.2 V and at the slow corner, with ``o``, ``ob``
-and ``x`` recorded over windows of 20 carrier cycles. The main amplifier's
-swing at ``o`` grows by 17 to 18 mV for each mV at the pin in both runs, so
-the main amplifier is as fast at the slow corner as at the trim condition.
-The difference is in the stages after it. At 1.2 V, ``ob`` reached 0.58 V
-once ``o`` dipped to 0.54 V (0.45 vdd). At the slow corner, ``ob`` reached
-0.60 V only once ``o`` dipped to 0.42 V (0.39 vdd), 70 mV further, because
-the first buffer stage's p-device has little overdrive there. 70 to 90 mV at
-``o`` is the 4 to 5 mV at the pin that the slow corner adds.
-
-A first buffer stage three times wider was tried in the same ramp. It loaded
-``o`` more than it gained, so the whole threshold rose by about 2 mV at both
-conditions and the rise at the slow corner stayed at 4.5 to 5 mV. A faster main amplifier would not help
-either, since the main amplifier is not the stage that slows.
-
-Remedy
-------
-
-Three candidates were weighed against these figures:
-
-* A supply- and temperature-compensated reference for ``D`` removes the
-  static supply term but leaves the whole dynamic rise: +7 mV at the slow
-  corner.
-* ``D`` proportional to a copy of the replica's current falls 49% at the
-  slow corner, which cancels the dynamic rise, but rises 45% at tt and
-  1.32 V and 34% at the fast corner, where the dynamic part does not grow.
-  That puts +3 to +4 mV on the fast corner.
-* A faster main amplifier does not reach the stage that slows.
-
-The chosen generator takes the first two in the proportions that the
-figures ask for. The rest distance follows the current that leaves the
-bottom of the reference string (about 7 kohm times that current). That
-current flows through a resistor in series with a copy of the replica's
-n-device (``xcopy``, gate at ``vm``, 1u over 4u). Where the replica's current
-is high the copy is in triode and the resistor sets the current, so ``D``
-follows the supply as before. Where the replica's current falls below the
-level of the ss process at 1.2 V, the copy saturates and cuts the current, so
-``D`` falls with the overdrive that the buffer lacks. Half of each reference
-half is rhigh (-0.23 %/K), which gives ``D`` a negative temperature
-coefficient against the detector's slowing when hot, in place of the flat
-one of rppd.
-
-Operating points of the new generator at the mid code (``vm - vl`` in mV):
+``D`` is set by the ladder's currents through rppd units, so it follows the
+supply by about 10% for 10% and is flat in temperature, except where a
+device is in the current path. The first generator put a copy of the
+replica's n-device (``xcopy``) in series with the bottom resistor and made
+half of each reference half rhigh. Operating points at the mid code (``D``
+against its value at 27 C and 1.2 V, same process):
 
 .. list-table::
    :header-rows: 1
 
-   * - Condition
+   * - Generator
+     - Process
+     - 1.08 V, -20 C
+     - 1.08 V, 85 C
+     - 1.32 V, -20 C
+     - 1.32 V, 85 C
+   * - 8c494c5 (copy 1/4 um in series, rhigh in the reference)
      - tt
+     - -10%
+     - -29%
+     - +31%
+     - +7%
+   * - Resistors alone (no copy)
+     - tt
+     - -10%
+     - -9%
+     - +10%
+     - +13%
+   * - Resistors alone (no copy)
      - ss
+     - -10%
+     - -10%
+     - +11%
+     - +13%
+   * - Chosen: copy 0.3/2 um with a 134 kohm rhigh shunt
+     - tt
+     - -15%
+     - -14%
+     - +18%
+     - +15%
+   * - Chosen
+     - ss
+     - -22%
+     - -15%
+     - +21%
+     - +18%
+   * - Chosen
      - ff
-   * - 27 C, 1.2 V
-     - 13.20
-     - 13.53
-     - 12.58
-   * - 27 C, 1.08 V
-     - 10.56
-     - 10.17
-     -
-   * - 27 C, 1.32 V
-     - 15.59
-     -
-     -
-   * - 85 C, 1.2 V
-     - 11.86
-     -
-     -
-   * - -20 C, 1.2 V
-     -
-     - 15.18
-     -
-   * - -20 C, 1.08 V (slow)
-     -
-     - 11.35
-     -
-   * - 85 C, 1.32 V (fast)
-     -
-     -
-     - 13.45
-   * - 85 C, 1.08 V
-     -
-     -
-     - 9.37
+     - -13%
+     - -13%
+     - +16%
+     - +15%
 
-Note that the copy makes ``D`` depend on a transistor's current near its
-knee, so its mismatch moves the drift from die to die. At 1u over 4u its
-threshold sigma is about 2 mV, about 3% of its current, which is about
-0.4 mV at the pin at the slow corner.
+The first generator's supply slope (about 30% for 10%) and the rhigh's
+-0.2 %/K cancelled the dynamic part at the three locked corners and added
+to it at the crossings. The needed law can be read from the table above:
+with ``c`` near 1.8 and ``D`` near 13 mV, holding the threshold asks for
+``D`` to fall 15% at tt and 1.08 V, 40% at ss and 1.08 V, -20 C, and 9% at
+ff and 1.08 V, and to rise 8%, 25% and 6% at 1.32 V. No single resistor
+ratio has a supply slope that depends on the process like that. Plain
+resistors meet every point of the range but one, where an ss die at low
+supply and cold needs ``D`` about 2 mV lower than plain resistors give.
 
-Bistability at the threshold
-----------------------------
+The chosen bottom current passes a narrow copy of the replica's n-device
+(0.3 um over 2 um, gate at ``vm``) with a 134 kohm rhigh shunt beside it.
+Where the copy has overdrive it carries most of the bottom current, and
+``D`` follows the resistors. At ss, low supply and cold the copy runs out of
+overdrive and the current moves into the shunt, which is higher when cold,
+so ``D`` falls there and little elsewhere. The shunt's temperature
+coefficient counts only while the copy is cut, so it does not reach the
+other corners.
 
-The first build drove the BS-aid from ``y``, the second buffer stage. Near
-the threshold ``o`` dips below the buffer's trip for only part of a carrier
-cycle, ``y`` never fell below about 0.7 V, and the BS-aid's p-device, whose
-source sits at ``vh``, never conducted. The BS-aid also loaded the ladder
-through its 20 kohm divider, so ``vh - vl`` fell from 29 mV to 20 mV while a
-28 mV carrier was detected.
-
-The BS-aid is now a plain inverter between ``vh`` and ``vl`` driven from
-``doutb``, the complement of ``dout``. It steps ``b`` from ``vl`` to ``vh``
-exactly when the detector decides, however short the buffer's pulses are. The
-step B = ``vh - vl`` (4 mV at ``g`` in this analysis, 3 mV in the drawn core
-for the reason in ``doc/failures.rst``, about 0.27 of ``D`` at the mid code)
-lowers the threshold once ``dout`` rises by about 6.7 mV at the pin, taken
-from the measured 1.68 mV a code (1 mV at ``g``), so the carrier is held with
-margin and ``dout`` does not chatter. B is kept small so that the hold
-threshold (detect threshold less about 6.7 mV) stays above the 12.5 mV quiet
-level for a die trimmed low and moved to a locked corner, so that a carrier
-left at 12.5 mV after a burst still releases. Both rails lie below the main
-amplifier's trip, so with no carrier ``ob`` stays low, ``dout`` falls, and the
-rest state is the only stable one. The inverter draws no current from the
-ladder, so ``vh - vl`` keeps its value while a carrier is detected, apart
-from a dip while ``b`` steps (``doc/records.rst``). The second
-buffer stage, which only fed the BS-aid, is gone.
-
-The trimmed threshold
----------------------
-
-Bisection at a held code (code 13 at ss, 17 at ff), at 27 C and 1.2 V and
-at the corner, on the generator while it was tuned (B then 7 mV, reference
-halves equal):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - At 27 C, 1.2 V (mV)
-     - At the corner (mV)
-     - Change (mV)
-   * - slow
-     - 20.84
-     - 21.86
-     - +1.02
-   * - fast
-     - 21.19
-     - 21.92
-     - +0.73
-
-On the final circuit (commit 1fb20b2) the 30 mismatch samples of
-``make mismatch-slow`` read 25.19 to 27.81 mV at the slow corner, and the
-signoff run's figures are in the README. The threshold moves 1.68 mV a code
-at the pin (bisection at codes 16 and 24 at tt: 26.18 and 39.59 mV), so the
-code spans about plus and minus 26 mV.
-
-Drift budget
-------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Error after trim, at the pin
-     - Budget (mV)
-     - Measured (mV)
-   * - quantisation, one-sided above 25 mV
-     - 0 to +1.7
-     - 1.68 a code
-   * - nominal drift to the slow corner
-     - -2 to +2.5
-     - +0.5 to +1 (held code)
-   * - nominal drift to the fast corner
-     - -2 to +2.5
-     - +0.7 to +1 (held code)
-   * - spread of the drift over mismatch (copy, the die's own code,
-       replica against main amplifier), 3 sigma
-     - +-2
-     - sigma 0.66 over 30 samples at slow, quantisation included
-   * - measurement (bisection step)
-     - +-0.5
-     - 0.5 at the slow and fast corners, 0.375 at tt
-   * - Result
-     - 20.5 to 30.7
-     - 25.19 to 27.81 at slow (30 samples)
-
-Crossings
----------
-
-The shape of the rest distance was chosen for the locked corners, where low
-supply comes with cold and high supply with hot. Taken one at a time at tt,
-the supply moves the trimmed threshold by about -3.4 and +3.0 mV over 1.08 to
-1.32 V, and the temperature by +2.6 and -2.6 mV over -20 to 85 C
-(``make drift``). The supply term comes from ``xcopy``: even in triode its
-resistance falls as ``vm`` rises with the supply, so the bottom current rises
-about 17% for +10% of supply. The temperature term is the rhigh in the
-reference string, which the fast corner needs because the supply term
-pushes the other way there.
-
-At the two crossings where the terms add, the threshold leaves the range:
-31.94 mV at ff, 1.32 V, -20 C and 19.19 mV at ss, 1.08 V, 85 C
-(``make crossings``, nominal devices). Less rhigh moves margin from the fast
-corner to these crossings. By an estimate from the operating points above,
-not a run, a quarter of each half in rhigh instead of a half would bring the
-two crossings to about 30.6 and 20.7 mV and the fast corner's nominal drift
-to about +2.2 mV. The remedy that serves both is a rest distance with a
-smaller supply slope, which needs a bottom current that does not follow
-``vm`` in triode, and it is not built yet. Both misses are listed in
-``signoff/pending``.
-
-Changes to the plan
--------------------
-
-These changes replace the parts of the plan that they name. Everything else
-(ports, corners, stimulus rules, trim search, model, layout) is unchanged.
+The architecture
+----------------
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Change
-   * - Vh/Vl generator
-     - The ladder is fed from the cut supply through 196.8 kohm (rppd) at the
-       top, as before. At the bottom, 154 kohm (rppd) in series with
-       ``xcopy`` (sg13_lv n-device, 1u over 4u, gate at ``vm``, source at
-       vss) returns the current. The reference halves (9.6 and 11.2 kohm) are
-       half rppd and half rhigh. The code string is unchanged (0.2 uA, 1 mV
-       a code at ``g``). ``vl`` is the rest bias, about 15 mV below ``vm`` at
-       the mid code. ``vh`` is tapped 20 kohm above ``vl`` inside the former
-       spread resistor, so ``vh - vl`` = B = 4 mV and both rails lie below
-       the main amplifier's trip. Decoupling (1.5 pF on each rail) and the
-       replica are unchanged. Supply current about 3 uA plus the replica.
-   * - BS-aid
-     - A plain inverter (4u p-device with source and well at ``vh``, 1u
-       n-device with source at ``vl``, L 0.13u) whose output is ``b`` and
-       whose input is ``doutb``. No resistors. The rest-state pull of the plan is the
-       n-device itself, on whenever ``dout`` is low. In standby ``dout`` is
-       low, so ``b`` is parked at ``vl``, which falls to ground with the
-       ladder's cut.
-   * - Output buffer
-     - One inverter, ``o`` to ``ob`` (header cut 4u, p-device 2u, n-device
-       1u, L 0.13u). The second stage and ``y`` are removed.
-   * - Integrator and slicers
-     - Adds one inverter (0.5u, 0.5u, footer cut 0.5u gated by ``en``) from
-       ``dout`` to ``doutb``, which drives the BS-aid.
-   * - Threshold budget
-     - The budget rows "Va0 over supply" and "Va0 over temperature" and the
-       rule of at most 4% supply and temperature sensitivity for Va0 are
-       replaced by the drift budget above, on the whole trimmed threshold
-       from 27 C and 1.2 V to each locked corner. The rest distance is
-       chosen to move against the dynamic part rather than to stay fixed.
+     - Change from 8c494c5
+     - Reason
+   * - Main amplifier and replica
+     - L 0.35 um instead of 0.5 um, same widths and fingers
+     - Smaller dynamic part and a smaller ss offset, so the trimmed ``D``
+       keeps room for the hysteresis at every corner
+   * - Reference string
+     - All rppd, the rhigh halves replaced by 22.48 um of rppd each, and
+       the halves re-centred (27.28 um and 13.32 um outside them)
+     - No temperature term in ``D``
+   * - Bottom current
+     - 30 units and a 4.2 kohm piece, then the copy (0.3 um over 2 um)
+       with a 134 kohm rhigh shunt (three strips of 30 um)
+     - ``D`` follows the supply like plain resistors, and falls at ss,
+       low supply and cold
+   * - Code string
+     - Spread resistor 48 units instead of 28, so the code string carries
+       0.75 of its former current
+     - Code step 0.76 mV at ``g`` (about 1.4 mV at the pin), so that the
+       largest step, at the low codes where ``c`` is largest, stays under
+       the specification's 2 mV, with a span of about 44 mV at the pin
+   * - Hysteresis
+     - ``vh`` tapped 5 units above ``vl`` (B = 3.8 mV at ``g``, about
+       7 mV at the pin)
+     - A carrier just above the threshold is held without chatter
+   * - Drawn core
+     - 181 ladder strips in two rows, the shunt strips beside the reference
+       strips
+     - Same matching scheme as before
+
+What is left
+------------
+
+The trim's quantization puts a die up to one step above 25 mV at the trim
+condition, and the window ends at 31 mV, so the aim is a trimmed threshold
+that moves at most +1.5 mV and -3 mV from its value there. The operating
+box (``make box``, ``doc/records.rst``) is the record of how close the
+design comes. Its worst points are the project's own rows in CI.
+
+Room for hysteresis
+-------------------
+
+The rest state is unique while ``vh`` = ``vl`` + B lies below the point where
+the buffer switches, about 1.6 mV below the main amplifier's trip at ``g``
+(DC runs of the main amplifier and the buffer over the range, 1.1 to 2.2 mV).
+The trim sets ``D`` = (25 mV - e)/c, so the trimmed ``D`` is smallest where
+``e`` is largest, at the ss process. The smallest trimmed ``D`` of the range
+is at ss, 1.08 V and 85 C or -20 C, and B must stay below it with room for
+mismatch of the copy and for the buffer's offset. With the main amplifier at
+L 0.35 um, the ss die trims to within one code of the tt die, so B can be
+raised from 3 mV to 3.6 mV at ``g`` while the box shows no latched point.

@@ -5,9 +5,9 @@
 * standby cut, a quarter of the main amplifier's always-on header (ng=4 w=32u)
 xheader top enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 * quarter of the main amplifier's PMOS (ng=8 w=32u), same 4u finger and L
-xpmos out in top vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpmos out in top vdd sg13_lv_pmos w=8u l=0.35u ng=2
 * quarter of the main amplifier's NMOS (ng=4 w=8u), same 2u finger and L
-xnmos out in bottom vss sg13_lv_nmos w=2u l=0.5u ng=1
+xnmos out in bottom vss sg13_lv_nmos w=2u l=0.35u ng=1
 * always on, a quarter of the main amplifier's standby footer (ng=4 w=16u)
 xfooter bottom vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 .ends bucs_replica
@@ -43,16 +43,15 @@ x2 m b vss bucs_ru8
 
 * Resistor ladder with code switches and decoupling
 * Unit Ru is 5 kohm of 1 um wide rppd (256.9 ohm/um plus 70 ohm of heads at
-* tt). The code string carries I1 = 0.2 uA at tt, so a code step is
-* I1*Ru = 1.0 mV at g. vl, the rest bias, lies about 15 mV below the
-* replica's trip at the mid code, and vh, the detected bias, sits
-* B = I1*15 kohm = 3 mV above it, so both lie below the main amplifier's trip
-* and the rest state is the only one without a carrier. With 4 mV, two of
-* five mismatch samples of the extracted core stayed latched at the slow
-* corner. The reference halves take the other 2.8 uA. The rest distance
-* vm - vl follows the current out of the bottom of the string (about 7 kohm
-* times I_bottom), which sets how it moves with supply, temperature and
-* process.
+* tt). The code string carries I1 = 0.15 uA at tt, so a code step is
+* I1*Ru = 0.76 mV at g, about 1.4 mV at the pin. vl, the rest bias, lies
+* about 13 mV below the replica's trip at the mid code, and vh, the detected
+* bias, sits B = 5 Ru = 3.8 mV above it, so both lie below the main
+* amplifier's trip and the rest state is the only one without a carrier.
+* The reference halves take the other 2.9 uA. The rest distance vm - vl
+* follows the current out of the bottom of the string, so it moves with the
+* supply like the resistors and does not move with temperature, except
+* where the bottom current's copy runs out of overdrive.
 .subckt bucs_ladder vh vl vm code0 code1 code2 code3 code4 enb vdd vss
 
 * supply cut
@@ -67,30 +66,31 @@ xrtop2 rt3 rt4 vss bucs_ru2
 xrtop1 rt4 t vss bucs_ru
 
 * Bottom current limiter
-* 154 kohm (30 units and a 4.2 kohm tail piece) in series with a copy of
-* the replica's n-device, gate at vm. At tt the copy is in triode and the
-* resistor sets 2.8 uA. Where the replica's current falls (ss process, low
-* supply) the copy saturates and cuts the bottom current, so the rest
-* distance shrinks where the buffer and integrator need more overdrive.
-* L = 4u keeps its mismatch near 2 mV.
+* 154 kohm (30 units and a 4.2 kohm tail piece) into a copy of the replica's
+* n-device, gate at vm, with a 134 kohm rhigh shunt beside it. At tt the
+* copy takes two thirds of the 2.75 uA and the rppd sets the current. At the
+* ss process, low supply and cold the copy runs out of overdrive, the current
+* moves into the shunt, which is higher there, and the rest distance falls
+* where the main amplifier needs more overdrive at 433.92 MHz. Elsewhere the
+* shunt's temperature coefficient is bypassed by the copy.
 xrbot16 b rb0 vss bucs_ru16
 xrbot8 rb0 rb1 vss bucs_ru8
 xrbot4 rb1 rb2 vss bucs_ru4
 xrbot2 rb2 rb3 vss bucs_ru2
 xrbotx rb3 cb vss rppd w=1u l=16.115u
-xcopy cb vm vss vss sg13_lv_nmos w=1u l=4u
+xcopy cb vm vss vss sg13_lv_nmos w=0.3u l=2u
+xrshunt1 cb sh1 vss rhigh w=1u l=30u
+xrshunt2 sh1 sh2 vss rhigh w=1u l=30u
+xrshunt3 sh2 vss vss rhigh w=1u l=30u
 
 * Reference string, midpoint held by the replica
-* Half of each half is rhigh, whose -0.23 %/K gives the rest distance a
-* negative temperature coefficient against the detector's slowing when hot.
-* The upper half is 0.6 kohm longer than the lower, which centres the
-* 25 mV threshold on the mid code of the extracted core. The extraction's
-* load on g and o raises the threshold by 5 mV at the pin, so the schematic
-* alone trims about three codes higher.
-xrefup t tm vss rppd w=1u l=21.48u
-xrefuph tm vm vss rhigh w=1u l=3.845u
-xrefdownh vm bm vss rhigh w=1u l=3.845u
-xrefdown bm b vss rppd w=1u l=19.12u
+* All rppd, so the rest distance has no temperature term of its own. The
+* upper half is 3.6 kohm longer than the lower, which centres the 25 mV
+* threshold near the mid code of the extracted core.
+xrefup t tm vss rppd w=1u l=27.28u
+xrefuph tm vm vss rppd w=1u l=22.48u
+xrefdownh vm bm vss rppd w=1u l=22.48u
+xrefdown bm b vss rppd w=1u l=13.32u
 
 * upper code segments, 16 Ru down to 1 Ru
 xru4 t u3 vss bucs_ru16
@@ -99,12 +99,14 @@ xru2 u2 u1 vss bucs_ru4
 xru1 u1 u0 vss bucs_ru2
 xru0 u0 u0x vss bucs_ru
 
-* spread resistor Rs, 28 units, with vh tapped 3 units above vl
-xrsupper16 u0x rs0 vss bucs_ru16
-xrsupper8 rs0 rs1 vss bucs_ru8
-xrsupper1 rs1 vh vss bucs_ru
-xrslower2 vh rs2 vss bucs_ru2
-xrslower1 rs2 vl vss bucs_ru
+* spread resistor Rs, 48 units, with vh tapped 5 units above vl
+xrsupper16a u0x rs0 vss bucs_ru16
+xrsupper16b rs0 rs1 vss bucs_ru16
+xrsupper8 rs1 rs2 vss bucs_ru8
+xrsupper2 rs2 rs3 vss bucs_ru2
+xrsupper1 rs3 vh vss bucs_ru
+xrslower4 vh rs4 vss bucs_ru4
+xrslower1 rs4 vl vss bucs_ru
 
 * lower code segments, 1 Ru up to 16 Ru
 xrl0 vl l1 vss bucs_ru

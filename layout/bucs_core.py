@@ -225,6 +225,9 @@ def rail(row, x1, x2, tap):
 # Both MOS rows keep their gate bars within 1 um of the bus, so the columns
 # of g and o stay short. The 30 um ladder switches have a row of their own
 # beyond the ladder.
+# Channel length of the main amplifier, its replica and their dummies
+AMP_L = 0.35
+
 NMOS_ROW = {"y": BUS_BOTTOM - 5.5, "mirror": False, "grid": LOWER}
 PMOS_ROW = {"y": BUS_TOP + 9.5, "mirror": True, "grid": UPPER}
 MOS_LEFT = 129.0
@@ -244,12 +247,12 @@ x = mos(NMOS_ROW, x, "nmos", 1, 0.13, 1, "b", "doutb", "vl", rail_source=False) 
 x = mos(NMOS_ROW, x, "nmos", 8, 0.13, 2, "nf", "en", "vss") + GAP
 x = mos(NMOS_ROW, x, "nmos", 4, 0.13, 1, "rb", "vdd", "vss") + GAP
 x = mos(NMOS_ROW, x, "nmos", 8, 0.13, 2, "nf", "en", "vss") + GAP
-x = mos(NMOS_ROW, x, "nmos", 2, 0.5, 1, "vss", "vss", "vss", dummy=True) + GAP
-x = mos(NMOS_ROW, x, "nmos", 4, 0.5, 2, "o", "g", "nf", rail_source=False) + GAP
-x = mos(NMOS_ROW, x, "nmos", 2, 0.5, 1, "vm", "vm", "rb", rail_source=False) + GAP
-x = mos(NMOS_ROW, x, "nmos", 4, 0.5, 2, "o", "g", "nf", rail_source=False) + GAP
-x = mos(NMOS_ROW, x, "nmos", 2, 0.5, 1, "vss", "vss", "vss", dummy=True) + GAP
-x = mos(NMOS_ROW, x, "nmos", 1, 4, 1, "cb", "vm", "vss") + GAP
+x = mos(NMOS_ROW, x, "nmos", 2, AMP_L, 1, "vss", "vss", "vss", dummy=True) + GAP
+x = mos(NMOS_ROW, x, "nmos", 4, AMP_L, 2, "o", "g", "nf", rail_source=False) + GAP
+x = mos(NMOS_ROW, x, "nmos", 2, AMP_L, 1, "vm", "vm", "rb", rail_source=False) + GAP
+x = mos(NMOS_ROW, x, "nmos", 4, AMP_L, 2, "o", "g", "nf", rail_source=False) + GAP
+x = mos(NMOS_ROW, x, "nmos", 2, AMP_L, 1, "vss", "vss", "vss", dummy=True) + GAP
+x = mos(NMOS_ROW, x, "nmos", 0.3, 2, 1, "cb", "vm", "vss") + GAP
 x = mos(NMOS_ROW, x, "nmos", 1, 0.13, 1, "enb", "en", "vss") + GAP
 for bit in range(5):
     x = mos(NMOS_ROW, x, "nmos", 0.3, 0.13, 1, "ugate%d" % bit, "code%d" % bit, "vss") + GAP
@@ -270,11 +273,11 @@ x = tie(PMOS_ROW, x, "vdd") + GAP
 x = mos(PMOS_ROW, x, "pmos", 16, 0.13, 2, "ph", "vss", "vdd") + GAP
 x = mos(PMOS_ROW, x, "pmos", 8, 0.13, 1, "rt", "enb", "vdd") + GAP
 x = mos(PMOS_ROW, x, "pmos", 16, 0.13, 2, "ph", "vss", "vdd") + GAP
-x = mos(PMOS_ROW, x, "pmos", 4, 0.5, 1, "vdd", "vdd", "vdd", dummy=True) + GAP
-x = mos(PMOS_ROW, x, "pmos", 16, 0.5, 4, "o", "g", "ph", rail_source=False) + GAP
-x = mos(PMOS_ROW, x, "pmos", 8, 0.5, 2, "vm", "vm", "rt", rail_source=False) + GAP
-x = mos(PMOS_ROW, x, "pmos", 16, 0.5, 4, "o", "g", "ph", rail_source=False) + GAP
-x = mos(PMOS_ROW, x, "pmos", 4, 0.5, 1, "vdd", "vdd", "vdd", dummy=True) + GAP
+x = mos(PMOS_ROW, x, "pmos", 4, AMP_L, 1, "vdd", "vdd", "vdd", dummy=True) + GAP
+x = mos(PMOS_ROW, x, "pmos", 16, AMP_L, 4, "o", "g", "ph", rail_source=False) + GAP
+x = mos(PMOS_ROW, x, "pmos", 8, AMP_L, 2, "vm", "vm", "rt", rail_source=False) + GAP
+x = mos(PMOS_ROW, x, "pmos", 16, AMP_L, 4, "o", "g", "ph", rail_source=False) + GAP
+x = mos(PMOS_ROW, x, "pmos", 4, AMP_L, 1, "vdd", "vdd", "vdd", dummy=True) + GAP
 x = mos(PMOS_ROW, x, "pmos", 2, 0.13, 1, "top", "enb", "vdd") + GAP
 x = mos(PMOS_ROW, x, "pmos", 2, 0.13, 1, "enb", "en", "vdd") + GAP
 for bit in range(5):
@@ -294,14 +297,17 @@ UNIT = 19.19
 ROW_A = BUS_TOP + 1.5
 ROW_B = BUS_BOTTOM - 1.5 - UNIT
 CHAIN = [(None, 6.87, 1), ("t", UNIT, 39), ("u3", UNIT, 16), ("u2", UNIT, 8), ("u1", UNIT, 4),
-         ("u0", UNIT, 2), ("u0x", UNIT, 1), ("vh", UNIT, 25), ("vl", UNIT, 3), ("l1", UNIT, 1),
+         ("u0", UNIT, 2), ("u0x", UNIT, 1), ("vh", UNIT, 43), ("vl", UNIT, 5), ("l1", UNIT, 1),
          ("l2", UNIT, 2), ("l3", UNIT, 4), ("l4", UNIT, 8), ("bot", UNIT, 16), (None, UNIT, 30),
          (None, 16.115, 1)]
 strips = []
 for net, length, count in CHAIN:
     for index in range(count):
         strips.append((length, net if index == count - 1 else None))
-ROW_A_COUNT = 81
+# Row A must hold an odd number of strips, so that its last strip has a free
+# bottom head for the crossing to row B
+ROW_A_COUNT = (len(strips) + 1) // 2
+assert ROW_A_COUNT % 2 == 1 and len(strips) == 2 * ROW_A_COUNT - 1
 
 # The short pieces sit SHIFT further out, because the contacts of their heads
 # must keep 0.2 um from the SalBlock of a full strip beside them.
@@ -320,8 +326,8 @@ LADDER_LEFT = mos_end + 30.0
 
 # reference halves, left of row A
 x = mos_end + 4.0
-REF_UP, REF_HIGH, REF_DOWN = 21.48, 3.845, 19.12
-references = [("rppd", REF_UP), ("rhigh", REF_HIGH), ("rhigh", REF_HIGH), ("rppd", REF_DOWN)]
+REF_UP, REF_MID, REF_DOWN = 27.28, 22.48, 13.32
+references = [("rppd", REF_UP), ("rppd", REF_MID), ("rppd", REF_MID), ("rppd", REF_DOWN)]
 reference_x = []
 for kind, length in references:
     pcell(kind, x, ROW_A, w="1u", l="%gu" % length)
@@ -330,10 +336,22 @@ for kind, length in references:
 x0, x1, x2, x3 = reference_x
 rect("Metal1", x0 + 0.02, ROW_A - 0.41, x1 + 0.98, ROW_A - 0.15)
 rect("Metal1", x2 + 0.02, ROW_A - 0.41, x3 + 0.98, ROW_A - 0.15)
-rect("Metal1", x1 + 0.02, ROW_A + REF_HIGH + 0.15, x2 + 0.98, ROW_A + REF_HIGH + 0.41)
+rect("Metal1", x1 + 0.02, ROW_A + REF_MID + 0.15, x2 + 0.98, ROW_A + REF_MID + 0.41)
 end_column("t", UPPER, x0, x0 + 1.0, ROW_A + REF_UP + HEAD, 1)
-end_column("vm", UPPER, x1, x1 + 1.0, ROW_A + REF_HIGH + HEAD, 1)
+end_column("vm", UPPER, x1, x1 + 1.0, ROW_A + REF_MID + HEAD, 1)
 end_column("bot", UPPER, x3, x3 + 1.0, ROW_A + REF_DOWN + HEAD, 1)
+
+# rhigh shunt of the copy, three strips in series from cb to vss
+SHUNT = 30.0
+shunt_x = []
+for index in range(3):
+    pcell("rhigh", x, ROW_A, w="1u", l="%gu" % SHUNT)
+    shunt_x.append(x)
+    x += 2.5
+rect("Metal1", shunt_x[0] + 0.02, ROW_A + SHUNT + 0.15, shunt_x[1] + 0.98, ROW_A + SHUNT + 0.41)
+rect("Metal1", shunt_x[1] + 0.02, ROW_A - 0.41, shunt_x[2] + 0.98, ROW_A - 0.15)
+end_column("cb", UPPER, shunt_x[0], shunt_x[0] + 1.0, ROW_A - HEAD, -1)
+end_column("vss", UPPER, shunt_x[2], shunt_x[2] + 1.0, ROW_A + SHUNT + HEAD, 1)
 
 # chain strips, dummies and links
 for index, (length, _) in enumerate(strips):

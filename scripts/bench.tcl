@@ -344,7 +344,9 @@ proc bench::walk_trial {header sweep amplitude code} {
 # result is the smallest code at which the 25 mV reference tone is not
 # detected. The walk starts at the mid code. A start predicted from a
 # mid-code threshold cost more trials than it saved, and read low besides
-# (see doc/failures.rst).
+# (see doc/failures.rst). Besides the code, the result holds the header, the
+# sweep, the pin ratio at the mid code and the walk's source amplitude, which
+# the code did not detect.
 proc bench::trim {} {
     variable trim_temp
     variable trim_vdd
@@ -365,7 +367,8 @@ proc bench::trim {} {
     set command [list ::bench::walk_trial $header $sweep $amplitude]
     set code [bucs::walk_code $mid_code 3 $command]
     figure code $code
-    return [dict create code $code gain $gain t $tlist]
+    return [dict create code $code gain $gain t $tlist \
+        header $header sweep $sweep pin $pin amplitude $amplitude]
 }
 
 # Source amplitude that gives the wanted amplitude at the rfin pin at the corner
@@ -413,9 +416,13 @@ proc bench::corner_vl {code tag} {
 
 # Return 1 when the core stays latched after a start in the detected state
 # (bias at vh, integrator discharged, dout and cd high) with no carrier: cd
-# still high, or g away from vl, after 2 us
+# still high, or g away from vl, after 2 us. The run stops early once cd is
+# below a tenth of the supply and g within 1 mV of vl, which is the rest state
+# and reads as not latched. The 1 mV band is tighter than the figure's 5 mV
+# and than the BS-aid step (3 mV), so g has left vh when the run stops.
 proc bench::latches {header code vl vh tag} {
     set stop 2e-6
+    set vdd [header_vdd $header]
 
     # No carrier, so the step may grow to 1 ns (it reads the same levels as 100 ps)
     set deck [join [list "* release from the high bias point, $tag" $header [netlist] [macro $code high 0] \
@@ -423,16 +430,108 @@ proc bench::latches {header code vl vh tag} {
         ".ic v(xdut.g)=$vh v(xdut.b)=$vh v(xdut.xinteg.x)=0 v(dout)={vdd} v(xdut.doutb)=0 v(xdut.xinteg.z)={vdd} v(cd)={vdd}" \
         [options] \
         ".control" \
+        "stop when v(cd) < [expr {0.1 * $vdd}] when v(xdut.g) < [expr {$vl + 1e-3}] when v(xdut.g) > [expr {$vl - 1e-3}]" \
         "tran 100p $stop 0 1n" \
-        "meas tran cd_end find v(cd) at=$stop" \
-        "meas tran g_end find v(xdut.g) at=$stop" \
+        "let last = length(time) - 1" \
+        "let cd_end = v(cd)\[last\]" \
+        "let g_end = v(xdut.g)\[last\]" \
+        "let end_time = time\[last\]" \
+        "echo \"cd_end = \$&cd_end\"" \
+        "echo \"g_end = \$&g_end\"" \
+        "echo \"end_time = \$&end_time\"" \
         "meas tran cd_start find v(cd) at=10n" \
         ".endc" ".end"] \n]
-    set figures [figures_of release_$tag $deck {cd_end g_end cd_start}]
-    set vdd [header_vdd $header]
+    set figures [figures_of release_$tag $deck {cd_end g_end cd_start end_time}]
     if {[dict get $figures cd_start] < $vdd / 2} {
         error "release_$tag: the run did not start in the detected state"
     }
     set stuck [expr {[dict get $figures cd_end] > $vdd / 2 || abs([dict get $figures g_end] - $vl) > 5e-3}]
     return [expr {$stuck ? 1 : 0}]
+}
+
+# Trimmed setup at the corner
+
+# Rails and pin ratio at the corner for the code that bench::trim returned.
+# At the trim condition the trim's sweep holds the same operating point, and
+# for the mid code its input gain run is the same run, so both are reused.
+proc bench::corner_setup {trim tag} {
+    variable mid_code
+    set header [header]
+    set code [dict get $trim code]
+    set at_trim [expr {$header eq [dict get $trim header]}]
+    if {$at_trim} {
+        set point [dict get $trim sweep points $code]
+        set rails [dict create vl [dict get $point vl] vh [dict get $point vh]]
+    } else {
+        set rails [corner_rails $code $tag]
+    }
+    if {$at_trim && $code == $mid_code} {
+        set pin [dict get $trim pin]
+    } else {
+        set pin [dict get [input_gain $header $code [dict get $rails vl] $tag] pin]
+    }
+    return [dict merge $rails [dict create pin $pin]]
+}
+
+# Threshold with its final bracket
+
+# Bisect as bucs::bisect does, answering the amplitudes in known from memory,
+# and return the threshold with the ends of the final bracket and every answer
+proc bench::bracket_search {lo hi steps known command} {
+    variable answers [dict create]
+    dict for {amplitude answer} $known {
+        dict set answers [format %.12g $amplitude] $answer
+    }
+    set found [bucs::bisect $lo $hi $steps [list ::bench::Remembered $command]]
+    lassign [final_bracket $answers] low high
+    if {!($low < $found && $found < $high)} {
+        error "threshold $found lies outside its final bracket \[$low, $high\]"
+    }
+    return [dict create thr $found lo $low hi $high answers $answers]
+}
+
+proc bench::Remembered {command amplitude} {
+    variable answers
+    set key [format %.12g $amplitude]
+    if {![dict exists $answers $key]} {
+        dict set answers $key [{*}$command $amplitude]
+    }
+    return [dict get $answers $key]
+}
+
+# Final bracket of a threshold search as a list of two: the highest amplitude
+# not detected and the lowest detected. A detection below a miss fails,
+# because the threshold is then not one amplitude.
+proc bench::final_bracket {answers} {
+    if {[catch {dict size $answers}]} {
+        error "answers are not a list of amplitudes and answers: \"$answers\""
+    }
+    set misses {}
+    set hits {}
+    dict for {amplitude answer} $answers {
+        if {![bucs::IsNumber $amplitude]} {
+            error "amplitude is not a number: \"$amplitude\""
+        }
+        switch -- $answer {
+            0 {lappend misses $amplitude}
+            1 {lappend hits $amplitude}
+            default {error "answer at $amplitude is \"$answer\", expected 0 or 1"}
+        }
+    }
+    if {[llength $misses] == 0} {error "no amplitude was left undetected"}
+    if {[llength $hits] == 0} {error "no amplitude was detected"}
+    set low [tcl::mathfunc::max {*}$misses]
+    set high [tcl::mathfunc::min {*}$hits]
+    if {$high <= $low} {
+        error "detected at $high but not at $low above it"
+    }
+    return [list $low $high]
+}
+
+# Bisect the detect threshold of one code under one header, as
+# bench::threshold does, with known answers reused and the bracket returned
+proc bench::threshold_bracket {header code vl tag lo hi steps {known {}}} {
+    variable trials 0
+    set command [list ::bench::trial_at $header $code $vl $tag]
+    return [bracket_search $lo $hi $steps $known $command]
 }

@@ -508,3 +508,105 @@ proc bucs::range_after {times values from} {
     }
     return [list [tcl::mathfunc::min {*}$window] [tcl::mathfunc::max {*}$window]]
 }
+
+# Amplitude ramps
+
+# Value of a piecewise-linear envelope, a list of time and amplitude pairs as
+# an ngspice pwl source takes them, at one time within it
+proc bucs::envelope_at {envelope time} {
+    if {[llength $envelope] < 4 || [llength $envelope] % 2} {
+        error "an envelope needs two or more time and amplitude pairs, got \"$envelope\""
+    }
+    set times {}
+    set amplitudes {}
+    foreach {point amplitude} $envelope {
+        lappend times $point
+        lappend amplitudes $amplitude
+    }
+    CheckWave $times $amplitudes
+    CheckNumbers time [list $time]
+    return [Interpolate $times $amplitudes $time]
+}
+
+# Detect and release edges of an output under a ramp that goes up from start
+# to turn and down from turn to stop: the first rise while it goes up and the
+# first fall while it comes down, as a list of two. A missing edge is an
+# error, so that a run that never detected or never released can't pass.
+proc bucs::ramp_edges {times values level hyst start turn stop} {
+    CheckNumbers window [list $start $turn $stop]
+    if {!($start < $turn && $turn < $stop)} {
+        error "windows out of order: start $start, turn $turn, stop $stop"
+    }
+    set rise ""
+    set fall ""
+    foreach crossing [crossings $times $values $level $hyst] {
+        lassign $crossing time sense
+        if {$rise eq "" && $sense == 1 && $time >= $start && $time < $turn} {
+            set rise $time
+        }
+        if {$fall eq "" && $sense == -1 && $time >= $turn && $time <= $stop} {
+            set fall $time
+        }
+    }
+    if {$rise eq ""} {
+        error "no rise between $start and $turn"
+    }
+    if {$fall eq ""} {
+        error "no fall between $turn and $stop"
+    }
+    return [list $rise $fall]
+}
+
+# Code steps
+
+# Steps between the thresholds of neighbouring codes, given lowest code
+# first: the largest and smallest step, the span (mean step times 31) and
+# the count of neighbouring pairs whose threshold falls as the code rises. A
+# falling pair stays in the figures as a negative step.
+proc bucs::code_steps {thresholds} {
+    if {[llength $thresholds] < 2} {
+        error "steps need thresholds at two codes at least, got [llength $thresholds]"
+    }
+    CheckNumbers threshold $thresholds
+    set steps {}
+    set falls 0
+    foreach low [lrange $thresholds 0 end-1] high [lrange $thresholds 1 end] {
+        set step [expr {$high - $low}]
+        lappend steps $step
+        if {$step < 0} {
+            incr falls
+        }
+    }
+    set mean [expr {([lindex $thresholds end] - [lindex $thresholds 0]) / double([llength $steps])}]
+    return [dict create step_max [tcl::mathfunc::max {*}$steps] step_min [tcl::mathfunc::min {*}$steps] \
+        span [expr {31 * $mean}] nonmonotonic $falls]
+}
+
+# Where an answer of bisect lies against the bracket that the search started
+# from: inside, at the low or high edge, or below or above it. The answer is
+# the middle of the last bracket, so one within a last bracket of an edge
+# came from trials that all fell on one side, confirmed by a trial at that
+# edge, and one outside came from a bracket that bisect moved.
+proc bucs::bracket_end {lo hi steps found} {
+    CheckNumbers bracket [list $lo $hi $found]
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "steps must be a whole number of at least 1, got \"$steps\""
+    }
+    if {!($lo < $hi)} {
+        error "bad bracket: lo $lo is not below hi $hi"
+    }
+    set last [expr {($hi - $lo) / 2.0 ** $steps}]
+    if {$found < $lo} {
+        return below
+    }
+    if {$found > $hi} {
+        return above
+    }
+    if {$found - $lo < $last} {
+        return low
+    }
+    if {$hi - $found < $last} {
+        return high
+    }
+    return inside
+}

@@ -500,4 +500,160 @@ test range-1.4 {a garbled value fails} -body {
     bucs::range_after {0 1 2} {1 x 3} 0.5
 } -returnCodes error -result {value entry 1 is not a number: "x"}
 
+# envelope_at
+
+# Up 10 mV a unit from 10 to 40, then down 4 mV a unit to 4
+set rampEnvelope {0 10 3 40 12 4}
+
+test envelope-1.1 {values on both slopes and at the corners} -body {
+    set values {}
+    foreach time {0 1.5 3 7.5 12} {
+        lappend values [bucs::envelope_at $rampEnvelope $time]
+    }
+    set values
+} -match nanovolt -result {10 25 40 22 4}
+
+test envelope-1.2 {a silent lead-in before the ramp} -body {
+    list [bucs::envelope_at {0 0 1 0 1.5 10 4.5 40} 1] [bucs::envelope_at {0 0 1 0 1.5 10 4.5 40} 3]
+} -match nanovolt -result {0 25}
+
+test envelope-2.1 {a time outside the envelope fails} -body {
+    bucs::envelope_at $rampEnvelope 12.5
+} -returnCodes error -result {time 12.5 lies outside the data [0, 12]}
+
+test envelope-2.2 {an odd list fails} -body {
+    bucs::envelope_at {0 10 3 40 12} 1
+} -returnCodes error -result {an envelope needs two or more time and amplitude pairs, got "0 10 3 40 12"}
+
+test envelope-2.3 {a single pair fails} -body {
+    bucs::envelope_at {0 10} 0
+} -returnCodes error -match glob -result {an envelope needs two or more *}
+
+test envelope-2.4 {times that go back fail} -body {
+    bucs::envelope_at {0 10 3 40 2 4} 1
+} -returnCodes error -result {time does not increase at point 2 (3, then 2)}
+
+test envelope-2.5 {a garbled amplitude or time fails} -body {
+    set messages {}
+    foreach {envelope time} {{0 10 3 40m 12 4} 1 {0 10 3 40 12 4} {}} {
+        catch {bucs::envelope_at $envelope $time} message
+        lappend messages $message
+    }
+    set messages
+} -result {{value entry 1 is not a number: "40m"} {time entry 0 is not a number: ""}}
+
+# ramp_edges
+
+# Rises at 1.6 (26 on the envelope) and falls at 7.5 (22)
+set rampTimes {0 1.55 1.65 7.45 7.55 12}
+set rampValues {0 0 1 1 0 0}
+
+test edges-1.1 {detect and release amplitudes of a known output} -body {
+    lassign [bucs::ramp_edges $rampTimes $rampValues 0.5 0.1 0 3 12] rise fall
+    set detect [bucs::envelope_at $rampEnvelope $rise]
+    set release [bucs::envelope_at $rampEnvelope $fall]
+    list $rise $fall $detect $release [expr {$detect - $release}]
+} -match nanovolt -result {1.6 7.5 26 22 4}
+
+test edges-1.2 {the first rise going up and the first fall coming down are taken} -body {
+    bucs::ramp_edges {0 1 2 2.2 2.4 4 5 6 7 8} {0 0 1 0 1 1 0 1 0 0} 0.5 0.1 0 3 8
+} -match nanovolt -result {1.5 4.5}
+
+test edges-1.3 {a fall ahead of the rise and a rise ahead of the fall are passed over} -body {
+    bucs::ramp_edges {0 1 2 3 4 6 7 8 9} {1 1 0 0 1 1 1 0 0} 0.5 0.1 0 5 9
+} -match nanovolt -result {3.5 7.5}
+
+test edges-1.4 {ringing inside the hysteresis adds no edge} -body {
+    bucs::ramp_edges $ringTimes $ringValues 0.5 0.25 0 6 10
+} -match nanovolt -result {3.5 9.0588235294}
+
+test edges-2.1 {an output that falls going up and rises coming down fails} -body {
+    bucs::ramp_edges {0 1 2 3 4 5} {1 0 0 0 1 1} 0.5 0.1 0 2.5 5
+} -returnCodes error -result {no rise between 0 and 2.5}
+
+test edges-2.2 {an output that never rises fails} -body {
+    bucs::ramp_edges {0 6 12} {0 0 0} 0.5 0.1 0 3 12
+} -returnCodes error -result {no rise between 0 and 3}
+
+test edges-2.3 {an output that stays high fails} -body {
+    bucs::ramp_edges {0 1 2 12} {0 0 1 1} 0.5 0.1 0 3 12
+} -returnCodes error -result {no fall between 3 and 12}
+
+test edges-2.4 {a release before the turn is not read as the fall} -body {
+    bucs::ramp_edges {0 1 2 2.5 12} {0 1 1 0 0} 0.5 0.1 0 3 12
+} -returnCodes error -result {no fall between 3 and 12}
+
+test edges-2.5 {windows out of order fail} -body {
+    bucs::ramp_edges $rampTimes $rampValues 0.5 0.1 3 0 12
+} -returnCodes error -result {windows out of order: start 3, turn 0, stop 12}
+
+test edges-2.6 {a garbled value or a missing window fails} -body {
+    set messages {}
+    catch {bucs::ramp_edges {0 1 2} {0 high 0} 0.5 0.1 0 1 2} message
+    lappend messages $message
+    catch {bucs::ramp_edges $rampTimes $rampValues 0.5 0.1 0 {} 12} message
+    lappend messages $message
+} -result {{value entry 1 is not a number: "high"} {window entry 1 is not a number: ""}}
+
+# code_steps
+
+test steps-1.1 {steps, span and falls of a rising list} -body {
+    set steps [bucs::code_steps {10.0 11.5 13.0 14.0 16.0}]
+    list [dict get $steps step_max] [dict get $steps step_min] [dict get $steps span] [dict get $steps nonmonotonic]
+} -match nanovolt -result {2.0 1.0 46.5 0}
+
+test steps-1.2 {the largest and smallest step are found in either order} -body {
+    set first [bucs::code_steps {10 12 13}]
+    set second [bucs::code_steps {10 11 13}]
+    list [dict get $first step_max] [dict get $first step_min] [dict get $second step_max] [dict get $second step_min]
+} -match nanovolt -result {2 1 2 1}
+
+test steps-1.3 {a threshold that falls as the code rises is counted and kept} -body {
+    set steps [bucs::code_steps {10 12 11.5 13 12.9}]
+    list [dict get $steps step_max] [dict get $steps step_min] [dict get $steps nonmonotonic]
+} -match nanovolt -result {2 -0.5 2}
+
+test steps-1.4 {an equal pair is a zero step, not a fall} -body {
+    set steps [bucs::code_steps {10 10 11}]
+    list [dict get $steps step_min] [dict get $steps nonmonotonic]
+} -result {0 0}
+
+test steps-2.1 {fewer than two codes fail} -body {
+    list [catch {bucs::code_steps {10}} one] $one [catch {bucs::code_steps {}} two] $two
+} -result {1 {steps need thresholds at two codes at least, got 1} 1 {steps need thresholds at two codes at least, got 0}}
+
+test steps-2.2 {a garbled threshold fails} -body {
+    bucs::code_steps {10 nan 12}
+} -returnCodes error -result {threshold entry 1 is not a number: "nan"}
+
+# bracket_end
+
+test bracket-1.1 {an answer of bisect inside its bracket reads inside} -body {
+    set found [bucs::bisect 0.021 0.025 6 {FakeDetector 0.0231}]
+    bucs::bracket_end 0.021 0.025 6 $found
+} -result inside
+
+test bracket-1.2 {answers at either edge read as that edge} -body {
+    set low [bucs::bisect 0.021 0.025 6 {FakeDetector 0.02101}]
+    set high [bucs::bisect 0.021 0.025 6 {FakeDetector 0.02498}]
+    list [bucs::bracket_end 0.021 0.025 6 $low] [bucs::bracket_end 0.021 0.025 6 $high]
+} -result {low high}
+
+test bracket-1.3 {answers from a moved bracket read below or above} -body {
+    set below [bucs::bisect 0.021 0.025 6 {FakeDetector 0.0195}]
+    set above [bucs::bisect 0.021 0.025 6 {FakeDetector 0.0262}]
+    list [bucs::bracket_end 0.021 0.025 6 $below] [bucs::bracket_end 0.021 0.025 6 $above]
+} -result {below above}
+
+test bracket-1.4 {half a last bracket from an edge is the edge, one and a half is inside} -body {
+    list [bucs::bracket_end 0.021 0.025 6 0.02103125] [bucs::bracket_end 0.021 0.025 6 0.02109375] \
+        [bucs::bracket_end 0.021 0.025 6 0.02496875] [bucs::bracket_end 0.021 0.025 6 0.02490625]
+} -result {low inside high inside}
+
+test bracket-2.1 {a swapped bracket, no steps or a garbled answer fail} -body {
+    list [catch {bucs::bracket_end 0.025 0.021 6 0.023} one] $one \
+        [catch {bucs::bracket_end 0.021 0.025 0 0.023} two] $two \
+        [catch {bucs::bracket_end 0.021 0.025 6 {}} three] $three
+} -result {1 {bad bracket: lo 0.025 is not below hi 0.021} 1 {steps must be a whole number of at least 1, got "0"} 1 {bracket entry 2 is not a number: ""}}
+
 cleanupTests
