@@ -72,9 +72,12 @@ drift: layout
 exit-tone: layout
 	$(SIGNOFF) sim signoff/bucs.toml exit_tone --corner tt --out build/exit_tone
 
-# Carrier 1 mV above the die's threshold at tt and slow (recorded, not gated)
+# Carrier 1 mV above the die's threshold at the locked corners and at the
+# box points of least margin (recorded, not gated)
+NEAR_BOX_CORNERS ?= fs_typ_high_cold,ss_bcs_low_hot
 near-threshold: layout
-	$(SIGNOFF) sim signoff/bucs.toml near --corner tt,slow --samples 0 --out build/near
+	$(SIGNOFF) sim signoff/bucs.toml near --corner tt,slow,fast --samples 0 --out build/near
+	$(SIGNOFF) sim signoff/box/bucs_box.toml near --corner $(NEAR_BOX_CORNERS) --samples 0 --out build/near_box
 
 # Thirty mismatch samples of the trimmed threshold at the slow corner (recorded, not gated)
 mismatch-slow: layout
@@ -175,7 +178,7 @@ build/hysteresis/%_hyst/run.log:
 BOX_CONFIG := signoff/box/bucs_box.toml
 BOX_BENCH ?= trim
 BOX_CORNERS := $(foreach setting,tt_typ sf_typ fs_typ ss_wcs ss_bcs ff_wcs ff_bcs,$(foreach supply,low high,$(foreach climate,cold hot,$(setting)_$(supply)_$(climate))))
-WORST ?= ss_wcs_low_hot
+WORST ?= fs_typ_high_cold
 WORST_SAMPLES ?= 30
 STEPS_CORNERS ?= tt slow fast
 

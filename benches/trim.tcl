@@ -14,11 +14,11 @@ bench::main {
 
     # At the trim condition the walk found this code blind to the 25 mV tone
     # and the code below it detecting it, so the threshold lies within one
-    # code step (about 1.7 mV) above 25 mV. The bracket runs 2 mV up from the
+    # code step (about 1.4 mV) above 25 mV. The bracket runs 2 mV up from the
     # walk's own amplitude (25 mV at the mid code's pin ratio), whose answer
-    # is reused, and two halvings leave 0.5 mV. Elsewhere a corner moves the threshold by a few mV, so the
-    # bracket is 23 to 31 mV with four halvings. A threshold outside the
-    # bracket moves it.
+    # is reused, and two halvings leave 0.5 mV. Elsewhere a corner moves the
+    # threshold by a few mV, so the bracket is 23 to 31 mV with four
+    # halvings. A threshold outside the bracket moves it.
     if {$header eq [dict get $trim header]} {
         set lo [dict get $trim amplitude]
         set hi [expr {$lo + 0.002 / $pin}]

@@ -11,7 +11,7 @@ carrier below the threshold leaves both outputs low.
 The threshold comes from a bistability amplifier. A CMOS inverter, the main
 amplifier, is AC-coupled to ``rfin`` through Cfb and biased through a
 high-pass resistor from node ``b``. A BS-aid inverter drives ``b`` between two
-rails, ``vl`` at rest and ``vh`` = ``vl`` + 3 mV once ``dout`` rises, so a
+rails, ``vl`` at rest and ``vh`` = ``vl`` + 3.8 mV once ``dout`` rises, so a
 detected carrier is held with hysteresis and nothing is amplified until the
 carrier's swing at ``g`` crosses the main amplifier's trip. The rails come
 from a replica of the main amplifier with a switched rppd ladder. A 5-bit
@@ -25,8 +25,8 @@ and two inverter slicers of different time constants give ``dout`` and
    :alt: Layout of the drawn core
 
 The core (main amplifier, BS-aid, generator with its ladder and switches,
-Cfb and the high-pass resistor) is one drawn cell of 43,961 um2, made from
-the kit's PCells by ``layout/bucs_core.py``. The replica and the main
+Cfb and the high-pass resistor) is one drawn cell of 399 by 114 um
+(45,442 um2), made from the kit's PCells by ``layout/bucs_core.py``. The replica and the main
 amplifier are matched neighbours in both MOS rows. The buffer and the
 integrator are schematics.
 
@@ -74,7 +74,7 @@ Operating conditions
    * - Temperature
      - -20 C to 85 C
    * - Carrier
-     - 433.92 MHz, on-off keyed, 100 kbit/s in the benches
+     - 433.92 MHz, on-off keyed, 250 kbit/s in the benches
    * - Source at ``rfin``
      - 500 ohm
    * - Trim condition

@@ -303,3 +303,195 @@ B went from 4 to 3 mV (``doc/failures.rst``, "Latched at the slow corner on
 the extracted core"). AR5's 4 mV is therefore no longer the design value.
 The drawn core is a layout of the reviewed circuit, with its reference halves
 re-centred and B changed, and was not reviewed again.
+
+Review of the whole operating range
+-----------------------------------
+
+The macro of 8c494c5 met every locked row at the three locked corners. It
+was read again, and run at tt and at the crossings of the range, by a reader
+who had no part in it. Its six findings (F1 to F6), and the plan review's
+findings PR1 to PR5 on the whole range and the second band, are below. The
+changed architecture that answers them is in ``doc/threshold.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss, 1.08 V, 85 C the trimmed nominal die stays in the detected
+       state with no carrier.
+     - high
+     - The main amplifier and replica run at L 0.35 um, which lowers the
+       dynamic part and the ss process offset, so the ss die trims to a
+       larger rest distance. The rest distance has no rhigh temperature
+       term.
+     - ``make box`` (no latched point of 28), own rows worst_rest and
+       rest_unique at every locked corner with 5 samples each.
+   * - F2
+     - The trimmed threshold holds by cancellation: 32.25 mV at ff,
+       1.32 V, -20 C and 19.75 mV at ss, 1.08 V, 85 C.
+     - high
+     - Reference string all rppd. The bottom current passes a narrow copy
+       of the replica's n-device with an rhigh shunt, so the rest distance
+       follows the resistors except at ss, low supply and cold.
+     - ``make box`` (doc/records.rst), own rows worst_low and worst_high.
+   * - F3
+     - No margin at the slow corner: 30.75 mV against 31 mV, and a
+       bisection that reports the middle of a 0.5 mV bracket.
+     - high
+     - As F2. The trim bench prints the ends of the final bracket
+       (thr_lo_mv, thr_hi_mv).
+     - Row thr_trimmed with 5 samples at every locked corner; the bracket
+       ends in the signoff report.
+   * - F4
+     - B of 3 mV at ``g``: a carrier 1 mV above the threshold gave three
+       ``dout`` edges at the slow corner.
+     - high
+     - B is 5 ladder units, 3.7 mV at ``g``.
+     - ``make near-threshold`` at tt, slow, fast and the worst point;
+       ``make hysteresis`` (detect and release amplitudes at each locked
+       corner).
+   * - F5
+     - No room for the second band: at 915 MHz the trim lands six codes
+       low and the die latches.
+     - medium
+     - The lower dynamic part of the L 0.35 um amplifier gives the second
+       band more room. The band itself is built by the 915 MHz variant.
+     - The 915 MHz configuration (not built yet, listed in
+       ``signoff/pending``).
+   * - F6
+     - Steps of 2.5 mV at the pin at ss (codes 10 to 12) and 2.65 mV at
+       tt (codes 8 to 10), above the specification's 2 mV.
+     - high
+     - The spread resistor is 48 units instead of 28, so a code step is
+       about 0.75 mV at ``g``.
+     - ``make code-steps`` at tt, slow and fast process, 0.1 mV
+       bisection (doc/records.rst).
+   * - PR1
+     - A symmetric drift aim of +-3 mV does not fit the window, because
+       the trim leaves a die up to one step above 25 mV.
+     - medium
+     - Aim of +1.5 and -3 mV from the trim condition, box bar of 21.5 to
+       29.5 mV, CI bracket inside 21 to 30 mV.
+     - ``make box``; thr_lo_mv and thr_hi_mv of every CI sample.
+   * - PR2
+     - The latch was checked on the nominal die only.
+     - high
+     - rest_unique runs at every locked corner with 5 samples, the
+       worst-point rows carry 5 samples, and ``make mismatch-worst`` has a
+       bar of none latched.
+     - Rows rest_unique, worst_rest; ``make mismatch-worst``.
+   * - PR3
+     - The second band inherits none of the guards.
+     - medium
+     - The 915 MHz configuration carries the same own rows and records.
+     - Not built yet: listed in ``signoff/pending`` under the 915 MHz
+       configuration.
+   * - PR4
+     - A ``[[corner]]`` for each worst point would cost about 25
+       core-minutes a corner.
+     - low
+     - The worst points are own rows with ``at`` on a locked corner that
+       shares their process and passives. The ook bench's bits are 4 us.
+     - ``doc/cpu.rst``.
+   * - PR5
+     - A 0.25 mV bracket lets a 2.24 mV step read 2.0 mV, and the box left
+       the passives typical.
+     - low
+     - Steps bisected to 0.1 mV; the box runs ss and ff with both passive
+       corners.
+     - ``make code-steps``; ``make box``.
+
+Review of the changed architecture
+----------------------------------
+
+The changed architecture of ``doc/threshold.rst`` was read by a reader who
+had no part in it and who got only the specification, the plan, the locked
+limits and the change with its analysis. It worked the worst points of the
+range on paper. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OR1
+     - The shorter gate raises the crowbar current of the main amplifier
+       and the replica by about 1.4, so active power at tt could reach
+       about 480 uW against the 420 uW limit.
+     - high
+     - None needed: the power bench reads 331.5 uW at tt, 1.2 V on the
+       extracted core, against 279.9 uW before the change.
+     - Row active.
+   * - OR2
+     - The gate area falls to 0.7, so the untrimmed sigma rises by about
+       1.2, from a 4 mV target to about 4.9 mV.
+     - medium
+     - None in the circuit: the row is 6 mV with 20 samples.
+     - Row thr_sigma (20 samples of the ramp bench).
+   * - OR3
+     - A code step of 0.57 mV at ``g`` spans only about +-16 mV at the
+       pin, so a 3-sigma ss die runs out of codes.
+     - high
+     - The spread resistor went from 76 units to 48, for a step of
+       0.76 mV at ``g`` (about 1.4 mV at the pin, 44 mV over the code).
+       The ss die trims to code 15 or 16 and the ff die to 19 or 20.
+     - ``make code-steps`` (step and span at tt, ss and ff); row
+       thr_trimmed under mismatch.
+   * - OR4
+     - The copy makes ``D`` rise 18% for 10% of supply at tt, 1.32 V,
+       -20 C, against 10% for plain resistors, so the cold high-supply
+       points read high.
+     - medium
+     - Not fixed. The box's three thin points are exactly these
+       (1.32 V, -20 C at fs and ff). A narrower copy share would lower
+       them by about 0.4 mV by the operating-point estimate, which is
+       recorded as a candidate for the next attempt.
+     - ``make box``; pending row box_margin.
+   * - OR5
+     - The fit c = 1.77 is stale at L 0.35 um.
+     - low
+     - The analysis uses c only to size the generator. The figures that
+       count are the box's and the signoff run's, on the drawn core.
+     - ``make box``.
+   * - OR6
+     - The ss die does not trim within one code of the tt die: the ss
+       offset is 4.4 mV at the pin.
+     - low
+     - The analysis now argues the hysteresis margin at ss. With the
+       final step the ss die trims two codes below tt, and no box point
+       is latched.
+     - ``make box`` (latched column), rows rest_unique, worst_high_rest,
+       worst_low_rest.
+   * - OR7
+     - The rhigh shunt could open a standby path around the copy.
+     - high if true
+     - None needed: the shunt hangs from the ladder's bottom, which the
+       supply cut at the top leaves without a source in standby. The
+       standby bench reads 2.96 nW at tt and 81.0 nW at fast (85 C).
+     - Rows standby and standby_fast; planted fault
+       ladder_cut_always_on.
+   * - OR8
+     - The 0.3/2 um copy does not track the replica's n-device, and its
+       mismatch moves ``D`` from die to die.
+     - medium
+     - The copy carries two thirds of the bottom current at tt and less
+       where it matters, so its share of ``D``'s spread is small. The
+       worst point's mismatch record holds it.
+     - ``make mismatch-worst`` (30 samples), own rows with 5 samples.
+
+The reviewer found no fault in the generator's start-up (the copy's current
+rises with ``vm`` and the shunt always conducts, so there is one operating
+point), the replica loop's stability (a single-stage loop with a passive
+load), the rest state's uniqueness (about 3.4 mV of static margin at ``g``
+at ss, 1.08 V, -20 C), the low side of the window, the quiet row and the
+CPU cost of the new devices.

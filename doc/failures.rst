@@ -126,8 +126,10 @@ The rest distance that holds the locked corners rises about 17% for +10% of
 supply and falls with temperature, and the two terms cancel at the locked
 corners. At fast and cold (ff, 1.32 V, -20 C) and slow and hot (ss, 1.08 V,
 85 C) they add, and the trimmed threshold read 31.94 and 19.19 mV
-(``make crossings``). Neither is fixed yet; both stand in
-``signoff/pending`` under ``crossing_threshold``.
+(``make crossings``). Fixed in bd85c1f: the rest distance no longer has the
+rhigh temperature term, and the copy that shapes it now cuts only at ss, low
+supply and cold (``doc/threshold.rst``). ``make box`` reads 23.75 to
+30.25 mV over 28 points of the range.
 
 Drawn core
 ----------
@@ -215,7 +217,43 @@ latched with B = 3 mV (``crossing_rest``). A carrier 1 mV above the
 threshold gives three ``dout`` edges in 5 us at the slow corner with B = 3 mV
 (``near_threshold_slow``). The real fix is less overdrive at 433.92 MHz, that
 is, less load on ``o`` or a faster main amplifier, which leaves the trim a
-larger static rest distance. It is not built.
+larger static rest distance. Built in bd85c1f: the main amplifier and its
+replica run at L 0.35 um, the ss die trims two to three codes below the tt
+die instead of seven, B is 3.8 mV at ``g``, and no point of ``make box``
+latches.
+
+Operating range
+---------------
+
+These failures were met while making the trimmed threshold hold over the
+whole operating range (``doc/threshold.rst``, ``doc/attempts/box_margin.rst``).
+
+- **Copy in triode gives the rest distance a negative temperature
+  coefficient.** With the reference all rppd and the main amplifier at
+  L 0.35 um, ``make box`` read the cold points 3.5 to 7.5 mV above the hot
+  ones at the same supply (fs at 1.32 V: 31.75 and 28.25 mV). The copy of
+  the replica's n-device in series with the bottom resistor took a third of
+  the bottom current's voltage, and its triode resistance rises with
+  temperature. The copy is now narrow (0.3/2 um) with an rhigh shunt beside
+  it, so it sets the current only where it runs out of overdrive.
+- **rhigh in the bottom resistor.** Moving 60 kohm of the bottom resistor
+  to rhigh, for a positive temperature coefficient, raised the fast corner
+  from 27.75 to 30.75 mV and moved the cold points down by 1 mV at most,
+  because rhigh's coefficient is larger at the hot end. It was dropped.
+- **A fine code step left too little span.** A spread resistor of 76 units
+  gave a step of 0.57 mV at ``g`` and every box point inside 21.5 to
+  29.5 mV, but only about +-16 mV of span at the pin, so a 3-sigma ss die
+  would have run out of codes (review finding OR3). The spread resistor is
+  48 units, for 0.76 mV a step.
+- **Ladder rows of even length.** With 14 units taken out of the bottom
+  resistor, row A held an even number of strips, and the crossing from row
+  A to row B landed on a head that the last link of row A already used.
+  LVS reported 20 rppd in the layout against 17 in the schematic and a net
+  with three resistor ends. The script now derives the row length from the
+  chain and stops unless row A holds an odd number of strips.
+- **Two box runs in one folder.** A second ``make box`` started within a
+  second of another cleared ``build/box`` under it, and eight of the first
+  run's corners ended without a log. Run one box at a time.
 
 Verilog-A model
 ---------------

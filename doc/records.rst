@@ -3,10 +3,270 @@ Recorded runs
 
 These runs are made outside CI with the make targets named below. Every
 figure is the amplitude at the ``rfin`` pin, and runs without mismatch use
-nominal devices. The first section compares the extracted core with the
-schematic, and the second holds the model's records. The other sections,
-except the first build's, were made on the schematic of commit 1fb20b2
-(transistors with estimated wire loads), before the core was drawn.
+nominal devices. The first sections hold the records of the circuit that stands
+(commit bd85c1f and later), each naming its run. The sections from
+"Extracted core against the schematic" on are of earlier circuits and are
+kept as the record of how the design got here: the model's records and the
+extraction comparison are of commit 8c494c5 and earlier, and the sections
+after them were made on the schematic of commit 1fb20b2 (transistors with
+estimated wire loads), before the core was drawn.
+
+Operating box
+-------------
+
+``make box`` runs the trim bench with nominal devices on the drawn core at
+the four corners of the supply and temperature range, for tt, sf and fs with
+typical passives and for ss and ff with worst-case and best-case passives.
+Each die is trimmed at its own process and passives at 27 C and 1.2 V, then
+bisected at the point with the code held (0.5 mV final bracket), and started
+once in the detected state with no carrier. The verdict is "ok" inside 21.5
+to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
+1.5 mV to spare. The run below is of commit bd85c1f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Passives
+     - Supply (V)
+     - Temperature (C)
+     - Code
+     - Threshold (mV)
+     - Latched
+     - Verdict
+   * - tt
+     - typical
+     - 1.08
+     - -20
+     - 18
+     - 25.75
+     - 0
+     - ok
+   * - tt
+     - typical
+     - 1.08
+     - 85
+     - 18
+     - 24.25
+     - 0
+     - ok
+   * - tt
+     - typical
+     - 1.32
+     - -20
+     - 18
+     - 29.25
+     - 0
+     - ok
+   * - tt
+     - typical
+     - 1.32
+     - 85
+     - 18
+     - 27.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.08
+     - -20
+     - 16
+     - 24.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.08
+     - 85
+     - 16
+     - 23.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.32
+     - -20
+     - 16
+     - 28.25
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.32
+     - 85
+     - 16
+     - 27.75
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.08
+     - -20
+     - 20
+     - 26.75
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.08
+     - 85
+     - 20
+     - 25.25
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.32
+     - -20
+     - 20
+     - 30.25
+     - 0
+     - thin
+   * - fs
+     - typical
+     - 1.32
+     - 85
+     - 20
+     - 28.75
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.08
+     - -20
+     - 16
+     - 28.25
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.08
+     - 85
+     - 16
+     - 26.75
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.32
+     - -20
+     - 16
+     - 26.75
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.32
+     - 85
+     - 16
+     - 26.75
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.08
+     - -20
+     - 15
+     - 28.25
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.08
+     - 85
+     - 15
+     - 26.25
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.32
+     - -20
+     - 15
+     - 25.75
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.32
+     - 85
+     - 15
+     - 26.25
+     - 0
+     - ok
+   * - ff
+     - worst
+     - 1.08
+     - -20
+     - 20
+     - 25.75
+     - 0
+     - ok
+   * - ff
+     - worst
+     - 1.08
+     - 85
+     - 20
+     - 24.25
+     - 0
+     - ok
+   * - ff
+     - worst
+     - 1.32
+     - -20
+     - 20
+     - 30.25
+     - 0
+     - thin
+   * - ff
+     - worst
+     - 1.32
+     - 85
+     - 20
+     - 29.25
+     - 0
+     - ok
+   * - ff
+     - best
+     - 1.08
+     - -20
+     - 19
+     - 24.75
+     - 0
+     - ok
+   * - ff
+     - best
+     - 1.08
+     - 85
+     - 19
+     - 23.75
+     - 0
+     - ok
+   * - ff
+     - best
+     - 1.32
+     - -20
+     - 19
+     - 29.75
+     - 0
+     - thin
+   * - ff
+     - best
+     - 1.32
+     - 85
+     - 19
+     - 28.75
+     - 0
+     - ok
+
+The points range from 23.75 to 30.25 mV and none latches. The three thin
+points are the cold, high-supply corners of fs and ff, where the copy in the
+bottom current adds to the rest distance's supply slope
+(``doc/threshold.rst``). They stand in ``signoff/pending`` under box_margin
+with the attempts in ``doc/attempts/box_margin.rst``. The two points of
+least margin share no locked corner's process and passives, so CI carries
+the worst points of the fast corner's process as own rows (worst_high at
+ff, best-case passives, 1.32 V, -20 C and worst_low at 1.08 V, 85 C).
 
 Extracted core against the schematic
 ------------------------------------

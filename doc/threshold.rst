@@ -195,9 +195,11 @@ to it at the crossings. The needed law can be read from the table above:
 with ``c`` near 1.8 and ``D`` near 13 mV, holding the threshold asks for
 ``D`` to fall 15% at tt and 1.08 V, 40% at ss and 1.08 V, -20 C, and 9% at
 ff and 1.08 V, and to rise 8%, 25% and 6% at 1.32 V. No single resistor
-ratio has a supply slope that depends on the process like that. Plain
-resistors meet every point of the range but one, where an ss die at low
-supply and cold needs ``D`` about 2 mV lower than plain resistors give.
+ratio has a supply slope that depends on the process like that. An
+estimate from these operating points and the box of an intermediate design
+(the copy in series, all-rppd reference) puts plain resistors inside the box
+everywhere but at ss, 1.08 V and -20 C, where an ss die needs ``D`` about
+2 mV lower than plain resistors give.
 
 The chosen bottom current passes a narrow copy of the replica's n-device
 (0.3 um over 2 um, gate at ``vm``) with a 134 kohm rhigh shunt beside it.
@@ -250,19 +252,26 @@ What is left
 
 The trim's quantization puts a die up to one step above 25 mV at the trim
 condition, and the window ends at 31 mV, so the aim is a trimmed threshold
-that moves at most +1.5 mV and -3 mV from its value there. The operating
-box (``make box``, ``doc/records.rst``) is the record of how close the
-design comes. Its worst points are the project's own rows in CI.
+that moves at most +1.5 mV and -3 mV from its value there. ``make box``
+(``doc/records.rst``) reads 23.75 to 30.25 mV over its 28 points with
+nominal devices on the drawn core, and no point latches. Three points lie
+above the box's bar of 29.5 mV: fs and ff at 1.32 V and -20 C. There the
+copy still adds to the supply slope of ``D`` (18% for 10% of supply at tt,
+against 10% for plain resistors), on top of the cold end's larger dynamic
+part. The three attempts on this bar are in ``doc/attempts/box_margin.rst``.
 
 Room for hysteresis
 -------------------
 
 The rest state is unique while ``vh`` = ``vl`` + B lies below the point where
-the buffer switches, about 1.6 mV below the main amplifier's trip at ``g``
-(DC runs of the main amplifier and the buffer over the range, 1.1 to 2.2 mV).
-The trim sets ``D`` = (25 mV - e)/c, so the trimmed ``D`` is smallest where
-``e`` is largest, at the ss process. The smallest trimmed ``D`` of the range
-is at ss, 1.08 V and 85 C or -20 C, and B must stay below it with room for
-mismatch of the copy and for the buffer's offset. With the main amplifier at
-L 0.35 um, the ss die trims to within one code of the tt die, so B can be
-raised from 3 mV to 3.6 mV at ``g`` while the box shows no latched point.
+the buffer switches, 1.1 to 2.2 mV below the main amplifier's trip at ``g``
+(DC runs of the main amplifier and the buffer over the range). The trim sets
+``D`` so that the threshold is 25 mV at 27 C and 1.2 V, so ``D`` is smallest
+where the dynamic part is largest, at the ss process, and it falls further
+at low supply and cold. At L 0.5 um the ss die trimmed about seven codes of
+1 mV below the tt die, and B of 3 mV left no margin at ss, 1.08 V, 85 C. At
+L 0.35 um the ss die trims two to three codes of 0.76 mV below the tt die,
+the rest distance at ss, 1.08 V, -20 C is about 8.5 mV by the generator's
+operating points, and B is 3.8 mV. No
+point of the box latches, and the rows rest_unique, worst_high_rest and
+worst_low_rest start every CI sample in the detected state.

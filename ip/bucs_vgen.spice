@@ -43,10 +43,10 @@ x2 m b vss bucs_ru8
 
 * Resistor ladder with code switches and decoupling
 * Unit Ru is 5 kohm of 1 um wide rppd (256.9 ohm/um plus 70 ohm of heads at
-* tt). The code string carries I1 = 0.15 uA at tt, so a code step is
-* I1*Ru = 0.76 mV at g, about 1.4 mV at the pin. vl, the rest bias, lies
-* about 13 mV below the replica's trip at the mid code, and vh, the detected
-* bias, sits B = 5 Ru = 3.8 mV above it, so both lie below the main
+* tt). The code string carries I1 = 0.116 uA at tt, so a code step is
+* I1*Ru = 0.58 mV at g, about 1.05 mV at the pin. vl, the rest bias, lies
+* about 14 mV below the replica's trip at the mid code, and vh, the detected
+* bias, sits B = 6 Ru = 3.5 mV above it, so both lie below the main
 * amplifier's trip and the rest state is the only one without a carrier.
 * The reference halves take the other 2.9 uA. The rest distance vm - vl
 * follows the current out of the bottom of the string, so it moves with the
@@ -85,12 +85,12 @@ xrshunt3 sh2 vss vss rhigh w=1u l=30u
 
 * Reference string, midpoint held by the replica
 * All rppd, so the rest distance has no temperature term of its own. The
-* upper half is 3.6 kohm longer than the lower, which centres the 25 mV
+* upper half is 5.3 kohm longer than the lower, which centres the 25 mV
 * threshold near the mid code of the extracted core.
-xrefup t tm vss rppd w=1u l=27.28u
+xrefup t tm vss rppd w=1u l=30.58u
 xrefuph tm vm vss rppd w=1u l=22.48u
 xrefdownh vm bm vss rppd w=1u l=22.48u
-xrefdown bm b vss rppd w=1u l=13.32u
+xrefdown bm b vss rppd w=1u l=10.02u
 
 * upper code segments, 16 Ru down to 1 Ru
 xru4 t u3 vss bucs_ru16
@@ -99,14 +99,15 @@ xru2 u2 u1 vss bucs_ru4
 xru1 u1 u0 vss bucs_ru2
 xru0 u0 u0x vss bucs_ru
 
-* spread resistor Rs, 48 units, with vh tapped 5 units above vl
+* spread resistor Rs, 76 units, with vh tapped 6 units above vl
 xrsupper16a u0x rs0 vss bucs_ru16
 xrsupper16b rs0 rs1 vss bucs_ru16
-xrsupper8 rs1 rs2 vss bucs_ru8
-xrsupper2 rs2 rs3 vss bucs_ru2
-xrsupper1 rs3 vh vss bucs_ru
-xrslower4 vh rs4 vss bucs_ru4
-xrslower1 rs4 vl vss bucs_ru
+xrsupper16c rs1 rs2 vss bucs_ru16
+xrsupper16d rs2 rs3 vss bucs_ru16
+xrsupper4 rs3 rs4 vss bucs_ru4
+xrsupper2 rs4 vh vss bucs_ru2
+xrslower4 vh rs5 vss bucs_ru4
+xrslower2 rs5 vl vss bucs_ru2
 
 * lower code segments, 1 Ru up to 16 Ru
 xrl0 vl l1 vss bucs_ru

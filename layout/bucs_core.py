@@ -297,7 +297,7 @@ UNIT = 19.19
 ROW_A = BUS_TOP + 1.5
 ROW_B = BUS_BOTTOM - 1.5 - UNIT
 CHAIN = [(None, 6.87, 1), ("t", UNIT, 39), ("u3", UNIT, 16), ("u2", UNIT, 8), ("u1", UNIT, 4),
-         ("u0", UNIT, 2), ("u0x", UNIT, 1), ("vh", UNIT, 43), ("vl", UNIT, 5), ("l1", UNIT, 1),
+         ("u0", UNIT, 2), ("u0x", UNIT, 1), ("vh", UNIT, 70), ("vl", UNIT, 6), ("l1", UNIT, 1),
          ("l2", UNIT, 2), ("l3", UNIT, 4), ("l4", UNIT, 8), ("bot", UNIT, 16), (None, UNIT, 30),
          (None, 16.115, 1)]
 strips = []
@@ -326,7 +326,7 @@ LADDER_LEFT = mos_end + 30.0
 
 # reference halves, left of row A
 x = mos_end + 4.0
-REF_UP, REF_MID, REF_DOWN = 27.28, 22.48, 13.32
+REF_UP, REF_MID, REF_DOWN = 30.58, 22.48, 10.02
 references = [("rppd", REF_UP), ("rppd", REF_MID), ("rppd", REF_MID), ("rppd", REF_DOWN)]
 reference_x = []
 for kind, length in references:

@@ -1,0 +1,63 @@
+Attempts on the operating box
+=============================
+
+``make box`` runs the trim bench with nominal devices on the drawn core at
+the four corners of 1.08 to 1.32 V and -20 to 85 C, for tt, sf and fs with
+typical passives and ss and ff with both passive corners. Its bar is every
+point inside 20 to 31 mV with 1.5 mV to spare (21.5 to 29.5 mV) and none
+latched. Each attempt below is a complete circuit, drawn, checked by DRC and
+LVS and extracted, and run through the whole box unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 20 30
+
+   * - No.
+     - Circuit
+     - Box (mV)
+     - Outcome
+   * - 0
+     - 8c494c5: main amplifier at L 0.5 um, copy 1/4 um in series with
+       the bottom resistor, rhigh in the reference halves, B 3 mV, step
+       1.07 mV at ``g``
+     - 19.75 to 32.25 (``make crossings``, five points only)
+     - Two misses, one point latched
+   * - 1
+     - Main amplifier and replica at L 0.35 um, reference all rppd, B
+       4 units (4 mV), copy and step as in 0
+     - 20.75 to 31.75 on 20 points (the other eight runs were lost to a
+       second run clearing the folder)
+     - One miss (fs, 1.32 V, -20 C), five thin. The cold points read
+       3.5 to 7.5 mV above the hot ones: the copy's triode resistance
+       gives ``D`` a negative temperature coefficient
+   * - 1a
+     - As 1, with 60 kohm of the bottom resistor in rhigh for a positive
+       temperature coefficient
+     - slow 29.75, fast 30.75, ss 1.08 V 85 C 25.75, ff 1.32 V -20 C
+       29.25 (five points)
+     - Hot points rose by 2.5 to 3 mV, cold ones fell by 1 mV at most.
+       Dropped
+   * - 2
+     - As 1, with the copy at 0.3/2 um and a 134 kohm rhigh shunt from
+       its drain to ``vss``, spread resistor 76 units (step 0.57 mV), B
+       6 units (3.5 mV)
+     - 22.75 to 29.25
+     - Every point inside the bar, none latched. The span is only about
+       +-16 mV at the pin, so a 3-sigma ss die runs out of codes (review
+       finding OR3). Dropped for the span
+   * - 3
+     - As 2, with the spread resistor at 48 units (step 0.76 mV), B
+       5 units (3.8 mV) and the reference halves re-centred
+     - 23.75 to 30.25
+     - None latched. Three thin points at 1.32 V, -20 C (fs 30.25, ff
+       with worst-case passives 30.25, ff with best-case passives
+       29.75). This is the circuit that stands
+
+The coarser step of attempt 3 lets a die trim up to 0.76 mV at ``g`` above
+the 25 mV point, which moves the trimmed thresholds by up to 1.4 mV at the
+pin, and the cold high-supply points carry the copy's extra supply slope.
+An operating-point estimate against the attempt-3 box puts a 0.5/1.5 um copy
+with 10 more units in series at about 29.8 mV for the worst point, which is
+not yet inside the bar. The next candidate is a bottom current whose copy
+carries a smaller share at high supply, with the span kept at about 44 mV.
+The pending row box_margin carries the best figure, 30.25 mV.

@@ -8,7 +8,7 @@ at `rfin` after trim) produces no output activity. The threshold comes from a
 bistability amplifier: a CMOS inverter held at one of two bias points by a
 BS-aid feedback inverter that runs between the rails `vh` and `vl` of a replica
 generator. The core rests at `vl`, below the main amplifier's trip, and the
-BS-aid steps it 3 mV up to `vh` once `dout` rises, so a detected carrier is
+BS-aid steps it 3.8 mV up to `vh` once `dout` rises, so a detected carrier is
 held with hysteresis. A 5-bit code shifts `vh` and `vl` together
 to trim out the offset between the replica and the main amplifier. The macro
 runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
@@ -20,27 +20,33 @@ runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
               R                  integrator: fast discharge from ob, rppd release
               |                                        |
               b <--- BS-aid [o<], rails vh, vl <--- doutb <--- slicer D ---> dout ---> RC ---> slicer C ---> cd
- vl = vm + t(code) - D0, vh = vl + B      generator: replica of the main amp, rppd and rhigh ladder,
-                                          bottom current limited by a copy of the replica, code[4:0]
+ vl = vm + t(code) - D0, vh = vl + B      generator: replica of the main amp, rppd ladder, bottom current
+                                          through a copy of the replica with an rhigh shunt, code[4:0]
  en: standby control of every block (zigzag cut-off)
 ```
 
-The rest distance `vm - vl` is shaped so that it falls where the buffer and
-integrator slow down (ss process, low supply), which holds the trimmed
-threshold at the locked corners. `doc/threshold.rst` has the analysis.
+The trimmed threshold holds over the whole operating range (every process,
+1.08 to 1.32 V, -20 to 85 C), not only at the locked corners. The main
+amplifier runs at L 0.35 um, which keeps the dynamic part of the threshold
+small, and the rest distance `vm - vl` follows the ladder's rppd resistors,
+except at the ss process at low supply and cold, where a copy of the
+replica's n-device hands the bottom current to an rhigh shunt and the rest
+distance falls with the main amplifier's drive. `doc/threshold.rst` has the
+analysis and `doc/records.rst` the box of 28 points that records it.
 
 ![Layout of the drawn core](doc/layout.png)
 
 The core (main amplifier, BS-aid, generator with its ladder, switches and
-decoupling, Cfb and R) is one drawn cell, 43,961 um2, made by
+decoupling, Cfb and R) is one drawn cell, 399 by 114 um (45,442 um2), made by
 `layout/bucs_core.py` from the kit's PCells (`make layout`; the picture comes
 from `make layout-png`). From left to right it holds the decoupling MIMs of
 `vh` and `vl` and then Cfb, over a bus with one Metal2 track a net. Next come
 the MOS rows, with p-devices above the bus and n-devices below it. In each row
 the main amplifier's devices are split in two halves around the replica's,
 with the same finger and orientation and a dummy at each end. Then come the
-ladder's 161 rppd strips in two matched rows with dummies at their ends, and
-the ten 30 um code switches. The buffer and the integrator stay schematics.
+ladder's 181 rppd strips in two matched rows with dummies at their ends,
+beside the reference strips and the copy's rhigh shunt, and the ten 30 um
+code switches. The buffer and the integrator stay schematics.
 
 Around the macro sit a Verilog-A model (`model/bucs.va`) whose parameters
 are extracted from block simulations at each corner, and the trim search
@@ -146,7 +152,11 @@ The longer runs are make targets whose results are recorded in
 | `make drift` | the trim bench at the typical process with the code held, at 1.08 V and 1.32 V (27 C) and at -20 C and 85 C (1.2 V) |
 | `make crossings` | the shortest bench of each block at five crossing corners that CI leaves out, with one table of their figures |
 | `make mismatch-slow` | the trim bench on 30 mismatch samples at the slow corner |
-| `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt and slow: `dout` edges and `vh - vl` |
+| `make box` | the trim bench with nominal devices at 1.08 and 1.32 V and -20 and 85 C, for tt, sf and fs with typical passives and ss and ff with both passive corners (28 runs), with a verdict for each point and the two points of least margin |
+| `make mismatch-worst` | the trim bench on 30 mismatch samples at one box point (`WORST`, fs with typical passives at 1.32 V and -20 C by default), with every missed sample listed |
+| `make code-steps` | the threshold at every code within 8 of the trimmed one, at 27 C and 1.2 V, bisected to 0.1 mV, at the tt, ss and ff process, with the largest step and the span |
+| `make hysteresis` | detect and release amplitudes of `dout` on a slow up-and-down ramp at tt, slow and fast |
+| `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt, slow, fast and two box points: `dout` edges and `vh - vl` |
 | `make exit-tone` | standby exit with the 25 mV reference tone already on |
 | `make model-records` | the model's threshold at every code and its release after a 300 mV burst, at tt, slow and fast |
 | `make plots` | the datasheet's curves (`doc/*.png`) from the model records, the last `make signoff` run and a timing run of its own; installs gnuplot-nox if gnuplot is missing |
