@@ -74,7 +74,7 @@ exit-tone: layout
 
 # Carrier 1 mV above the die's threshold at the locked corners and at the
 # box points of least margin (recorded, not gated)
-NEAR_BOX_CORNERS ?= fs_typ_high_cold,ss_bcs_low_hot
+NEAR_BOX_CORNERS ?= fs_typ_high_cold,ff_wcs_high_cold,ss_bcs_low_hot
 near-threshold: layout
 	$(SIGNOFF) sim signoff/bucs.toml near --corner tt,slow,fast --samples 0 --out build/near
 	$(SIGNOFF) sim signoff/box/bucs_box.toml near --corner $(NEAR_BOX_CORNERS) --samples 0 --out build/near_box

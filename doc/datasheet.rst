@@ -11,7 +11,7 @@ carrier below the threshold leaves both outputs low.
 The threshold comes from a bistability amplifier. A CMOS inverter, the main
 amplifier, is AC-coupled to ``rfin`` through Cfb and biased through a
 high-pass resistor from node ``b``. A BS-aid inverter drives ``b`` between two
-rails, ``vl`` at rest and ``vh`` = ``vl`` + 3.8 mV once ``dout`` rises, so a
+rails, ``vl`` at rest and ``vh`` = ``vl`` + 3.5 mV once ``dout`` rises, so a
 detected carrier is held with hysteresis and nothing is amplified until the
 carrier's swing at ``g`` crosses the main amplifier's trip. The rails come
 from a replica of the main amplifier with a switched rppd ladder. A 5-bit
@@ -25,8 +25,8 @@ and two inverter slicers of different time constants give ``dout`` and
    :alt: Layout of the drawn core
 
 The core (main amplifier, BS-aid, generator with its ladder and switches,
-Cfb and the high-pass resistor) is one drawn cell of 399 by 114 um
-(45,442 um2), made from the kit's PCells by ``layout/bucs_core.py``. The replica and the main
+Cfb and the high-pass resistor) is one drawn cell of 417 by 114 um
+(47,491 um2), made from the kit's PCells by ``layout/bucs_core.py``. The replica and the main
 amplifier are matched neighbours in both MOS rows. The buffer and the
 integrator are schematics.
 
@@ -225,6 +225,18 @@ not met:
 
 ``doc/failures.rst`` gives their causes.
 
+Operating range
+---------------
+
+The trimmed threshold holds over the whole operating range, not only at the
+three corners that CI runs. ``make box`` trims a nominal die at each process
+and passive corner and measures it at the four corners of 1.08 to 1.32 V and
+-20 to 85 C (28 points, extracted core). It reads 22.75 to 29.25 mV, every
+point at least 1.5 mV inside 20 to 31 mV, and no die stays latched in the
+detected state (``doc/records.rst``). The highest points are the cold,
+high-supply corners of the ff and fs processes, and the lowest the hot,
+low-supply corners.
+
 Trimming
 --------
 
@@ -287,11 +299,20 @@ and one 25 mV high does not detect at code 0, and both raised
 After trim, ``tester`` is held low, the fuses drive the code and the host
 drives ``en``.
 
+A code step moves the threshold by about 1.05 mV at the pin (0.58 mV at
+``g``), so a trimmed die lies at most about 1 mV above 25 mV at the trim
+condition. The 31 steps span about 33 mV, which covers about 3.5 sigma of
+the untrimmed spread beyond the ss and ff dies. That is narrower than the
+specification's "about +-31 mV" and is listed in ``signoff/pending``.
+
 Typical curves
 --------------
 
 The curves below are drawn by ``make plots`` (gnuplot) from the runs that
-each caption names.
+each caption names. They show the circuit of commit 8c494c5 (main amplifier
+at L 0.5 um, code step 1.07 mV at ``g``, B 3 mV) and have not been redrawn
+for the present circuit, whose step is about 1.05 mV at the pin instead of
+1.6 mV. Run ``make model-records`` and ``make plots`` to redraw them.
 
 .. image:: threshold_code.png
    :alt: Detect threshold against trim code

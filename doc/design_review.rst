@@ -352,7 +352,7 @@ changed architecture that answers them is in ``doc/threshold.rst``.
      - B of 3 mV at ``g``: a carrier 1 mV above the threshold gave three
        ``dout`` edges at the slow corner.
      - high
-     - B is 5 ladder units, 3.7 mV at ``g``.
+     - B is 6 ladder units, 3.5 mV at ``g``.
      - ``make near-threshold`` at tt, slow, fast and the worst point;
        ``make hysteresis`` (detect and release amplitudes at each locked
        corner).
@@ -368,8 +368,8 @@ changed architecture that answers them is in ``doc/threshold.rst``.
      - Steps of 2.5 mV at the pin at ss (codes 10 to 12) and 2.65 mV at
        tt (codes 8 to 10), above the specification's 2 mV.
      - high
-     - The spread resistor is 48 units instead of 28, so a code step is
-       about 0.75 mV at ``g``.
+     - The spread resistor is 76 units instead of 28, so a code step is
+       0.58 mV at ``g``.
      - ``make code-steps`` at tt, slow and fast process, 0.1 mV
        bisection (doc/records.rst).
    * - PR1
@@ -442,21 +442,25 @@ range on paper. Its findings:
      - A code step of 0.57 mV at ``g`` spans only about +-16 mV at the
        pin, so a 3-sigma ss die runs out of codes.
      - high
-     - The spread resistor went from 76 units to 48, for a step of
-       0.76 mV at ``g`` (about 1.4 mV at the pin, 44 mV over the code).
-       The ss die trims to code 15 or 16 and the ff die to 19 or 20.
-     - ``make code-steps`` (step and span at tt, ss and ff); row
-       thr_trimmed under mismatch.
+     - The measured sigma is smaller than the estimate: 3.86 mV at the
+       pin (row thr_sigma), about 3.7 codes. The ss die trims to code 13
+       or 14 and the ff die to 18, so each keeps about 3.5 sigma of codes
+       on its far side, short of the plan's four. A 48-unit spread resistor (0.76 mV
+       a step, about +-22 mV) was built and dropped, because one fast
+       sample then read 31.25 mV. The span of about +-16 mV against the
+       specification's +-31 mV is listed in ``signoff/pending``.
+     - Row thr_sigma; ``make code-steps`` (step and span at tt, ss and
+       ff); pending row trim_span.
    * - OR4
      - The copy makes ``D`` rise 18% for 10% of supply at tt, 1.32 V,
        -20 C, against 10% for plain resistors, so the cold high-supply
        points read high.
      - medium
-     - Not fixed. The box's three thin points are exactly these
-       (1.32 V, -20 C at fs and ff). A narrower copy share would lower
-       them by about 0.4 mV by the operating-point estimate, which is
-       recorded as a candidate for the next attempt.
-     - ``make box``; pending row box_margin.
+     - Not fixed. The points of least margin in the box are exactly
+       these (1.32 V, -20 C at ff and fs, 29.25 and 28.75 mV), still
+       inside the bar. A narrower copy share would lower them by about
+       0.4 mV by the operating-point estimate.
+     - ``make box``; own row worst_high.
    * - OR5
      - The fit c = 1.77 is stale at L 0.35 um.
      - low
@@ -467,9 +471,9 @@ range on paper. Its findings:
      - The ss die does not trim within one code of the tt die: the ss
        offset is 4.4 mV at the pin.
      - low
-     - The analysis now argues the hysteresis margin at ss. With the
-       final step the ss die trims two codes below tt, and no box point
-       is latched.
+     - The analysis now argues the hysteresis margin at ss. The ss die
+       trims two to three codes of 0.58 mV below tt, and no box point is
+       latched.
      - ``make box`` (latched column), rows rest_unique, worst_high_rest,
        worst_low_rest.
    * - OR7

@@ -128,8 +128,8 @@ corners. At fast and cold (ff, 1.32 V, -20 C) and slow and hot (ss, 1.08 V,
 85 C) they add, and the trimmed threshold read 31.94 and 19.19 mV
 (``make crossings``). Fixed in bd85c1f: the rest distance no longer has the
 rhigh temperature term, and the copy that shapes it now cuts only at ss, low
-supply and cold (``doc/threshold.rst``). ``make box`` reads 23.75 to
-30.25 mV over 28 points of the range.
+supply and cold (``doc/threshold.rst``). ``make box`` reads 22.75 to
+29.25 mV over 28 points of the range.
 
 Drawn core
 ----------
@@ -219,7 +219,7 @@ threshold gives three ``dout`` edges in 5 us at the slow corner with B = 3 mV
 is, less load on ``o`` or a faster main amplifier, which leaves the trim a
 larger static rest distance. Built in bd85c1f: the main amplifier and its
 replica run at L 0.35 um, the ss die trims two to three codes below the tt
-die instead of seven, B is 3.8 mV at ``g``, and no point of ``make box``
+die instead of seven, B is 3.5 mV at ``g``, and no point of ``make box``
 latches.
 
 Operating range
@@ -240,11 +240,13 @@ whole operating range (``doc/threshold.rst``, ``doc/attempts/box_margin.rst``).
   to rhigh, for a positive temperature coefficient, raised the fast corner
   from 27.75 to 30.75 mV and moved the cold points down by 1 mV at most,
   because rhigh's coefficient is larger at the hot end. It was dropped.
-- **A fine code step left too little span.** A spread resistor of 76 units
-  gave a step of 0.57 mV at ``g`` and every box point inside 21.5 to
-  29.5 mV, but only about +-16 mV of span at the pin, so a 3-sigma ss die
-  would have run out of codes (review finding OR3). The spread resistor is
-  48 units, for 0.76 mV a step.
+- **A coarser code step put a fast sample over the limit.** To widen the
+  span (review finding OR3), the spread resistor went from 76 to 48 units,
+  for 0.76 mV a step. A die then trims up to 1.4 mV above 25 mV, and in the
+  signoff run of bd85c1f the third mismatch sample at the fast corner read
+  31.25 mV against the 31 mV limit. The spread resistor is back at 76 units
+  (0.58 mV a step), where the same seeds read 25.25 to 29.25 mV, and the
+  narrower span is listed in ``signoff/pending``.
 - **Ladder rows of even length.** With 14 units taken out of the bottom
   resistor, row A held an even number of strips, and the crossing from row
   A to row B landed on a head that the last link of row A already used.

@@ -4,7 +4,7 @@ Recorded runs
 These runs are made outside CI with the make targets named below. Every
 figure is the amplitude at the ``rfin`` pin, and runs without mismatch use
 nominal devices. The first sections hold the records of the circuit that stands
-(commit bd85c1f and later), each naming its run. The sections from
+(commit 7d5fc3c and later), each naming its run. The sections from
 "Extracted core against the schematic" on are of earlier circuits and are
 kept as the record of how the design got here: the model's records and the
 extraction comparison are of commit 8c494c5 and earlier, and the sections
@@ -21,7 +21,7 @@ Each die is trimmed at its own process and passives at 27 C and 1.2 V, then
 bisected at the point with the code held (0.5 mV final bracket), and started
 once in the detected state with no carrier. The verdict is "ok" inside 21.5
 to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
-1.5 mV to spare. The run below is of commit bd85c1f.
+1.5 mV to spare. The run below is of the circuit of commit 7d5fc3c.
 
 .. list-table::
    :header-rows: 1
@@ -38,43 +38,11 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - typical
      - 1.08
      - -20
-     - 18
-     - 25.75
-     - 0
-     - ok
-   * - tt
-     - typical
-     - 1.08
-     - 85
-     - 18
-     - 24.25
-     - 0
-     - ok
-   * - tt
-     - typical
-     - 1.32
-     - -20
-     - 18
-     - 29.25
-     - 0
-     - ok
-   * - tt
-     - typical
-     - 1.32
-     - 85
-     - 18
-     - 27.75
-     - 0
-     - ok
-   * - sf
-     - typical
-     - 1.08
-     - -20
      - 16
-     - 24.75
+     - 25.25
      - 0
      - ok
-   * - sf
+   * - tt
      - typical
      - 1.08
      - 85
@@ -82,115 +50,147 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - 23.75
      - 0
      - ok
-   * - sf
+   * - tt
      - typical
      - 1.32
      - -20
-     - 16
-     - 28.25
-     - 0
-     - ok
-   * - sf
-     - typical
-     - 1.32
-     - 85
      - 16
      - 27.75
      - 0
      - ok
+   * - tt
+     - typical
+     - 1.32
+     - 85
+     - 16
+     - 27.25
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.08
+     - -20
+     - 14
+     - 24.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.08
+     - 85
+     - 14
+     - 23.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.32
+     - -20
+     - 14
+     - 27.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.32
+     - 85
+     - 14
+     - 27.25
+     - 0
+     - ok
    * - fs
      - typical
      - 1.08
      - -20
-     - 20
+     - 18
+     - 25.75
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.08
+     - 85
+     - 18
+     - 24.25
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.32
+     - -20
+     - 18
+     - 28.75
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.32
+     - 85
+     - 18
+     - 27.25
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.08
+     - -20
+     - 14
+     - 28.25
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.08
+     - 85
+     - 14
      - 26.75
      - 0
      - ok
-   * - fs
-     - typical
-     - 1.08
-     - 85
-     - 20
-     - 25.25
-     - 0
-     - ok
-   * - fs
-     - typical
+   * - ss
+     - worst
      - 1.32
      - -20
-     - 20
-     - 30.25
+     - 14
+     - 26.75
      - 0
-     - thin
-   * - fs
-     - typical
+     - ok
+   * - ss
+     - worst
      - 1.32
      - 85
-     - 20
+     - 14
+     - 26.75
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.08
+     - -20
+     - 13
      - 28.75
      - 0
      - ok
    * - ss
-     - worst
-     - 1.08
-     - -20
-     - 16
-     - 28.25
-     - 0
-     - ok
-   * - ss
-     - worst
+     - best
      - 1.08
      - 85
-     - 16
-     - 26.75
-     - 0
-     - ok
-   * - ss
-     - worst
-     - 1.32
-     - -20
-     - 16
-     - 26.75
-     - 0
-     - ok
-   * - ss
-     - worst
-     - 1.32
-     - 85
-     - 16
+     - 13
      - 26.75
      - 0
      - ok
    * - ss
      - best
-     - 1.08
+     - 1.32
      - -20
-     - 15
-     - 28.25
-     - 0
-     - ok
-   * - ss
-     - best
-     - 1.08
-     - 85
-     - 15
+     - 13
      - 26.25
      - 0
      - ok
    * - ss
      - best
      - 1.32
-     - -20
-     - 15
-     - 25.75
-     - 0
-     - ok
-   * - ss
-     - best
-     - 1.32
      - 85
-     - 15
+     - 13
      - 26.25
      - 0
      - ok
@@ -198,39 +198,39 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - worst
      - 1.08
      - -20
-     - 20
-     - 25.75
+     - 18
+     - 24.75
      - 0
      - ok
    * - ff
      - worst
      - 1.08
      - 85
-     - 20
-     - 24.25
+     - 18
+     - 22.75
      - 0
      - ok
    * - ff
      - worst
      - 1.32
      - -20
-     - 20
-     - 30.25
-     - 0
-     - thin
-   * - ff
-     - worst
-     - 1.32
-     - 85
-     - 20
+     - 18
      - 29.25
      - 0
      - ok
    * - ff
+     - worst
+     - 1.32
+     - 85
+     - 18
+     - 27.75
+     - 0
+     - ok
+   * - ff
      - best
      - 1.08
      - -20
-     - 19
+     - 18
      - 24.75
      - 0
      - ok
@@ -238,7 +238,7 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - best
      - 1.08
      - 85
-     - 19
+     - 18
      - 23.75
      - 0
      - ok
@@ -246,27 +246,125 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - best
      - 1.32
      - -20
-     - 19
-     - 29.75
+     - 18
+     - 28.75
      - 0
-     - thin
+     - ok
    * - ff
      - best
      - 1.32
      - 85
-     - 19
+     - 18
      - 28.75
      - 0
      - ok
 
-The points range from 23.75 to 30.25 mV and none latches. The three thin
-points are the cold, high-supply corners of fs and ff, where the copy in the
-bottom current adds to the rest distance's supply slope
-(``doc/threshold.rst``). They stand in ``signoff/pending`` under box_margin
-with the attempts in ``doc/attempts/box_margin.rst``. The two points of
-least margin share no locked corner's process and passives, so CI carries
-the worst points of the fast corner's process as own rows (worst_high at
-ff, best-case passives, 1.32 V, -20 C and worst_low at 1.08 V, 85 C).
+The points range from 22.75 to 29.25 mV, every point is inside the bar and
+none latches. The two points of least margin, fs with typical passives and ff
+with worst-case passives at 1.32 V and -20 C, share no locked corner's
+process and passives, so CI carries the worst points of the fast corner's
+process as own rows instead (worst_high at ff, best-case passives, 1.32 V,
+-20 C and worst_low at 1.08 V, 85 C). The box of the circuit with a 0.76 mV
+step, which was tried after this one and dropped, is in
+``doc/attempts/box_margin.rst``.
+
+Carrier just above the threshold, standing circuit
+---------------------------------------------------
+
+``make near-threshold`` trims the die, bisects its threshold at the corner
+(0.375 mV final bracket), and then applies a steady carrier 1 mV above that
+threshold for 5 us from rest, with the flip-flop loads on the outputs. The
+run below is of commit 7d5fc3c's circuit, nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code, threshold (mV)
+     - 16, 25.19
+     - 14, 28.56
+     - 18, 28.56
+   * - ``dout`` edges in 5 us
+     - 1
+     - 1
+     - 1
+   * - ``dout`` rise after the carrier start (us)
+     - 0.065
+     - 0.156
+     - 0.070
+   * - ``vh - vl`` at rest (mV)
+     - 3.47
+     - 2.96
+     - 3.86
+   * - ``vh - vl`` lowest while ``dout`` is high (mV)
+     - 0.66
+     - 1.34
+     - 0.13
+   * - ``vh - vl`` lowest from 1 us after the rise (mV)
+     - 2.96
+     - 2.50
+     - 3.35
+
+The same bench at the box points of least margin (``make near-threshold``
+runs them from ``signoff/box/bucs_box.toml``) gave one ``dout`` edge each:
+fs with typical passives at 1.32 V, -20 C (code 18, threshold 28.94 mV), ff
+with worst-case passives at 1.32 V, -20 C (code 18, 28.94 mV) and ss with
+best-case passives at 1.08 V, 85 C (code 13, 26.69 mV).
+
+``dout`` rose once and stayed high at every locked corner. The lowest
+``vh - vl`` is the charge that the BS-aid draws from the rails' decoupling
+as it steps ``b`` up. At the fast corner it falls to 0.13 mV for a moment
+and recovers within 1 us, while ``dout`` stays high.
+
+Hysteresis ramp
+---------------
+
+``make hysteresis`` trims the die and then ramps the carrier at the pin from
+10 mV up to 40 mV and down to 4 mV at 3 mV/us, and reads the amplitude at
+``dout``'s first rise on the way up and its first fall on the way down. The
+ramp's rate adds about 0.75 mV to the detect figure against a bisection (one
+tt run of the bench's first version). Commit 7d5fc3c's circuit, nominal
+devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code
+     - 16
+     - 14
+     - 18
+   * - Detect (mV)
+     - 26.02
+     - 27.90
+     - 31.59
+   * - Release (mV)
+     - 14.11
+     - 19.86
+     - 19.28
+   * - Hysteresis (mV)
+     - 11.91
+     - 8.05
+     - 12.31
+   * - ``dout`` edges
+     - 2
+     - **20**
+     - 2
+
+At the slow corner ``dout`` toggled at about 25 MHz for 0.33 us after its
+first rise (5.91 to 6.24 us) and again after its first fall on the way down,
+before it settled each time. A steady carrier 1 mV above the threshold gave
+one edge there, so the chatter is confined to the ramp's passage through the
+threshold. It stands in ``signoff/pending`` as ramp_chatter_slow. One
+candidate cause is the charge that ``doutb``'s edge couples through the
+BS-aid's gate into ``b`` and ``g`` against the slow BS-aid's step, which a
+run with ``b``, ``g`` and ``x`` recorded has to confirm.
 
 Extracted core against the schematic
 ------------------------------------

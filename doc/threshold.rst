@@ -225,7 +225,7 @@ The architecture
        keeps room for the hysteresis at every corner
    * - Reference string
      - All rppd, the rhigh halves replaced by 22.48 um of rppd each, and
-       the halves re-centred (27.28 um and 13.32 um outside them)
+       the halves re-centred (30.58 um and 10.02 um outside them)
      - No temperature term in ``D``
    * - Bottom current
      - 30 units and a 4.2 kohm piece, then the copy (0.3 um over 2 um)
@@ -233,17 +233,18 @@ The architecture
      - ``D`` follows the supply like plain resistors, and falls at ss,
        low supply and cold
    * - Code string
-     - Spread resistor 48 units instead of 28, so the code string carries
-       0.75 of its former current
-     - Code step 0.76 mV at ``g`` (about 1.4 mV at the pin), so that the
-       largest step, at the low codes where ``c`` is largest, stays under
-       the specification's 2 mV, with a span of about 44 mV at the pin
+     - Spread resistor 76 units instead of 28, so the code string carries
+       0.58 of its former current
+     - Code step 0.58 mV at ``g`` (about 1.05 mV at the pin), so that the
+       largest step, at the low codes where ``c`` is largest, stays well
+       under the specification's 2 mV, and the trim leaves a die at most
+       about 1 mV above 25 mV
    * - Hysteresis
-     - ``vh`` tapped 5 units above ``vl`` (B = 3.8 mV at ``g``, about
-       7 mV at the pin)
+     - ``vh`` tapped 6 units above ``vl`` (B = 3.5 mV at ``g``, about
+       6.3 mV at the pin)
      - A carrier just above the threshold is held without chatter
    * - Drawn core
-     - 181 ladder strips in two rows, the shunt strips beside the reference
+     - 197 ladder strips in two rows, the shunt strips beside the reference
        strips
      - Same matching scheme as before
 
@@ -253,12 +254,22 @@ What is left
 The trim's quantization puts a die up to one step above 25 mV at the trim
 condition, and the window ends at 31 mV, so the aim is a trimmed threshold
 that moves at most +1.5 mV and -3 mV from its value there. ``make box``
-(``doc/records.rst``) reads 23.75 to 30.25 mV over its 28 points with
-nominal devices on the drawn core, and no point latches. Three points lie
-above the box's bar of 29.5 mV: fs and ff at 1.32 V and -20 C. There the
-copy still adds to the supply slope of ``D`` (18% for 10% of supply at tt,
-against 10% for plain resistors), on top of the cold end's larger dynamic
-part. The three attempts on this bar are in ``doc/attempts/box_margin.rst``.
+(``doc/records.rst``) reads 22.75 to 29.25 mV over its 28 points with
+nominal devices on the drawn core, every point inside 21.5 to 29.5 mV, and
+no point latches. The cold, high-supply points of fs and ff come closest to
+the top, because the copy still adds to the supply slope of ``D`` there (18%
+for 10% of supply at tt, against 10% for plain resistors).
+
+The fine code step costs span. The 31 steps cover about 33 mV at the pin
+(about +-16 mV around the mid code), against the specification's "about
++-31 mV". The untrimmed sigma reads 3.86 mV at the pin (row thr_sigma, 20
+samples, signoff run of 7d5fc3c), about 3.7 codes, so the ss and ff dies,
+which trim two to three codes either side of the tt die, keep about 3.5
+sigma of codes on their far side. A step of
+0.76 mV at ``g`` (span about 44 mV) was tried: the box's top rose to
+30.25 mV and one mismatch sample at the fast corner read 31.25 mV, over the
+row's limit (``doc/attempts/box_margin.rst``). The span stays listed in
+``signoff/pending``.
 
 Room for hysteresis
 -------------------
@@ -270,8 +281,8 @@ the buffer switches, 1.1 to 2.2 mV below the main amplifier's trip at ``g``
 where the dynamic part is largest, at the ss process, and it falls further
 at low supply and cold. At L 0.5 um the ss die trimmed about seven codes of
 1 mV below the tt die, and B of 3 mV left no margin at ss, 1.08 V, 85 C. At
-L 0.35 um the ss die trims two to three codes of 0.76 mV below the tt die,
-the rest distance at ss, 1.08 V, -20 C is about 8.5 mV by the generator's
-operating points, and B is 3.8 mV. No
-point of the box latches, and the rows rest_unique, worst_high_rest and
-worst_low_rest start every CI sample in the detected state.
+L 0.35 um the ss die trims two to three codes of 0.58 mV below the tt die,
+the rest distance at ss, 1.08 V, -20 C is about 9 mV by the generator's
+operating points, and B is 3.5 mV. No point of the box latches, and the rows
+rest_unique, worst_high_rest and worst_low_rest start every CI sample in the
+detected state.

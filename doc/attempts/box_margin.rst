@@ -39,25 +39,27 @@ LVS and extracted, and run through the whole box unless it says otherwise.
        Dropped
    * - 2
      - As 1, with the copy at 0.3/2 um and a 134 kohm rhigh shunt from
-       its drain to ``vss``, spread resistor 76 units (step 0.57 mV), B
+       its drain to ``vss``, spread resistor 76 units (step 0.58 mV), B
        6 units (3.5 mV)
      - 22.75 to 29.25
-     - Every point inside the bar, none latched. The span is only about
-       +-16 mV at the pin, so a 3-sigma ss die runs out of codes (review
-       finding OR3). Dropped for the span
+     - Every point inside the bar, none latched. The span is about
+       +-16 mV at the pin (review finding OR3). This is the circuit that
+       stands (commit 7d5fc3c)
    * - 3
-     - As 2, with the spread resistor at 48 units (step 0.76 mV), B
-       5 units (3.8 mV) and the reference halves re-centred
+     - As 2, with the spread resistor at 48 units (step 0.76 mV, span
+       about +-22 mV), B 5 units (3.8 mV) and the reference halves
+       re-centred
      - 23.75 to 30.25
-     - None latched. Three thin points at 1.32 V, -20 C (fs 30.25, ff
-       with worst-case passives 30.25, ff with best-case passives
-       29.75). This is the circuit that stands
+     - None latched, three thin points at 1.32 V, -20 C. In the signoff
+       run of bd85c1f one of the five mismatch samples at the fast corner
+       read 31.25 mV (row thr_trimmed, limit 31 mV), because a die can
+       trim up to 1.4 mV above 25 mV with the coarser step. Dropped; the
+       same five seeds on circuit 2 read 25.25 to 29.25 mV
 
-The coarser step of attempt 3 lets a die trim up to 0.76 mV at ``g`` above
-the 25 mV point, which moves the trimmed thresholds by up to 1.4 mV at the
-pin, and the cold high-supply points carry the copy's extra supply slope.
-An operating-point estimate against the attempt-3 box puts a 0.5/1.5 um copy
-with 10 more units in series at about 29.8 mV for the worst point, which is
-not yet inside the bar. The next candidate is a bottom current whose copy
-carries a smaller share at high supply, with the span kept at about 44 mV.
-The pending row box_margin carries the best figure, 30.25 mV.
+Circuit 2 meets the box's bar, so the box has no open row. The price is the
+code span, about +-16 mV at the pin against the specification's "about
++-31 mV", which stands in ``signoff/pending`` under trim_span. The cold,
+high-supply points come closest to the top of the bar (29.25 mV), because the
+copy adds to the supply slope of ``D`` there. A bottom current whose copy
+carries a smaller share at high supply is the candidate that would let the
+step grow back.

@@ -8,7 +8,7 @@ at `rfin` after trim) produces no output activity. The threshold comes from a
 bistability amplifier: a CMOS inverter held at one of two bias points by a
 BS-aid feedback inverter that runs between the rails `vh` and `vl` of a replica
 generator. The core rests at `vl`, below the main amplifier's trip, and the
-BS-aid steps it 3.8 mV up to `vh` once `dout` rises, so a detected carrier is
+BS-aid steps it 3.5 mV up to `vh` once `dout` rises, so a detected carrier is
 held with hysteresis. A 5-bit code shifts `vh` and `vl` together
 to trim out the offset between the replica and the main amplifier. The macro
 runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
@@ -37,14 +37,14 @@ analysis and `doc/records.rst` the box of 28 points that records it.
 ![Layout of the drawn core](doc/layout.png)
 
 The core (main amplifier, BS-aid, generator with its ladder, switches and
-decoupling, Cfb and R) is one drawn cell, 399 by 114 um (45,442 um2), made by
+decoupling, Cfb and R) is one drawn cell, 417 by 114 um (47,491 um2), made by
 `layout/bucs_core.py` from the kit's PCells (`make layout`; the picture comes
 from `make layout-png`). From left to right it holds the decoupling MIMs of
 `vh` and `vl` and then Cfb, over a bus with one Metal2 track a net. Next come
 the MOS rows, with p-devices above the bus and n-devices below it. In each row
 the main amplifier's devices are split in two halves around the replica's,
 with the same finger and orientation and a dummy at each end. Then come the
-ladder's 181 rppd strips in two matched rows with dummies at their ends,
+ladder's 197 rppd strips in two matched rows with dummies at their ends,
 beside the reference strips and the copy's rhigh shunt, and the ten 30 um
 code switches. The buffer and the integrator stay schematics.
 
@@ -58,59 +58,61 @@ curves.
 
 ## Results
 
-The figures below come from the CI run of commit 148586b, in which `make test`
-ran `signoff run` on both configurations on a clean clone with an empty HOME
-(the reports land in `build/signoff/bucs/report.json` and
-`build/signoff/bucs_core/report.json`). Every seed is fixed. The core is
-simulated from its extracted layout: Magic's capacitance extraction, reduced
-by `scripts/lump.tcl`, which moves the couplings between static nets to
-ground, merges MOS fingers and joins the ladder's series strips into one
-strip each with the same resistance. The buffer and the integrator are
-schematics with the estimated wire loads of `ip/bucs_wires.spice`, which is
-why signoff marks the macro's rows "met on the schematic". The loop bench
-runs the replica and ladder from their schematic (`ip/bucs_vgen.spice`).
-Amplitudes are at the `rfin` pin.
+The figures below come from the signoff run of commit 7d5fc3c on the work
+tree (`signoff run` on `signoff/bucs.toml` and `signoff/bucs_core.toml`; the
+reports land in `build/signoff/bucs/report.json` and
+`build/signoff/bucs_core/report.json`). Both configurations read SIGNOFF
+PASS. Every seed is fixed. The core is simulated from its extracted layout:
+Magic's capacitance extraction, reduced by `scripts/lump.tcl`, which moves
+the couplings between static nets to ground, merges MOS fingers and joins the
+ladder's series strips into one strip each with the same resistance. The
+buffer and the integrator are schematics with the estimated wire loads of
+`ip/bucs_wires.spice`, which is why signoff marks the macro's rows "met on
+the schematic". The loop bench runs the replica and ladder from their
+schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.44 to 27.44 | 27.75 to 30.75 | 25.75 to 28.25 |
-| thr_sigma, 20 samples (mV) | at most 6 | 4.22 (mean 26.13) | | |
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.98 to 26.79 | 26.75 to 28.75 | 25.25 to 29.25 |
+| thr_sigma, 20 samples (mV) | at most 6 | 3.86 | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
-| detect (us) | at most 1 | 0.155 | 0.191 | 0.131 |
+| detect (us) | at most 1 | 0.155 | 0.189 | 0.132 |
 | release (us) | at most 5 | 0.400 | 0.504 | 0.338 |
-| settle (us) | at most 10 | 3.05 | 4.09 | 2.43 |
-| active (uW) | at most 420 at tt | 279.9 | | |
-| standby (nW) | at most 30 at tt | 3.11 | | 82.6 (stretch row, at most 300) |
+| settle (us) | at most 10 | 3.48 | 4.69 | 2.76 |
+| active (uW) | at most 420 at tt | 331.5 | | |
+| standby (nW) | at most 30 at tt | 2.96 | | 81.0 (stretch row, at most 300) |
 | receive_typical and receive (bit errors) | 0 | 0 | 0 | 0 |
-| replica_stability (deg), schematic of the generator | at least 60 | 105.2 | 109.8 | 105.5 |
-| rest_unique, 5 samples (latched dies) | 0 | 0 | | |
+| replica_stability (deg), schematic of the generator | at least 60 | 97.3 | 106.5 | 95.0 |
+| rest_unique, 5 samples (latched dies) | 0 | 0 | 0 | 0 |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
-| model_agreement (mV), model against the extracted core | at most 3 | 0.94 | 0.56 | 0.56 |
+| model_agreement (mV), model against the extracted core | at most 3 | 0.94 | 0.56 | 0.94 |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | |
 | logic_cosim (codes away from the expected) | 0 | 0 | | |
 | flow_setup, flow_hold (ns), flow_violations | at least 0, at least 0, 0 | 9.717, 0.097, 0 | | |
-| core_settle, drawn core alone (us) | at most 10 | 3.03 | 6.04 | 2.25 |
+| worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 26.25 to 29.75, none latched |
+| worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 22.75 to 23.75, none latched |
+| core_settle, drawn core alone (us) | at most 10 | 3.36 | 7.09 | 2.51 |
 
-Both configurations read SIGNOFF PASS. The core's own configuration has
-zero DRC errors in the kit's KLayout deck (density and antenna rules are not
-run), an LVS match, and core_settle on its extraction. The macro's
-configuration meets every locked row at every corner, and each of its three
-planted faults (the ladder's cut switch always on, the BS-aid drive taken
-from the wrong node, an off-by-one search result) turns its row from met to
-missed.
+The core's own configuration has zero DRC errors in the kit's KLayout deck
+(density and antenna rules are not run), an LVS match, and core_settle on its
+extraction. Each of the macro's three planted faults (the ladder's cut switch
+always on, the BS-aid drive taken from the wrong node, an off-by-one search
+result) turns its row from met to missed, and the core's planted layout fault
+(the replica's p-device drawn with a 0.3 um gate) fails LVS.
 
-The slow corner has the least margin, 0.25 mV under the 31 mV limit on one
-sample. The extraction raised the untrimmed threshold by 5.3 mV and the
-reference halves were re-centred for it (`doc/records.rst`). The extra
-overdrive also leaves the trimmed rest state with little static margin at
-the slow corner, so B is 3 mV. Three problems stay open in `signoff/pending`:
-the trimmed threshold misses 20 to 31 mV at two crossings that no locked
-corner visits (`crossing_threshold`), the nominal die latches at ss, 1.08 V,
-85 C (`crossing_rest`), and a carrier 1 mV above the threshold gives three
-`dout` edges at the slow corner (`near_threshold_slow`). `doc/failures.rst`
-has their causes. The whole run took 146.5 core-minutes (`doc/cpu.rst`).
-The design failures are in `doc/failures.rst`, the recorded runs in
-`doc/records.rst` and the review findings in `doc/design_review.rst`.
+Over the whole operating range, `make box` reads 22.75 to 29.25 mV at 28
+points (every process, 1.08 and 1.32 V, -20 and 85 C, both passive corners
+for ss and ff, nominal devices) and no die latches. Every CI sample's final
+bracket lies inside 21 to 30 mV. A carrier 1 mV above a die's threshold gives
+exactly one `dout` rise in 5 us at tt, slow and fast. Four items stay open in
+`signoff/pending`: the code span of about +-16 mV against the specification's
+"about +-31 mV" (`trim_span`), the chatter of `dout` on a slow ramp through
+the threshold at the slow corner (`ramp_chatter_slow`), the own rows of the
+two box points that share no locked corner (`worst_point_rows`), and the
+915 MHz variant (`bucs915`). The whole run took 147.8 core-minutes
+(`doc/cpu.rst`). The design failures are in `doc/failures.rst`, the
+recorded runs in `doc/records.rst` and the review findings in
+`doc/design_review.rst`.
 
 ## Ports
 
@@ -156,7 +158,7 @@ The longer runs are make targets whose results are recorded in
 | `make mismatch-worst` | the trim bench on 30 mismatch samples at one box point (`WORST`, fs with typical passives at 1.32 V and -20 C by default), with every missed sample listed |
 | `make code-steps` | the threshold at every code within 8 of the trimmed one, at 27 C and 1.2 V, bisected to 0.1 mV, at the tt, ss and ff process, with the largest step and the span |
 | `make hysteresis` | detect and release amplitudes of `dout` on a slow up-and-down ramp at tt, slow and fast |
-| `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt, slow, fast and two box points: `dout` edges and `vh - vl` |
+| `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt, slow, fast and three box points: `dout` edges and `vh - vl` |
 | `make exit-tone` | standby exit with the 25 mV reference tone already on |
 | `make model-records` | the model's threshold at every code and its release after a 300 mV burst, at tt, slow and fast |
 | `make plots` | the datasheet's curves (`doc/*.png`) from the model records, the last `make signoff` run and a timing run of its own; installs gnuplot-nox if gnuplot is missing |
