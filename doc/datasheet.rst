@@ -83,8 +83,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 148586b (``make test`` on
-a clean clone, which runs ``signoff run`` on ``signoff/bucs.toml`` and
+The figures below come from the signoff run of commit 7d5fc3c on the work
+tree (``signoff run`` on ``signoff/bucs.toml`` and
 ``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
 passives). Mismatch samples use fixed seeds. Amplitudes are at the ``rfin``
@@ -106,13 +106,13 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - Source
    * - Detect threshold after trim, 5 mismatch samples each (mV)
      - 20 to 31
-     - 24.44 to 27.44
-     - 27.75 to 30.75
-     - 25.75 to 28.25
+     - 24.98 to 26.79
+     - 26.75 to 28.75
+     - 25.25 to 29.25
      - extracted
    * - Threshold sigma before trim, mid code, 20 samples (mV)
      - at most 6
-     - 4.22 (mean 26.13)
+     - 3.86
      - 
      - 
      - extracted
@@ -125,8 +125,8 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
    * - Detect time, 40 mV carrier start to ``cd`` high (us)
      - at most 1
      - 0.155
-     - 0.191
-     - 0.131
+     - 0.189
+     - 0.132
      - extracted
    * - Release time, carrier stop to ``cd`` low (us)
      - at most 5
@@ -136,23 +136,23 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - extracted
    * - Settling from standby, worst of three start states (us)
      - at most 10
-     - 3.05
-     - 4.09
-     - 2.43
+     - 3.48
+     - 4.69
+     - 2.76
      - extracted
    * - Active power with no carrier (uW)
      - at most 420 at tt
-     - 279.9
+     - 331.5
      - 
      - 
      - extracted
    * - Standby power (nW)
      - at most 30 at tt, 300 at fast (stretch)
-     - 3.11
+     - 2.96
      - 
-     - 82.6
+     - 81.0
      - extracted
-   * - Bit errors, OOK 1 0 1 at 40 mV and 100 kbit/s from standby into a flip-flop
+   * - Bit errors, OOK 1 0 1 at 40 mV and 250 kbit/s from standby into a flip-flop
      - 0
      - 0
      - 0
@@ -160,15 +160,15 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - extracted
    * - Phase margin of the replica loop (deg)
      - at least 60
-     - 105.2
-     - 109.8
-     - 105.5
+     - 97.3
+     - 106.5
+     - 95.0
      - schematic
    * - Trimmed dies latched with no carrier, 5 samples
      - 0
      - 0
-     - 
-     - 
+     - 0
+     - 0
      - extracted
    * - Data output toggles in 5 us of 12.5 mV, 1 us after a 40 mV burst
      - 0
@@ -180,7 +180,7 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - at most 3
      - 0.94
      - 0.56
-     - 0.56
+     - 0.94
      - model and extracted
    * - Trim search bench failures and unknown outputs after reset
      - 0
@@ -202,28 +202,24 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - routed logic
    * - Settling of the drawn core alone (us)
      - at most 10
-     - 3.03
-     - 6.04
-     - 2.25
+     - 3.36
+     - 7.09
+     - 2.51
      - extracted
 
 The thresholds and power figures are for one die at each corner, except
-where samples are named. The trimmed-threshold row holds the worst margin,
-0.25 mV under 31 mV on one sample at the slow corner. The logic rows are
+where samples are named. The largest trimmed threshold of the CI samples is
+29.25 mV at the fast corner, and its final bisection bracket ends at 29.5 mV.
+Two more rows run the trim bench at the fast corner's process and passives
+at the worst points of the range: 26.25 to 29.75 mV at 1.32 V and -20 C, and
+22.75 to 23.75 mV at 1.08 V and 85 C, with no die latched. The logic rows are
 corner-free: the flow script times the routed search at the kit's slow and
 fast Liberty corners with a 5% derate and reports the worse one. The stretch
-row for standby power at the fast corner gates nothing. In the runs that
-``signoff/pending`` names, three conditions outside the locked corners are
-not met:
-
-* At two supply and temperature crossings (ff, 1.32 V, -20 C and ss,
-  1.08 V, 85 C) the trimmed threshold reads 32.25 mV and 19.75 mV.
-* At ss, 1.08 V, 85 C a nominal die stays latched after a detection with
-  no carrier.
-* At the slow corner a carrier 1 mV above the die's threshold gives three
-  ``dout`` edges in 5 us instead of one.
-
-``doc/failures.rst`` gives their causes.
+row for standby power at the fast corner gates nothing. ``signoff/pending``
+lists what is still open: the code span, the chatter of ``dout`` on a slow
+ramp through the threshold at the slow corner, the own rows of two box
+points, two of 30 mismatch samples above 31 mV at fs, 1.32 V, -20 C, the
+model's default parameters and the 915 MHz variant.
 
 Operating range
 ---------------
@@ -286,11 +282,12 @@ in which code 31 already detects, or code 0 still does not, raises
 ``out_of_range``. Parking the core between trials matters: with the tone left
 on, the first detection would latch through the hysteresis and every later
 trial would read detected. Choose ``settle`` so that ``en`` is high for at
-least 5 us before the tone comes on (the settle row reads at most 4.1 us)
+least 5 us before the tone comes on (the settle row reads at most 4.7 us)
 and ``listen`` so that the window is at least 1 us long.
 
-Around the model (``cosim`` bench of the same CI run, settle 60 and listen 6
-cycles), the search returned codes 20, 10 and 4 for dies whose main
+Around the model (``cosim`` bench of the same signoff run, settle 60 and
+listen 6 cycles, model at its default parameters, which are still those of
+the circuit of 8c494c5), the search returned codes 20, 10 and 4 for dies whose main
 amplifier trips 5 mV low, 5 mV high and 11 mV high, each the code expected
 from the model's own thresholds. A die 20 mV low already detects at code 31,
 and one 25 mV high does not detect at code 0, and both raised

@@ -385,7 +385,9 @@ changed architecture that answers them is in ``doc/threshold.rst``.
      - rest_unique runs at every locked corner with 5 samples, the
        worst-point rows carry 5 samples, and ``make mismatch-worst`` has a
        bar of none latched.
-     - Rows rest_unique, worst_rest; ``make mismatch-worst``.
+     - Rows rest_unique, worst_high_rest, worst_low_rest; ``make
+       mismatch-worst`` (30 samples at fs, 1.32 V, -20 C: none latched, 2
+       above 31 mV, listed in ``signoff/pending``).
    * - PR3
      - The second band inherits none of the guards.
      - medium

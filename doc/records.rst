@@ -268,6 +268,166 @@ process as own rows instead (worst_high at ff, best-case passives, 1.32 V,
 step, which was tried after this one and dropped, is in
 ``doc/attempts/box_margin.rst``.
 
+Thirty mismatch samples at the worst point
+------------------------------------------
+
+``make mismatch-worst`` runs the trim bench on 30 fixed-seed mismatch
+samples at the box point of least margin that the bench reaches, fs with
+typical passives at 1.32 V and -20 C. Each sample is trimmed at 27 C and
+1.2 V at the fs process and bisected at the point. Commit 7d5fc3c's circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Samples inside 20 to 31 mV
+     - 28 of 30
+   * - Samples latched from the detected state
+     - 0 of 30
+   * - Threshold (mV)
+     - 25.75 to 31.75
+   * - Trimmed code
+     - 9 to 29
+
+Two samples miss the bar: sample 8 (code 26, 31.25 mV, bracket 31.0 to
+31.5 mV) and sample 30 (code 29, 31.75 mV). Both trimmed far up the code
+range, where the rest distance is largest and its supply slope adds most at
+1.32 V. Nine more samples lie between 29.75 and 30.75 mV. The misses stand
+in ``signoff/pending`` as worst_point_mismatch.
+
+Threshold against code
+----------------------
+
+``make code-steps`` trims a nominal die at 27 C and 1.2 V at the tt, ss and
+ff process (the tt, slow and fast corners' process and passives) and bisects
+the threshold at every code within 8 of the trimmed one, each to a final
+bracket of 0.1 mV, at the trim condition. Commit 7d5fc3c's circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+   * - 6
+     - 
+     - 17.2
+     - 
+   * - 7
+     - 
+     - 18.35
+     - 
+   * - 8
+     - 17
+     - 19.5
+     - 
+   * - 9
+     - 17.85
+     - 20.45
+     - 
+   * - 10
+     - 18.9
+     - 21.5
+     - 18
+   * - 11
+     - 19.85
+     - 22.45
+     - 18.85
+   * - 12
+     - 20.9
+     - 23.5
+     - 19.9
+   * - 13
+     - 21.95
+     - 24.45
+     - 20.95
+   * - 14
+     - 22.9
+     - 25.35
+     - 21.9
+   * - 15
+     - 23.95
+     - 26.3
+     - 22.95
+   * - 16
+     - 25.25
+     - 27.35
+     - 24.2
+   * - 17
+     - 26.3
+     - 28.3
+     - 24.95
+   * - 18
+     - 27.15
+     - 29.25
+     - 26.25
+   * - 19
+     - 28.4
+     - 30.3
+     - 27.3
+   * - 20
+     - 29.35
+     - 31.95
+     - 28.25
+   * - 21
+     - 30.5
+     - 33
+     - 29.3
+   * - 22
+     - 31.55
+     - 33.95
+     - 30.05
+   * - 23
+     - 32.5
+     - 
+     - 31.3
+   * - 24
+     - 33.45
+     - 
+     - 32.25
+   * - 25
+     - 
+     - 
+     - 33.4
+   * - 26
+     - 
+     - 
+     - 34.25
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Trimmed code
+     - 16
+     - 14
+     - 18
+   * - Largest step (mV)
+     - 1.3
+     - 1.65
+     - 1.3
+   * - Smallest step (mV)
+     - 0.85
+     - 0.9
+     - 0.75
+   * - Mean step times 31 (mV)
+     - 31.9
+     - 32.5
+     - 31.5
+
+Every step is at most 1.65 mV, under the specification's 2 mV, and the
+threshold rises with the code at every pair. The span, about 32 mV at the
+pin (about +-16 mV), is narrower than the specification's "about +-31 mV"
+and stands in ``signoff/pending`` as trim_span. One bisection at ff ended
+at its bracket's edge and was confirmed by the bench's extra trial there.
+Each run took about 44 minutes of one core while other runs shared the
+machine.
+
 Carrier just above the threshold, standing circuit
 ---------------------------------------------------
 

@@ -256,7 +256,10 @@ condition, and the window ends at 31 mV, so the aim is a trimmed threshold
 that moves at most +1.5 mV and -3 mV from its value there. ``make box``
 (``doc/records.rst``) reads 22.75 to 29.25 mV over its 28 points with
 nominal devices on the drawn core, every point inside 21.5 to 29.5 mV, and
-no point latches. The cold, high-supply points of fs and ff come closest to
+no point latches. Under mismatch the worst point is not yet held: 30 samples
+at fs, 1.32 V, -20 C (``make mismatch-worst``) read 25.75 to 31.75 mV, and
+the two above 31 mV had trimmed to codes 26 and 29, where the rest distance,
+and with it its supply term, is largest. The cold, high-supply points of fs and ff come closest to
 the top, because the copy still adds to the supply slope of ``D`` there (18%
 for 10% of supply at tt, against 10% for plain resistors).
 

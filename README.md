@@ -25,8 +25,10 @@ runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
  en: standby control of every block (zigzag cut-off)
 ```
 
-The trimmed threshold holds over the whole operating range (every process,
-1.08 to 1.32 V, -20 to 85 C), not only at the locked corners. The main
+The trimmed threshold of a nominal die holds over the whole operating range
+(every process, 1.08 to 1.32 V, -20 to 85 C), not only at the locked
+corners; under mismatch at the worst point, 2 of 30 samples still read above
+31 mV. The main
 amplifier runs at L 0.35 um, which keeps the dynamic part of the threshold
 small, and the rest distance `vm - vl` follows the ladder's rppd resistors,
 except at the ss process at low supply and cold, where a copy of the
@@ -104,12 +106,15 @@ Over the whole operating range, `make box` reads 22.75 to 29.25 mV at 28
 points (every process, 1.08 and 1.32 V, -20 and 85 C, both passive corners
 for ss and ff, nominal devices) and no die latches. Every CI sample's final
 bracket lies inside 21 to 30 mV. A carrier 1 mV above a die's threshold gives
-exactly one `dout` rise in 5 us at tt, slow and fast. Four items stay open in
-`signoff/pending`: the code span of about +-16 mV against the specification's
-"about +-31 mV" (`trim_span`), the chatter of `dout` on a slow ramp through
-the threshold at the slow corner (`ramp_chatter_slow`), the own rows of the
-two box points that share no locked corner (`worst_point_rows`), and the
-915 MHz variant (`bucs915`). The whole run took 147.8 core-minutes
+exactly one `dout` rise in 5 us at tt, slow, fast and three box points, and
+every code step is at most 1.65 mV (`make code-steps`). Six items stay open
+in `signoff/pending`: the code span of about +-16 mV against the
+specification's "about +-31 mV" (`trim_span`), the chatter of `dout` on a
+slow ramp through the threshold at the slow corner (`ramp_chatter_slow`),
+the own rows of the two box points that share no locked corner
+(`worst_point_rows`), 2 of 30 mismatch samples above 31 mV at fs, 1.32 V,
+-20 C (`worst_point_mismatch`), the model's stale default parameters
+(`model_defaults`) and the 915 MHz variant (`bucs915`). The whole run took 147.8 core-minutes
 (`doc/cpu.rst`). The design failures are in `doc/failures.rst`, the
 recorded runs in `doc/records.rst` and the review findings in
 `doc/design_review.rst`.
@@ -177,6 +182,6 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 | `flow/` | the trim search's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | the benches: plain ngspice decks on a shared stimulus (`stimulus.spice`), Tcl scripts for the benches that trim, search or extract the model, and the trim search's Icarus and d_cosim benches |
 | `scripts/` | the bench plumbing (`bench.tcl`, `logic.tcl`), the measurement procedures (`measure.tcl`, `model.tcl`, `cosim.tcl`, `plots.tcl`), the reduction of the extracted netlist (`lump.tcl`) and the CPU record (`cpu_record.tcl`) |
-| `signoff/` | the sign-off configurations of the macro (`bucs.toml`) and of the drawn core (`bucs_core.toml`), the locked limits, the open items and, in `crossings/`, the crossing corners |
+| `signoff/` | the sign-off configurations of the macro (`bucs.toml`) and of the drawn core (`bucs_core.toml`), the locked limits (the 915 MHz variant's too), the open items and, in subfolders that CI does not run, the crossing corners (`crossings/`), the operating box with the code-step bench (`box/`) and the hysteresis bench (`records/`) |
 | `tests/` | tests of the measurement procedures and of the decks on stand-in circuits, their input cases and the planted faults |
 | `doc/` | datasheet, threshold analysis, design review, design failures, CPU record, recorded runs and the datasheet's plot scripts |
