@@ -29,9 +29,10 @@ proc steps::threshold {header sweep code lo hi} {
 
 bench::main {
     # Trim at 27 C and 1.2 V by the search's rule
-    set code [dict get [bench::trim] code]
-    set header [bench::header $bench::trim_temp $bench::trim_vdd]
-    set sweep [bench::sweep_codes $header steps]
+    set trim [bench::trim]
+    set code [dict get $trim code]
+    set header [dict get $trim header]
+    set sweep [dict get $trim sweep]
     set first [expr {max(0, $code - $steps::reach)}]
     set last [expr {min(31, $code + $steps::reach)}]
 

@@ -222,12 +222,12 @@ def rail(row, x1, x2, tap):
 
 
 # Rows
-# Both MOS rows keep their gate bars within 1 um of the bus, so the columns
-# of g and o stay short. The 30 um ladder switches have a row of their own
-# beyond the ladder.
 # Channel length of the main amplifier, its replica and their dummies
 AMP_L = 0.35
 
+# Both MOS rows keep their gate bars within 1 um of the bus, so the columns
+# of g and o stay short. The 30 um ladder switches have a row of their own
+# beyond the ladder.
 NMOS_ROW = {"y": BUS_BOTTOM - 5.5, "mirror": False, "grid": LOWER}
 PMOS_ROW = {"y": BUS_TOP + 9.5, "mirror": True, "grid": UPPER}
 MOS_LEFT = 129.0
