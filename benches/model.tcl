@@ -24,8 +24,8 @@ proc model::blocks {code} {
     return [swap [bench::macro $code high 0] [join {
         "xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 en enb vdd 0 bucs_core"
         "xbuffer o ob en enb vdd 0 bucs_buffer"
-        "xinteg ob dout spare cd en enb vdd 0 bucs_integ"
-        "xwires o ob doutb dout cd 0 bucs_wires"
+        "xinteg ob dout spare cd b vh vl en enb vdd 0 bucs_integ"
+        "xwires o ob doutb dout cd b vh vl 0 bucs_wires"
         "vhold doutb 0 {vdd}"
     } \n]]
 }
@@ -117,33 +117,64 @@ proc model::rail_run {header code} {
         [dict get $impedance high]]
 }
 
-# Supplies and enable of the integrator run alone
+# Supplies and enable of the integrator run alone, with the nodes of its
+# BS-aid kick cancellation held at mid-rail
 proc model::integrator_supplies {} {
     return [join {
         "vmacro vdd 0 {vdd}" "vdigital vddd 0 {vdd}"
         "venin enin 0 {vdd}" "xenbuf en enin vddd 0 sg13g2_buf_1" "xenbinv enb en vddd 0 sg13g2_inv_1"
+        "vrails rails 0 {vdd/2}"
     } \n]
+}
+
+# The integrator with x brought out as a pin, as a subcircuit bucs_integ_x
+proc model::integrator_probe {} {
+    set file [open [bench::env NETLIST]]
+    set text [read $file]
+    close $file
+    if {![regexp {(?s)\n\.subckt bucs_integ ob dout doutb cd b vh vl en enb vdd vss\s*\n(.*?)\n\.ends bucs_integ} $text -> body]} {
+        error "the netlist has no bucs_integ with the pins ob dout doutb cd b vh vl en enb vdd vss"
+    }
+    if {![regexp -line {^\S+ x } $body]} {
+        error "bucs_integ has no device on x"
+    }
+    return ".subckt bucs_integ_x ob dout doutb cd b vh vl en enb vdd vss x\n$body\n.ends bucs_integ_x"
+}
+
+# Ramp x down and up through slicer D at 1 V/us with ob low, and return x
+# where dout crosses half the supply each way: slicer_trip as x falls and
+# slicer_release as x rises. At this rate x moves 1 mV in each nanosecond
+# of the slicer's delay.
+proc model::slicer_run {header} {
+    set vdd [bench::header_vdd $header]
+    set turn [expr {$vdd * 1e-6}]
+    set deck [join [list "* slicer D trips" $header [bench::netlist] [model::integrator_probe] \
+        [model::integrator_supplies] \
+        "vob ob 0 0" "vx x 0 pwl(0 {vdd} $turn 0 [expr {2 * $turn}] {vdd})" \
+        "xinteg ob dout doutb cd rails rails rails en enb vdd 0 x bucs_integ_x" \
+        [bench::options] \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save v(x) v(dout)" \
+        "tran 100p [expr {2 * $turn}] 0 100p" \
+        "wrdata slicer.txt v(x) v(dout)" \
+        ".endc" ".end"] \n]
+    bench::run slicer $deck
+    set waves [bench::waves slicer]
+    set time [dict get $waves time]
+    set x [dict get $waves v(x)]
+    set half [expr {$vdd / 2.0}]
+    set rise [bucs::first_crossing $time [dict get $waves v(dout)] $half 1 0]
+    set fall [bucs::first_crossing $time [dict get $waves v(dout)] $half -1 $turn]
+    return [dict create slicer_trip [bucs::Interpolate $time $x $rise] \
+        slicer_release [bucs::Interpolate $time $x $fall]]
 }
 
 # Hold x at slicer D's trip, sweep ob, and fit the release and discharge
 proc model::discharge_run {header level} {
     set vdd [bench::header_vdd $header]
-    set file [open [bench::env NETLIST]]
-    set text [read $file]
-    close $file
-
-    # Bring x of the integrator out as a pin
-    if {![regexp {(?s)\n\.subckt bucs_integ ob dout doutb cd en enb vdd vss\s*\n(.*?)\n\.ends bucs_integ} $text -> body]} {
-        error "the netlist has no bucs_integ with the pins ob dout doutb cd en enb vdd vss"
-    }
-    if {![regexp -line {^\S+ x } $body]} {
-        error "bucs_integ has no device on x"
-    }
-    set probe ".subckt bucs_integ_x ob dout doutb cd en enb vdd vss x\n$body\n.ends bucs_integ_x"
-
-    set deck [join [list "* integrator discharge" $header [bench::netlist] $probe \
+    set deck [join [list "* integrator discharge" $header [bench::netlist] [model::integrator_probe] \
         [model::integrator_supplies] \
-        "vob ob 0 0" "vx x 0 $level" "xinteg ob dout doutb cd en enb vdd 0 x bucs_integ_x" \
+        "vob ob 0 0" "vx x 0 $level" "xinteg ob dout doutb cd rails rails rails en enb vdd 0 x bucs_integ_x" \
         [bench::options] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "dc vob 0 $vdd 10m" \
@@ -155,7 +186,7 @@ proc model::discharge_run {header level} {
 }
 
 # Hold ob high for 1 us and then release it, and return the release time
-# constant of x, slicer D's trip and the delay of cd behind dout
+# constant of x and the delay of cd behind dout
 proc model::integrator {header} {
     set vdd [bench::header_vdd $header]
     set fall 1.02e-6
@@ -164,8 +195,8 @@ proc model::integrator {header} {
         [model::integrator_supplies] \
         "vdrive drive 0 pwl(0 0 20n 0 21n {vdd} [expr {$fall - 1e-9}] {vdd} $fall 0)" \
         "rdrive drive ob 1k" \
-        "xinteg ob dout doutb cd en enb vdd 0 bucs_integ" \
-        "xwires o ob doutb dout cd 0 bucs_wires" \
+        "xinteg ob dout doutb cd rails rails rails en enb vdd 0 bucs_integ" \
+        "xwires o ob doutb dout cd rails rails rails 0 bucs_wires" \
         [bench::options] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(xinteg.x) v(dout) v(cd)" \
@@ -180,7 +211,7 @@ proc model::integrator {header} {
     set release [model::rise_time_constant $time $x $fall]
     set dout_fall [bucs::first_crossing $time [dict get $waves v(dout)] $half -1 $fall]
     set cd_fall [bucs::first_crossing $time [dict get $waves v(cd)] $half -1 $fall]
-    return [dict create release_time $release slicer_trip [bucs::Interpolate $time $x $dout_fall] \
+    return [dict create release_time $release \
         cd_delay [expr {($cd_fall - $dout_fall) / log(2)}]]
 }
 
@@ -298,8 +329,9 @@ bench::main {
     set rails [model::rail_run $header $code]
 
     # Measure the integrator's release, discharge and slicers
+    set slicer [model::slicer_run $header]
     set integrator [model::integrator $header]
-    set discharge [model::discharge_run $header [dict get $integrator slicer_trip]]
+    set discharge [model::discharge_run $header [dict get $slicer slicer_trip]]
 
     set parameters [dict create \
         vm [dict get $mid vm] rest_distance [expr {[dict get $mid vm] - $vl}] \
@@ -314,8 +346,11 @@ bench::main {
     foreach name {trip gain tail_low tail_high buffer_trip buffer_gain buffer_tail_low buffer_tail_high} {
         dict set parameters $name [dict get $transfer $name]
     }
-    foreach name {release_time slicer_trip cd_delay} {
+    foreach name {release_time cd_delay} {
         dict set parameters $name [dict get $integrator $name]
+    }
+    foreach name {slicer_trip slicer_release} {
+        dict set parameters $name [dict get $slicer $name]
     }
     dict set parameters cx [expr {[dict get $integrator release_time] / [dict get $discharge rx]}]
     dict set parameters kdis [dict get $discharge kdis]

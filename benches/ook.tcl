@@ -35,7 +35,10 @@ bench::main {
     lappend envelope $stop [lindex $envelope end]
 
     # reltol 1e-3 halves the run, and at tt it gave the same bits as 1e-4 with
-    # the edges of dout and cd within 1 ns
+    # the edges of dout and cd within 1 ns. A 500 ps step limit, with the
+    # truncation error setting the step under the carrier, took 40% off the
+    # run and left the bits and the flip-flop's edges as they were and the
+    # edges of dout and cd within 2 ns of a 100 ps limit (tt).
     set deck [join [list "* OOK channel" [bench::header] [bench::netlist] \
         [bench::macro $code [list 0 0 $exit 0 [expr {$exit + 1e-9}] 1]] \
         [bench::clock_edges $samples] \
@@ -44,7 +47,7 @@ bench::main {
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
         "save v(qdout) v(clk)" \
-        "tran 100p $stop 0 100p" \
+        "tran 100p $stop 0 500p" \
         "wrdata ook.txt v(qdout) v(clk)" \
         ".endc" ".end"] \n]
     bench::run ook $deck

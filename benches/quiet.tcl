@@ -6,14 +6,15 @@ bench::main {
     set setup [bench::trimmed 0.0125]
     dict with setup {}
 
-    # Apply 5 us of 12.5 mV at the pin from rest
+    # Apply 5 us of 12.5 mV at the pin from rest. reltol 1e-3 left dout's
+    # highest level within 0.01% of 1e-4 at tt and took 13% off the run.
     set start 0.1e-6
     set stop [expr {$start + 5e-6}]
     set deck [join [list "* quiet carrier" [bench::header] [bench::netlist] [bench::macro $code high] \
         [bench::clock_edges {}] \
         [bench::tone [list 0 0 $start 0 [expr {$start + 20e-9}] $amplitude $stop $amplitude]] \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
-        [bench::options] \
+        [bench::options 1e-3] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
         "tran 100p $stop 0 100p" \

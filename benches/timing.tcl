@@ -18,7 +18,9 @@ bench::main {
     set vdd [bench::header_vdd [bench::header]]
 
     # reltol 1e-3 moved detect, release and the dout edges by under 0.2 ns at
-    # tt against 1e-4 and left dout under the weak carrier within 50 nV
+    # tt against 1e-4 and left dout under the weak carrier within 50 nV. A
+    # 500 ps step limit moved them by at most 1 ns against 100 ps (tt, code
+    # 16) and took a third off the run.
     set deck [join [list "* detect, release and recovery" [bench::header] [bench::netlist] [bench::macro $code high] \
         [bench::clock_edges {}] \
         [bench::tone [list 0 0 $on 0 [expr {$on + $edge}] $amplitude $off $amplitude [expr {$off + $edge}] 0 \
@@ -27,7 +29,7 @@ bench::main {
         [bench::options 1e-3] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
-        "tran 100p $stop 0 100p" \
+        "tran 100p $stop 0 500p" \
         "wrdata timing.txt v(cd) v(dout)" \
         ".endc" ".end"] \n]
     bench::run timing $deck

@@ -14,20 +14,21 @@ bench::main {
 
     # At the trim condition the walk found this code blind to the 25 mV tone
     # and the code below it detecting it, so the threshold lies within one
-    # code step (about 1.4 mV) above 25 mV. The bracket runs 2 mV up from the
+    # code step (about 1 mV) above 25 mV. The bracket runs 2 mV up from the
     # walk's own amplitude (25 mV at the mid code's pin ratio), whose answer
-    # is reused, and two halvings leave 0.5 mV. Elsewhere a corner moves the
-    # threshold by a few mV, so the bracket is 23 to 31 mV with four
-    # halvings. A threshold outside the bracket moves it.
+    # is reused, and two halvings leave 0.5 mV. Elsewhere the corner raises
+    # the threshold by up to about 5 mV, so the bracket is 26 to 30 mV with
+    # three halvings. A threshold outside it moves the bracket by its width,
+    # at the cost of the trial at the moved end and three more halvings.
     if {$header eq [dict get $trim header]} {
         set lo [dict get $trim amplitude]
         set hi [expr {$lo + 0.002 / $pin}]
         set steps 2
         set known [dict create $lo 0]
     } else {
-        set lo [expr {0.023 / $pin}]
-        set hi [expr {0.031 / $pin}]
-        set steps 4
+        set lo [expr {0.026 / $pin}]
+        set hi [expr {0.030 / $pin}]
+        set steps 3
         set known {}
     }
 

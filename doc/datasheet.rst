@@ -17,9 +17,11 @@ carrier's swing at ``g`` crosses the main amplifier's trip. The rails come
 from a replica of the main amplifier with a switched rppd ladder. A 5-bit
 code shifts both rails together, so that the trim takes out the offset
 between the replica and the main amplifier without changing the hysteresis.
-A buffer with zigzag cut-off drives an RC integrator with a fast discharge,
-and two inverter slicers of different time constants give ``dout`` and
-``cd``. In standby every block is cut off.
+A buffer with zigzag cut-off drives an RC integrator with a fast discharge.
+Slicer D, a Schmitt trigger, gives ``dout``, and an RC filter with an
+inverter slicer gives ``cd``. Half-size copies of the BS-aid's devices,
+switched against it, take back its gate charge, so ``b`` steps cleanly when
+``dout`` changes. In standby every block is cut off.
 
 .. image:: layout.png
    :alt: Layout of the drawn core

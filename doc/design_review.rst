@@ -501,3 +501,102 @@ point), the replica loop's stability (a single-stage loop with a passive
 load), the rest state's uniqueness (about 3.4 mV of static margin at ``g``
 at ss, 1.08 V, -20 C), the low side of the window, the quiet row and the
 CPU cost of the new devices.
+
+Review of slicer D and the kick cancellation
+--------------------------------------------
+
+Slicer D became a Schmitt trigger, and half-size copies of the BS-aid's
+devices in the integrator cell now take back the BS-aid's gate charge
+(``doc/threshold.rst``, ``doc/failures.rst``). A reader who had no part in
+the change got only the specification, the plan and the change, worked the
+range on paper and ran nothing. The earlier review of the generator had
+passed the charge kick on ``vh`` and ``vl`` as harmless; the mid-rail
+``dout`` at the threshold showed that it was not. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - To return to rest after a burst, ``x`` must now climb past the
+       release trip, about 0.7 vdd at ss, -20 C, 1.08 V, instead of the
+       former single trip, so a standing discharge at ``b`` = ``vh`` has
+       half the room it had.
+     - high
+     - None needed: with no carrier and ``g`` at ``vh`` the buffer does not
+       pulse, and ``x`` returns to vdd. Every trim run starts the trimmed
+       die in the detected state and reads whether it stays there.
+     - Rows rest_unique (5 samples at every locked corner),
+       worst_high_rest and worst_low_rest; the latched column of
+       ``make box``.
+   * - SR2
+     - Benches of the core and buffer alone set the BS-aid's gate and
+       see neither the loop nor the cancellation.
+     - high
+     - Every macro bench runs ``bucs_top``, integrator included. The core
+       configuration's core_settle row is a bias-settling row only.
+     - All rows of ``signoff/bucs.toml``.
+   * - SR3
+     - Release is slower, since ``x`` must rise to the higher release
+       trip.
+     - medium
+     - None needed: the 5 us budget holds it.
+     - Row release at the three locked corners.
+   * - SR4
+     - The Schmitt adds to B's hysteresis, so a carrier that falls from a
+       burst to a level below the threshold can hold the detection.
+     - medium
+     - This is the intended behaviour of a detector with hysteresis. The
+       release amplitude is recorded at each locked corner.
+     - ``make hysteresis`` (``doc/records.rst``); row recover (a 12.5 mV
+       carrier after 1 us of silence).
+   * - SR5
+     - With ``x`` low at standby exit, ``dout`` rises and the BS-aid sets
+       ``b`` at ``vh`` with no carrier until ``x`` recovers.
+     - medium
+     - Unchanged from the plain inverter, which does the same. The settle
+       bench starts from that state.
+     - Row settle (worst of its start states); rows standby and
+       standby_fast.
+   * - SR6
+     - The copies sit in the integrator cell, a schematic with estimated
+       wire, while the BS-aid is extracted, so the cancellation on the
+       chip may leave a residual, larger at the slow corner where the
+       n-device's share of the kick is larger.
+     - medium
+     - Not fixed. The cancellation belongs beside the BS-aid once the
+       integrator is drawn.
+     - ``make hysteresis`` at the slow corner; ``make near-threshold``.
+   * - SR7
+     - The model's Schmitt trips move inward by the tanh width, so
+       parameters copied from DC trips miss.
+     - low
+     - The model bench measures both trips of the transistors with a
+       1 V/us ramp of ``x`` and passes them to the model, which is then
+       compared at the threshold, where only the detect trip matters.
+     - Row model_agreement.
+   * - SR8
+     - The seven new devices cost CPU.
+     - low
+     - The ook and timing benches now run at a 500 ps step limit, which
+       saves more than the new devices cost.
+     - ``doc/cpu.rst``.
+   * - SR9
+     - The plan's text still gives a single slicer trip and its 0.25 vdd
+       rule.
+     - low
+     - Both trips keep more than 0.25 vdd from ``x``'s level in each
+       state, and ``doc/threshold.rst`` lists the change.
+     - This document.
+
+The reviewer found no fault in the timing of ``douta`` against ``doutb``
+(one inverter delay, a fraction of a nanosecond, against the ladder's
+recovery over tenths of a microsecond), the extra load on ``b``, ``vh`` and
+``vl`` (about 9, 8 and 5 fF against 1.5 pF of decoupling), standby leakage
+of the new devices, active power at rest, the detect path and trip margins,
+and the trim search.

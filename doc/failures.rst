@@ -247,6 +247,36 @@ whole operating range (``doc/threshold.rst``, ``doc/attempts/box_margin.rst``).
   31.25 mV against the 31 mV limit. The spread resistor is back at 76 units
   (0.58 mV a step), where the same seeds read 25.25 to 29.25 mV, and the
   narrower span is listed in ``signoff/pending``.
+- **dout held at mid-rail near the threshold.** A trim trial 1 mV below the
+  threshold (tt, mismatch sample 1, 25 mV at code 15) left ``x`` at 0.66 V
+  and ``dout`` at 0.57 V for the rest of the 1.2 us trial, and on the
+  hysteresis ramp at the slow corner ``dout`` hovered between 0.47 and
+  0.60 V around each edge, which the edge count read as 20 toggles
+  (``make hysteresis`` of 7d5fc3c). Two causes add up. Slicer D was
+  a plain inverter with a gain near 10 at the slow corner, so ``dout`` moved
+  with ``x``, and ``doutb`` from a mid-rail ``dout`` turned neither BS-aid
+  device on. And when ``doutb`` did switch, the BS-aid's gate charge pulled
+  ``b`` 30 to 50 mV away from its new rail and ``vh`` 3 mV down, which the
+  ladder restored over several tenths of a microsecond, so the bias first moved
+  against the step that should hold the decision, and ``x`` rose again.
+  Slicer D is now a Schmitt trigger (feedback into the middle of its
+  n-stack), and half-size copies of the BS-aid's devices on ``b``, ``vh``
+  and ``vl``, driven by an inverter of ``doutb``, take the gate charge back.
+  On short ramps through the detect and release amplitudes (nominal devices,
+  extracted core, 3 mV/us) the time ``dout`` spends between 0.25 and
+  0.75 vdd fell from 0.62, 0.45 and 0.38 us to 0.01, 0.12 and 0.01 us at tt,
+  slow and fast. The trimmed threshold of the nominal die moved from 25.19,
+  28.56 and 28.56 mV (``make near-threshold`` of 7d5fc3c) to 26.19, 29.25 and
+  28.25 mV (trim bench, nominal), because the trim now lands one code higher
+  at tt and at the slow corner.
+- **Mismatch draws follow the device order.** With the kick cancellation
+  first tried inside the core's netlist, a mismatch sample's buffer drew
+  other devices, its ``ob`` pulses fell from 0.68 to 0.58 V and ``x``
+  discharged far more slowly, which looked like an effect of the new
+  devices. ngspice draws each device's mismatch in netlist order, so adding
+  devices ahead of a block redraws that block. Circuit changes are compared
+  on nominal devices, and the cancellation sits in the integrator, the last
+  block of the macro.
 - **Ladder rows of even length.** With 14 units taken out of the bottom
   resistor, row A held an even number of strips, and the crossing from row
   A to row B landed on a head that the last link of row A already used.

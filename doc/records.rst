@@ -21,7 +21,9 @@ Each die is trimmed at its own process and passives at 27 C and 1.2 V, then
 bisected at the point with the code held (0.5 mV final bracket), and started
 once in the detected state with no carrier. The verdict is "ok" inside 21.5
 to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
-1.5 mV to spare. The run below is of the circuit of commit 7d5fc3c.
+1.5 mV to spare. The run below is of the circuit with slicer D as a
+Schmitt trigger and the BS-aid's kick cancelled (attempt 4 of
+``doc/attempts/box_margin.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -38,75 +40,11 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - typical
      - 1.08
      - -20
-     - 16
-     - 25.25
-     - 0
-     - ok
-   * - tt
-     - typical
-     - 1.08
-     - 85
-     - 16
-     - 23.75
-     - 0
-     - ok
-   * - tt
-     - typical
-     - 1.32
-     - -20
-     - 16
-     - 27.75
-     - 0
-     - ok
-   * - tt
-     - typical
-     - 1.32
-     - 85
-     - 16
-     - 27.25
-     - 0
-     - ok
-   * - sf
-     - typical
-     - 1.08
-     - -20
-     - 14
-     - 24.75
-     - 0
-     - ok
-   * - sf
-     - typical
-     - 1.08
-     - 85
-     - 14
-     - 23.75
-     - 0
-     - ok
-   * - sf
-     - typical
-     - 1.32
-     - -20
-     - 14
-     - 27.75
-     - 0
-     - ok
-   * - sf
-     - typical
-     - 1.32
-     - 85
-     - 14
-     - 27.25
-     - 0
-     - ok
-   * - fs
-     - typical
-     - 1.08
-     - -20
      - 18
-     - 25.75
+     - 26.25
      - 0
      - ok
-   * - fs
+   * - tt
      - typical
      - 1.08
      - 85
@@ -114,7 +52,7 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - 24.25
      - 0
      - ok
-   * - fs
+   * - tt
      - typical
      - 1.32
      - -20
@@ -122,115 +60,179 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - 28.75
      - 0
      - ok
-   * - fs
+   * - tt
      - typical
-     - 1.32
-     - 85
-     - 18
-     - 27.25
-     - 0
-     - ok
-   * - ss
-     - worst
-     - 1.08
-     - -20
-     - 14
-     - 28.25
-     - 0
-     - ok
-   * - ss
-     - worst
-     - 1.08
-     - 85
-     - 14
-     - 26.75
-     - 0
-     - ok
-   * - ss
-     - worst
-     - 1.32
-     - -20
-     - 14
-     - 26.75
-     - 0
-     - ok
-   * - ss
-     - worst
-     - 1.32
-     - 85
-     - 14
-     - 26.75
-     - 0
-     - ok
-   * - ss
-     - best
-     - 1.08
-     - -20
-     - 13
-     - 28.75
-     - 0
-     - ok
-   * - ss
-     - best
-     - 1.08
-     - 85
-     - 13
-     - 26.75
-     - 0
-     - ok
-   * - ss
-     - best
-     - 1.32
-     - -20
-     - 13
-     - 26.25
-     - 0
-     - ok
-   * - ss
-     - best
-     - 1.32
-     - 85
-     - 13
-     - 26.25
-     - 0
-     - ok
-   * - ff
-     - worst
-     - 1.08
-     - -20
-     - 18
-     - 24.75
-     - 0
-     - ok
-   * - ff
-     - worst
-     - 1.08
-     - 85
-     - 18
-     - 22.75
-     - 0
-     - ok
-   * - ff
-     - worst
-     - 1.32
-     - -20
-     - 18
-     - 29.25
-     - 0
-     - ok
-   * - ff
-     - worst
      - 1.32
      - 85
      - 18
      - 27.75
      - 0
      - ok
+   * - sf
+     - typical
+     - 1.08
+     - -20
+     - 15
+     - 24.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.08
+     - 85
+     - 15
+     - 23.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.32
+     - -20
+     - 15
+     - 27.75
+     - 0
+     - ok
+   * - sf
+     - typical
+     - 1.32
+     - 85
+     - 15
+     - 26.75
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.08
+     - -20
+     - 20
+     - 26.75
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.08
+     - 85
+     - 20
+     - 24.75
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.32
+     - -20
+     - 20
+     - 29.25
+     - 0
+     - ok
+   * - fs
+     - typical
+     - 1.32
+     - 85
+     - 20
+     - 28.25
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.08
+     - -20
+     - 15
+     - 29.25
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.08
+     - 85
+     - 15
+     - 26.25
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.32
+     - -20
+     - 15
+     - 27.25
+     - 0
+     - ok
+   * - ss
+     - worst
+     - 1.32
+     - 85
+     - 15
+     - 26.25
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.08
+     - -20
+     - 13
+     - 28.75
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.08
+     - 85
+     - 13
+     - 26.25
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.32
+     - -20
+     - 13
+     - 25.75
+     - 0
+     - ok
+   * - ss
+     - best
+     - 1.32
+     - 85
+     - 13
+     - 25.25
+     - 0
+     - ok
+   * - ff
+     - worst
+     - 1.08
+     - -20
+     - 20
+     - 25.25
+     - 0
+     - ok
+   * - ff
+     - worst
+     - 1.08
+     - 85
+     - 20
+     - 23.25
+     - 0
+     - ok
+   * - ff
+     - worst
+     - 1.32
+     - -20
+     - 20
+     - 29.75
+     - 0
+     - thin
+   * - ff
+     - worst
+     - 1.32
+     - 85
+     - 20
+     - 28.75
+     - 0
+     - ok
    * - ff
      - best
      - 1.08
      - -20
-     - 18
+     - 19
      - 24.75
      - 0
      - ok
@@ -238,7 +240,7 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - best
      - 1.08
      - 85
-     - 18
+     - 19
      - 23.75
      - 0
      - ok
@@ -246,26 +248,29 @@ to 29.5 mV with none latched, and "thin" inside 20 to 31 mV with less than
      - best
      - 1.32
      - -20
-     - 18
-     - 28.75
+     - 19
+     - 29.25
      - 0
      - ok
    * - ff
      - best
      - 1.32
      - 85
-     - 18
-     - 28.75
+     - 19
+     - 28.25
      - 0
      - ok
 
-The points range from 22.75 to 29.25 mV, every point is inside the bar and
-none latches. The two points of least margin, fs with typical passives and ff
-with worst-case passives at 1.32 V and -20 C, share no locked corner's
-process and passives, so CI carries the worst points of the fast corner's
-process as own rows instead (worst_high at ff, best-case passives, 1.32 V,
--20 C and worst_low at 1.08 V, 85 C). The box of the circuit with a 0.76 mV
-step, which was tried after this one and dropped, is in
+The points range from 23.25 to 29.75 mV and none latches. One point is thin:
+ff with worst-case passives at 1.32 V and -20 C reads 29.75 mV, 0.25 mV
+above the bar, and it stands in ``signoff/pending`` as box_margin. The
+circuit of commit 7d5fc3c read 22.75 to 29.25 mV with every point inside
+the bar; its slicer held ``dout`` at mid-rail near the threshold
+(``doc/failures.rst``). The two points of least margin, ff with worst-case
+passives and fs with typical passives at 1.32 V and -20 C, share no locked
+corner's process and passives, so CI carries the worst points of the fast
+corner's process as own rows instead (worst_high at ff, best-case passives,
+1.32 V, -20 C and worst_low at 1.08 V, 85 C). The earlier attempts are in
 ``doc/attempts/box_margin.rst``.
 
 Thirty mismatch samples at the worst point
@@ -274,7 +279,8 @@ Thirty mismatch samples at the worst point
 ``make mismatch-worst`` runs the trim bench on 30 fixed-seed mismatch
 samples at the box point of least margin that the bench reaches, fs with
 typical passives at 1.32 V and -20 C. Each sample is trimmed at 27 C and
-1.2 V at the fs process and bisected at the point. Commit 7d5fc3c's circuit:
+1.2 V at the fs process and bisected at the point. The circuit with slicer
+D as a Schmitt trigger and the BS-aid's kick cancelled:
 
 .. list-table::
    :header-rows: 1
@@ -282,19 +288,23 @@ typical passives at 1.32 V and -20 C. Each sample is trimmed at 27 C and
    * - Figure
      - Value
    * - Samples inside 20 to 31 mV
-     - 28 of 30
+     - 27 of 30
    * - Samples latched from the detected state
      - 0 of 30
    * - Threshold (mV)
-     - 25.75 to 31.75
+     - 26.75 to 31.25
    * - Trimmed code
-     - 9 to 29
+     - 10 to 30
 
-Two samples miss the bar: sample 8 (code 26, 31.25 mV, bracket 31.0 to
-31.5 mV) and sample 30 (code 29, 31.75 mV). Both trimmed far up the code
-range, where the rest distance is largest and its supply slope adds most at
-1.32 V. Nine more samples lie between 29.75 and 30.75 mV. The misses stand
-in ``signoff/pending`` as worst_point_mismatch.
+Three samples miss the bar, each at 31.25 mV with a final bracket of 31.0 to
+31.5 mV: sample 8 (code 28), sample 19 (code 27) and sample 30 (code 30).
+Each trimmed far up the code range, where the rest distance is largest and
+its supply slope adds most at 1.32 V. The circuit of commit 7d5fc3c read
+25.75 to 31.75 mV with two misses (31.25 and 31.75 mV). The misses stand in
+``signoff/pending`` as worst_point_mismatch, and the attempts are in
+``doc/attempts/worst_point_mismatch.rst``. The run also starts the own rows'
+variants of the point, which add nothing here, and they were stopped once
+the 30 samples had finished.
 
 Threshold against code
 ----------------------
@@ -429,12 +439,14 @@ Each run took about 44 minutes of one core while other runs shared the
 machine.
 
 Carrier just above the threshold, standing circuit
----------------------------------------------------
+--------------------------------------------------
 
 ``make near-threshold`` trims the die, bisects its threshold at the corner
 (0.375 mV final bracket), and then applies a steady carrier 1 mV above that
 threshold for 5 us from rest, with the flip-flop loads on the outputs. The
-run below is of commit 7d5fc3c's circuit, nominal devices.
+run below is of the circuit with slicer D as a Schmitt trigger and the
+BS-aid's kick cancelled, nominal devices, with the figures of commit
+7d5fc3c's circuit in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -444,40 +456,42 @@ run below is of commit 7d5fc3c's circuit, nominal devices.
      - slow
      - fast
    * - Code, threshold (mV)
-     - 16, 25.19
-     - 14, 28.56
-     - 18, 28.56
+     - 18, 25.94 (16, 25.19)
+     - 15, 28.94 (14, 28.56)
+     - 19, 28.19 (18, 28.56)
    * - ``dout`` edges in 5 us
-     - 1
-     - 1
-     - 1
+     - 1 (1)
+     - 1 (1)
+     - 1 (1)
    * - ``dout`` rise after the carrier start (us)
-     - 0.065
-     - 0.156
-     - 0.070
+     - 0.157 (0.065)
+     - 0.248 (0.156)
+     - 0.185 (0.070)
    * - ``vh - vl`` at rest (mV)
-     - 3.47
-     - 2.96
-     - 3.86
+     - 3.47 (3.47)
+     - 2.96 (2.96)
+     - 3.86 (3.86)
    * - ``vh - vl`` lowest while ``dout`` is high (mV)
-     - 0.66
-     - 1.34
-     - 0.13
+     - 2.05 (0.66)
+     - 2.10 (1.34)
+     - 2.26 (0.13)
    * - ``vh - vl`` lowest from 1 us after the rise (mV)
-     - 2.96
-     - 2.50
-     - 3.35
+     - 3.01 (2.96)
+     - 2.61 (2.50)
+     - 3.42 (3.35)
 
 The same bench at the box points of least margin (``make near-threshold``
 runs them from ``signoff/box/bucs_box.toml``) gave one ``dout`` edge each:
-fs with typical passives at 1.32 V, -20 C (code 18, threshold 28.94 mV), ff
-with worst-case passives at 1.32 V, -20 C (code 18, 28.94 mV) and ss with
-best-case passives at 1.08 V, 85 C (code 13, 26.69 mV).
+fs with typical passives at 1.32 V, -20 C (code 20, threshold 29.31 mV), ff
+with worst-case passives at 1.32 V, -20 C (code 20, 29.69 mV) and ss with
+best-case passives at 1.08 V, 85 C (code 13, 25.94 mV).
 
 ``dout`` rose once and stayed high at every locked corner. The lowest
-``vh - vl`` is the charge that the BS-aid draws from the rails' decoupling
-as it steps ``b`` up. At the fast corner it falls to 0.13 mV for a moment
-and recovers within 1 us, while ``dout`` stays high.
+``vh - vl`` while ``dout`` is high is the BS-aid's kick on the rails as it
+steps ``b`` up. Without the cancellation it fell to 0.13 mV for a moment at
+the fast corner; with it, ``vh - vl`` keeps at least 2 mV of its 3.5 mV.
+The rise 1 mV above the threshold now comes 0.09 to 0.12 us later than on
+the former circuit.
 
 Hysteresis ramp
 ---------------

@@ -243,6 +243,20 @@ The architecture
      - ``vh`` tapped 6 units above ``vl`` (B = 3.5 mV at ``g``, about
        6.3 mV at the pin)
      - A carrier just above the threshold is held without chatter
+   * - Slicer D
+     - A Schmitt trigger in place of the plain inverter: the same 2 um
+       pull-up over two 0.6 um n-devices in series, with a 0.5 um n-device
+       from ``dout`` into the middle of the stack. Detect trip as before
+       (0.69, 0.58 and 0.79 V at tt, slow and fast), release trip 80 to
+       180 mV above it
+     - ``dout`` leaves mid-rail at once, so the BS-aid's step arrives in
+       full at the threshold (``doc/failures.rst``)
+   * - BS-aid kick cancellation (integrator cell)
+     - Half-size copies of the BS-aid's devices with source and drain
+       shorted: 2 um p-devices on ``b`` and ``vh``, 0.5 um n-devices on
+       ``b`` and ``vl``, driven by an inverter of ``doutb``
+     - The BS-aid's gate charge no longer moves ``b`` and ``vh`` against
+       the step when ``doutb`` switches
    * - Drawn core
      - 197 ladder strips in two rows, the shunt strips beside the reference
        strips

@@ -8,51 +8,56 @@ module bucs(rfin, en, code4, code3, code2, code1, code0, dout, cd, vdd, vss);
     electrical rfin, en, code4, code3, code2, code1, code0, dout, cd, vdd, vss;
     electrical g, gd, b, rl, rh, o, ob, x, doutb, z;
 
-    // Defaults are the figures that the model bench extracts at tt.
+    // Defaults are the figures that the model bench extracts at tt (signoff
+    // sim signoff/bucs.toml model --corner tt, extracted core, Schmitt slicer D
+    // and BS-aid kick cancellation), rounded to four digits.
 
     // input coupling
     parameter real cfb = 2.062e-12 from (0:inf);
-    parameter real cg = 0.180e-12 from (0:inf);
-    parameter real cgo = 22.7e-15 from (0:inf);
+    parameter real cg = 1.299e-13 from (0:inf);
+    parameter real cgo = 2.238e-14 from (0:inf);
     parameter real rbias = 28e3 from (0:inf);
 
     // generator at the mid code, and the rails' source
-    parameter real vm = 0.5607 from (0:inf);
-    parameter real rest_distance = 12.43e-3;
-    parameter real code_step = 1.024e-3;
-    parameter real bs_step = 3.08e-3 from [0:inf);
-    parameter real rrail = 64.9e3 from (0:inf);
-    parameter real crail = 5.75e-12 from (0:inf);
+    parameter real vm = 0.57 from (0:inf);
+    parameter real rest_distance = 0.01368;
+    parameter real code_step = 0.0005776;
+    parameter real bs_step = 0.003468 from [0:inf);
+    parameter real rrail = 7.336e+04 from (0:inf);
+    parameter real crail = 5.404e-12 from (0:inf);
 
     // main amplifier
-    parameter real trip = 0.5591 from (0:inf);
+    parameter real trip = 0.5687 from (0:inf);
     parameter real offset = 0;
-    parameter real gain = 35.2 from (1:inf);
-    parameter real tail_low = 0.0728 from (0:inf);
-    parameter real tail_high = 0.0833 from (0:inf);
-    parameter real gm = 2.39e-3 from (0:inf);
-    parameter real gm_delay = 22.3e-12 from (0:inf);
-    parameter real co = 34.6e-15 from (0:inf);
+    parameter real gain = 30.86 from (1:inf);
+    parameter real tail_low = 0.06785 from (0:inf);
+    parameter real tail_high = 0.07623 from (0:inf);
+    parameter real gm = 0.002961 from (0:inf);
+    parameter real gm_delay = 1.182e-11 from (0:inf);
+    parameter real co = 3.495e-14 from (0:inf);
 
     // buffer
-    parameter real buffer_trip = 0.6120 from (0:inf);
-    parameter real buffer_gain = 17.1 from (1:inf);
-    parameter real buffer_tail_low = 0.0539 from (0:inf);
-    parameter real buffer_tail_high = 0.0575 from (0:inf);
-    parameter real buffer_time = 0.456e-9 from (0:inf);
-    parameter real buffer_knee = 0.419 from (0:inf);
+    parameter real buffer_trip = 0.612 from (0:inf);
+    parameter real buffer_gain = 17.12 from (1:inf);
+    parameter real buffer_tail_low = 0.05325 from (0:inf);
+    parameter real buffer_tail_high = 0.05713 from (0:inf);
+    parameter real buffer_time = 4.574e-10 from (0:inf);
+    parameter real buffer_knee = 0.4186 from (0:inf);
 
     // BS-aid
-    parameter real raid = 4.92e3 from (0:inf);
+    parameter real raid = 5153 from (0:inf);
 
     // integrator and slicers
-    parameter real release_time = 0.311e-6 from (0:inf);
-    parameter real cx = 1.05e-12 from (0:inf);
-    parameter real kdis = 4.22e-4 from (0:inf);
-    parameter real vtdis = 0.384 from (0:inf);
-    parameter real slicer_trip = 0.6965 from (0:inf);
+    parameter real release_time = 3.113e-07 from (0:inf);
+    parameter real cx = 1.049e-12 from (0:inf);
+    parameter real kdis = 0.0004202 from (0:inf);
+    parameter real vtdis = 0.3844 from (0:inf);
+    // slicer D is a Schmitt trigger: dout rises as x falls past slicer_trip
+    // and falls as x rises past slicer_release
+    parameter real slicer_trip = 0.6725 from (0:inf);
+    parameter real slicer_release = 0.8016 from (0:inf);
     parameter real slicer_width = 20e-3 from (0:inf);
-    parameter real cd_delay = 0.183e-6 from (0:inf);
+    parameter real cd_delay = 1.793e-07 from (0:inf);
     parameter real cd_trip = 0.6 from (0:inf);
 
     // logic levels and output drive
@@ -78,7 +83,7 @@ module bucs(rfin, en, code4, code3, code2, code1, code0, dout, cd, vdd, vss);
         end
     endfunction
 
-    real vsup, half, span, enabled, code, vl, vh, aid, gstatic, ostatic, drive, idis, soft;
+    real vsup, half, span, enabled, code, vl, vh, aid, gstatic, ostatic, drive, idis, soft, rise, trip_now;
 
     analog begin
         vsup = V(vdd, vss);
@@ -140,8 +145,14 @@ module bucs(rfin, en, code4, code3, code2, code1, code0, dout, cd, vdd, vss);
         idis = kdis * soft * soft * tanh(V(x, vss) / 0.05);
         I(x, vss) <+ cx * ddt(V(x, vss)) + (V(x, vss) - vsup) * cx / release_time + idis;
 
-        // slice dout from x and invert it for the BS-aid
-        I(dout, vss) <+ (V(dout, vss) - enabled * half * (1 - tanh((V(x, vss) - slicer_trip) / slicer_width))) / rout;
+        // slice dout from x and invert it for the BS-aid. The trip moves from
+        // slicer_trip to slicer_release as dout rises, which is the Schmitt
+        // trigger's own feedback, and dout's node capacitance lets it settle
+        // on one side.
+        rise = min(max(V(dout, vss) / span * 0.5, 0.0), 1.0);
+        trip_now = slicer_trip + (slicer_release - slicer_trip) * rise;
+        I(dout, vss) <+ (V(dout, vss) - enabled * half * (1 - tanh((V(x, vss) - trip_now) / slicer_width))) / rout;
+        I(dout, vss) <+ cnode * ddt(V(dout, vss));
         I(doutb, vss) <+ (V(doutb, vss) - half * (1 - tanh((V(dout, vss) - half) / logic_width))) / rout;
         I(doutb, vss) <+ cnode * ddt(V(doutb, vss));
 

@@ -261,16 +261,17 @@ proc bench::sweep_codes {header tag} {
 
 # Return 1 when a steady tone of the given amplitude is detected (cd rises past
 # half the supply within the trial), from rest. A detected trial stops early.
-# So does one whose integrator still sits above 0.9 vdd after 0.6 us: x then
-# settles with the 0.3 us release constant to at least 0.85 vdd, far above
-# slicer D's trip, and the BS-aid can't act before dout rises.
+# So does one whose integrator still sits above 0.9 vdd after 0.5 us: x falls
+# towards its level under the tone with a time constant of at most the 0.3 us
+# release constant, so that level lies above 0.87 vdd, far above slicer D's
+# detect trip, and the BS-aid can't act before dout rises.
 proc bench::detects {header code vl amplitude tag} {
     variable trial_us
     set stop [expr {$trial_us * 1e-6}]
     set vdd [header_vdd $header]
     set deck [join [list "* detect trial, $tag" $header [netlist] [macro $code high 0] \
         [tone [list 0 0 20n 0 40n $amplitude $stop $amplitude]] \
-        "vdecide decide 0 pwl(0 0 0.6u 0 0.61u 1)" \
+        "vdecide decide 0 pwl(0 0 0.5u 0 0.51u 1)" \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
         [options] \
         ".control" \

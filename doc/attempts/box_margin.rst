@@ -55,11 +55,28 @@ LVS and extracted, and run through the whole box unless it says otherwise.
        read 31.25 mV (row thr_trimmed, limit 31 mV), because a die can
        trim up to 1.4 mV above 25 mV with the coarser step. Dropped; the
        same five seeds on circuit 2 read 25.25 to 29.25 mV
+   * - 4
+     - As 2, with slicer D a Schmitt trigger and the BS-aid's gate charge
+       cancelled by half-size copies of its devices in the integrator
+       (``doc/failures.rst``, "dout held at mid-rail")
+     - 23.25 to 29.75
+     - None latched, one thin point (ff, worst-case passives, 1.32 V,
+       -20 C, 29.75 mV). Every process's nominal die now trims up to two
+       codes higher, and at tt it lands 1 mV higher within the step
+       (26.19 against 25.19 mV at the trim condition). The
+       generator's operating points predict no better than 29.69 mV at
+       that point from a narrower copy, a longer copy or another shunt
+       length, because each of them raises ss, 1.08 V, -20 C as much as
+       it lowers the cold high-supply points. This is the circuit that
+       stands
 
-Circuit 2 meets the box's bar, so the box has no open row. The price is the
-code span, about +-16 mV at the pin against the specification's "about
-+-31 mV", which stands in ``signoff/pending`` under trim_span. The cold,
-high-supply points come closest to the top of the bar (29.25 mV), because the
-copy adds to the supply slope of ``D`` there. A bottom current whose copy
-carries a smaller share at high supply is the candidate that would let the
-step grow back.
+Circuit 2 met the box's bar. Circuit 4 misses it by 0.25 mV at one point,
+and stands because circuit 2 held ``dout`` at mid-rail for a carrier at the
+threshold, which the flip-flop behind it can't resolve. The miss stands in
+``signoff/pending`` under box_margin. Both circuits pay with the code
+span, about +-16 mV at the pin against the specification's "about +-31 mV",
+which stands in ``signoff/pending`` under trim_span. The cold points come
+closest to the top of the bar: at high supply because the copy adds to the
+supply slope of ``D``, and at ss and low supply because the main amplifier
+slows there. A rest distance with a small positive temperature coefficient
+would lower both, and it is the candidate for the next attempt.

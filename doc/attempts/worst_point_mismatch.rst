@@ -1,0 +1,39 @@
+Attempts on the worst point under mismatch
+==========================================
+
+``make mismatch-worst`` trims 30 fixed-seed mismatch samples at fs with
+typical passives and bisects each at 1.32 V and -20 C, the box point of
+least margin that the trim bench reaches. Its bar is every sample inside 20
+to 31 mV and none latched. The samples are the same 30 seeds in every
+attempt, though a circuit change redraws the mismatch of every device that
+follows the change in the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Circuit
+     - Samples (mV)
+     - Outcome
+   * - 1
+     - Commit 7d5fc3c: step 0.58 mV at ``g``, B 6 units, plain inverter
+       as slicer D (circuit 2 of ``doc/attempts/box_margin.rst``)
+     - 25.75 to 31.75, 28 of 30 inside
+     - Samples 8 (code 26, 31.25 mV) and 30 (code 29, 31.75 mV) above
+       31 mV, none latched
+   * - 2
+     - As 1, with slicer D a Schmitt trigger and the BS-aid's kick
+       cancelled (circuit 4)
+     - 26.75 to 31.25, 27 of 30 inside
+     - Samples 8 (code 28), 19 (code 27) and 30 (code 30) read 31.25 mV
+       (bracket 31.0 to 31.5 mV), none latched
+
+Every miss trimmed far up the code range. A die that trims high carries the
+largest rest distance, and the copy in the bottom current gives the rest
+distance a supply slope of about 18% for 10% of supply, against 10% for
+plain resistors (``doc/threshold.rst``), so these dies gain most at 1.32 V.
+The third attempt is the one named at the end of
+``doc/attempts/box_margin.rst``: a rest distance whose supply and
+temperature slopes lower the cold, high-supply points without raising the
+hot ones.
