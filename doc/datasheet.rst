@@ -85,8 +85,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the signoff run of commit 7d5fc3c on the work
-tree (``signoff run`` on ``signoff/bucs.toml`` and
+The figures below come from the signoff run of commit f0dff48 on a clean
+clone (``.ci/run``, which runs ``signoff run`` on ``signoff/bucs.toml`` and
 ``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
 passives). Mismatch samples use fixed seeds. Amplitudes are at the ``rfin``
@@ -108,13 +108,13 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - Source
    * - Detect threshold after trim, 5 mismatch samples each (mV)
      - 20 to 31
-     - 24.98 to 26.79
-     - 26.75 to 28.75
-     - 25.25 to 29.25
+     - 24.68 to 26.52
+     - 27.75 to 29.25
+     - 25.75 to 29.75
      - extracted
    * - Threshold sigma before trim, mid code, 20 samples (mV)
      - at most 6
-     - 3.86
+     - 3.70
      - 
      - 
      - extracted
@@ -126,21 +126,21 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - extracted
    * - Detect time, 40 mV carrier start to ``cd`` high (us)
      - at most 1
-     - 0.155
-     - 0.189
-     - 0.132
+     - 0.157
+     - 0.206
+     - 0.135
      - extracted
    * - Release time, carrier stop to ``cd`` low (us)
      - at most 5
-     - 0.400
-     - 0.504
-     - 0.338
+     - 0.471
+     - 0.629
+     - 0.384
      - extracted
    * - Settling from standby, worst of three start states (us)
      - at most 10
-     - 3.48
-     - 4.69
-     - 2.76
+     - 3.44
+     - 4.64
+     - 2.72
      - extracted
    * - Active power with no carrier (uW)
      - at most 420 at tt
@@ -150,9 +150,9 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - extracted
    * - Standby power (nW)
      - at most 30 at tt, 300 at fast (stretch)
-     - 2.96
+     - 3.05
      - 
-     - 81.0
+     - 85.9
      - extracted
    * - Bit errors, OOK 1 0 1 at 40 mV and 250 kbit/s from standby into a flip-flop
      - 0
@@ -180,9 +180,9 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - extracted
    * - Model threshold against the transistors at code 16 (mV)
      - at most 3
-     - 0.94
-     - 0.56
-     - 0.94
+     - 2.34
+     - 1.31
+     - 2.34
      - model and extracted
    * - Trim search bench failures and unknown outputs after reset
      - 0
@@ -210,18 +210,20 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - extracted
 
 The thresholds and power figures are for one die at each corner, except
-where samples are named. The largest trimmed threshold of the CI samples is
-29.25 mV at the fast corner, and its final bisection bracket ends at 29.5 mV.
-Two more rows run the trim bench at the fast corner's process and passives
-at the worst points of the range: 26.25 to 29.75 mV at 1.32 V and -20 C, and
-22.75 to 23.75 mV at 1.08 V and 85 C, with no die latched. The logic rows are
-corner-free: the flow script times the routed search at the kit's slow and
-fast Liberty corners with a 5% derate and reports the worse one. The stretch
-row for standby power at the fast corner gates nothing. ``signoff/pending``
-lists what is still open: the code span, the chatter of ``dout`` on a slow
-ramp through the threshold at the slow corner, the own rows of two box
-points, two of 30 mismatch samples above 31 mV at fs, 1.32 V, -20 C, the
-model's default parameters and the 915 MHz variant.
+where samples are named. The largest trimmed threshold of the CI samples at
+the locked corners is 29.75 mV at the fast corner, and its final bisection
+bracket ends at 30.0 mV. Two more rows run the trim bench at the fast
+corner's process and passives at the worst points of the range: 26.75 to
+30.75 mV at 1.32 V and -20 C, and 22.25 to 24.75 mV at 1.08 V and 85 C, with
+no die latched. The logic rows are corner-free: the flow script times the
+routed search at the kit's slow and fast Liberty corners with a 5% derate
+and reports the worse one. The stretch row for standby power at the fast
+corner gates nothing. ``signoff/pending`` lists what is still open: the code
+span, one box point 0.25 mV above the box's bar, the bracket of one
+worst_high sample that ends at 31.0 mV, the chatter of ``dout`` on a slow
+ramp at the slow corner until the ramp is recorded again, the own rows of
+two box points, three of 30 mismatch samples at 31.25 mV at fs, 1.32 V,
+-20 C, and the 915 MHz variant.
 
 Operating range
 ---------------
@@ -229,11 +231,12 @@ Operating range
 The trimmed threshold holds over the whole operating range, not only at the
 three corners that CI runs. ``make box`` trims a nominal die at each process
 and passive corner and measures it at the four corners of 1.08 to 1.32 V and
--20 to 85 C (28 points, extracted core). It reads 22.75 to 29.25 mV, every
-point at least 1.5 mV inside 20 to 31 mV, and no die stays latched in the
-detected state (``doc/records.rst``). The highest points are the cold,
-high-supply corners of the ff and fs processes, and the lowest the hot,
-low-supply corners.
+-20 to 85 C (28 points, extracted core). It reads 23.25 to 29.75 mV, and no
+die stays latched in the detected state (``doc/records.rst``). Every point
+but one lies at least 1.5 mV inside 20 to 31 mV; ff with worst-case passives
+at 1.32 V and -20 C reads 29.75 mV. The highest points are the cold corners:
+high supply at the ff and fs processes and low supply at ss. The lowest are
+the hot, low-supply corners.
 
 Trimming
 --------
@@ -288,41 +291,40 @@ least 5 us before the tone comes on (the settle row reads at most 4.7 us)
 and ``listen`` so that the window is at least 1 us long.
 
 Around the model (``cosim`` bench of the same signoff run, settle 60 and
-listen 6 cycles, model at its default parameters, which are still those of
-the circuit of 8c494c5), the search returned codes 20, 10 and 4 for dies whose main
-amplifier trips 5 mV low, 5 mV high and 11 mV high, each the code expected
-from the model's own thresholds. A die 20 mV low already detects at code 31,
-and one 25 mV high does not detect at code 0, and both raised
+listen 6 cycles, model at its default parameters, which the model bench
+extracted at tt), the search returned codes 23 and 6 for dies whose main
+amplifier trips 5 mV low and 5 mV high, each the code expected from the
+model's own thresholds. Dies 20 and 30 mV low already detect at code 31,
+and dies 11 and 25 mV high do not detect at code 0, and all four raised
 ``out_of_range``.
 
 After trim, ``tester`` is held low, the fuses drive the code and the host
 drives ``en``.
 
-A code step moves the threshold by about 1.05 mV at the pin (0.58 mV at
-``g``), so a trimmed die lies at most about 1 mV above 25 mV at the trim
-condition. The 31 steps span about 33 mV, which covers about 3.5 sigma of
-the untrimmed spread beyond the ss and ff dies. That is narrower than the
-specification's "about +-31 mV" and is listed in ``signoff/pending``.
+A code step moves the threshold by 0.85 to 1.15 mV at the pin (0.58 mV at
+``g``, ``make code-steps``), so a trimmed die lies at most about 1.15 mV
+above 25 mV at the trim condition. The 31 steps span about 31 mV, which
+covers about 3.5 sigma of the untrimmed spread beyond the ss and ff dies.
+That is narrower than the specification's "about +-31 mV" and is listed in
+``signoff/pending``.
 
 Typical curves
 --------------
 
 The curves below are drawn by ``make plots`` (gnuplot) from the runs that
-each caption names. They show the circuit of commit 8c494c5 (main amplifier
-at L 0.5 um, code step 1.07 mV at ``g``, B 3 mV) and have not been redrawn
-for the present circuit, whose step is about 1.05 mV at the pin instead of
-1.6 mV. Run ``make model-records`` and ``make plots`` to redraw them.
+each caption names, on the circuit with slicer D as a Schmitt trigger.
 
 .. image:: threshold_code.png
    :alt: Detect threshold against trim code
 
 Detect threshold against trim code for a die without offset, from the Verilog-A
 model with parameters extracted at each corner (``make model-records``). The
-model moves about 1.6 mV per code at the pin around the mid code at tt. Codes far below the die's own code put the
-rest bias above the main amplifier's trip, so the die detects with no
-carrier (plotted as 0 mV). The search never returns such a code for a die
-within the code range. After a 300 mV burst the model releases ``cd`` in
-0.41 us at tt and 0.51 us at slow.
+model moves 0.8 to 0.9 mV per code at the pin around the mid code at every
+corner. Codes far below the die's own code put the rest bias close to the
+main amplifier's trip, where the threshold falls steeply. A code that
+detected with no carrier would be plotted as 0 mV, and none does. After a
+300 mV burst the model releases ``cd`` in 0.45 us at tt and 0.58 us at
+slow.
 
 .. image:: trimmed_threshold.png
    :alt: Trimmed threshold over the mismatch samples
@@ -335,7 +337,7 @@ held.
 .. image:: detect_release.png
    :alt: Detect and release of a 40 mV burst
 
-``dout`` and ``cd`` through a 40 mV burst at tt, trimmed code 16, from the
+``dout`` and ``cd`` through a 40 mV burst at tt, trimmed code 18, from the
 timing bench run by ``make plots`` (extracted core).
 
 The layout picture at the top of this page comes from ``make layout-png``.

@@ -352,7 +352,9 @@ changed architecture that answers them is in ``doc/threshold.rst``.
      - B of 3 mV at ``g``: a carrier 1 mV above the threshold gave three
        ``dout`` edges at the slow corner.
      - high
-     - B is 6 ladder units, 3.5 mV at ``g``.
+     - B is 6 ladder units, 3.5 mV at ``g``. Slicer D is a Schmitt
+       trigger and the BS-aid's gate charge is cancelled, so ``dout``
+       does not dwell at mid-rail (see the last review below).
      - ``make near-threshold`` at tt, slow, fast and the worst point;
        ``make hysteresis`` (detect and release amplitudes at each locked
        corner).
@@ -386,8 +388,8 @@ changed architecture that answers them is in ``doc/threshold.rst``.
        worst-point rows carry 5 samples, and ``make mismatch-worst`` has a
        bar of none latched.
      - Rows rest_unique, worst_high_rest, worst_low_rest; ``make
-       mismatch-worst`` (30 samples at fs, 1.32 V, -20 C: none latched, 2
-       above 31 mV, listed in ``signoff/pending``).
+       mismatch-worst`` (30 samples at fs, 1.32 V, -20 C: none latched,
+       3 at 31.25 mV, listed in ``signoff/pending``).
    * - PR3
      - The second band inherits none of the guards.
      - medium

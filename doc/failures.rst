@@ -265,10 +265,11 @@ whole operating range (``doc/threshold.rst``, ``doc/attempts/box_margin.rst``).
   On short ramps through the detect and release amplitudes (nominal devices,
   extracted core, 3 mV/us) the time ``dout`` spends between 0.25 and
   0.75 vdd fell from 0.62, 0.45 and 0.38 us to 0.01, 0.12 and 0.01 us at tt,
-  slow and fast. The trimmed threshold of the nominal die moved from 25.19,
-  28.56 and 28.56 mV (``make near-threshold`` of 7d5fc3c) to 26.19, 29.25 and
-  28.25 mV (trim bench, nominal), because the trim now lands one code higher
-  at tt and at the slow corner.
+  slow and fast. Without the mid-rail region the threshold at a given code
+  is about 1 mV lower, so each die trims one or two codes higher, and the
+  trimmed threshold of the nominal die moved from 25.19, 28.56 and 28.56 mV
+  to 25.94, 28.94 and 28.19 mV at tt, slow and fast (``make
+  near-threshold``, before and after).
 - **Mismatch draws follow the device order.** With the kick cancellation
   first tried inside the core's netlist, a mismatch sample's buffer drew
   other devices, its ``ob`` pulses fell from 0.68 to 0.58 V and ``x``

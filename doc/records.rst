@@ -4,7 +4,8 @@ Recorded runs
 These runs are made outside CI with the make targets named below. Every
 figure is the amplitude at the ``rfin`` pin, and runs without mismatch use
 nominal devices. The first sections hold the records of the circuit that stands
-(commit 7d5fc3c and later), each naming its run. The sections from
+(slicer D a Schmitt trigger, the BS-aid's gate charge cancelled), each
+naming its run, and compare them with commit 7d5fc3c's circuit. The sections from
 "Extracted core against the schematic" on are of earlier circuits and are
 kept as the record of how the design got here: the model's records and the
 extraction comparison are of commit 8c494c5 and earlier, and the sections
@@ -312,7 +313,8 @@ Threshold against code
 ``make code-steps`` trims a nominal die at 27 C and 1.2 V at the tt, ss and
 ff process (the tt, slow and fast corners' process and passives) and bisects
 the threshold at every code within 8 of the trimmed one, each to a final
-bracket of 0.1 mV, at the trim condition. Commit 7d5fc3c's circuit:
+bracket of 0.1 mV, at the trim condition. The circuit with slicer D as a
+Schmitt trigger and the BS-aid's kick cancelled:
 
 .. list-table::
    :header-rows: 1
@@ -321,122 +323,130 @@ bracket of 0.1 mV, at the trim condition. Commit 7d5fc3c's circuit:
      - tt (mV)
      - ss (mV)
      - ff (mV)
-   * - 6
-     - 
-     - 17.2
-     - 
    * - 7
      - 
-     - 18.35
+     - 17.7
      - 
    * - 8
-     - 17
-     - 19.5
+     - 
+     - 18.85
      - 
    * - 9
-     - 17.85
-     - 20.45
+     - 
+     - 19.9
      - 
    * - 10
-     - 18.9
-     - 21.5
-     - 18
+     - 18.1
+     - 20.85
+     - 
    * - 11
-     - 19.85
-     - 22.45
-     - 18.85
-   * - 12
-     - 20.9
-     - 23.5
-     - 19.9
-   * - 13
-     - 21.95
-     - 24.45
-     - 20.95
-   * - 14
-     - 22.9
-     - 25.35
-     - 21.9
-   * - 15
-     - 23.95
-     - 26.3
-     - 22.95
-   * - 16
-     - 25.25
-     - 27.35
-     - 24.2
-   * - 17
-     - 26.3
-     - 28.3
-     - 24.95
-   * - 18
-     - 27.15
-     - 29.25
-     - 26.25
-   * - 19
-     - 28.4
-     - 30.3
-     - 27.3
-   * - 20
-     - 29.35
-     - 31.95
-     - 28.25
-   * - 21
-     - 30.5
-     - 33
-     - 29.3
-   * - 22
-     - 31.55
-     - 33.95
-     - 30.05
-   * - 23
-     - 32.5
-     - 
-     - 31.3
-   * - 24
-     - 33.45
-     - 
-     - 32.25
-   * - 25
-     - 
-     - 
-     - 33.4
-   * - 26
-     - 
-     - 
-     - 34.25
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Trimmed code
-     - 16
-     - 14
+     - 19.05
+     - 21.8
      - 18
+   * - 12
+     - 20.1
+     - 22.85
+     - 19.15
+   * - 13
+     - 20.95
+     - 23.7
+     - 20.1
+   * - 14
+     - 22
+     - 24.65
+     - 21.05
+   * - 15
+     - 22.95
+     - 25.65
+     - 21.9
+   * - 16
+     - 24
+     - 26.6
+     - 23.05
+   * - 17
+     - 24.95
+     - 27.55
+     - 24
+   * - 18
+     - 25.95
+     - 28.5
+     - 24.95
+   * - 19
+     - 27
+     - 29.45
+     - 25.95
+   * - 20
+     - 27.95
+     - 30.6
+     - 27
+   * - 21
+     - 29
+     - 31.55
+     - 27.95
+   * - 22
+     - 29.95
+     - 32.6
+     - 28.9
+   * - 23
+     - 31
+     - 33.55
+     - 29.85
+   * - 24
+     - 32.05
+     - 
+     - 30.9
+   * - 25
+     - 33
+     - 
+     - 31.85
+   * - 26
+     - 33.95
+     - 
+     - 32.8
+   * - 27
+     - 
+     - 
+     - 33.65
+   * - Trimmed code
+     - 18
+     - 15
+     - 19
    * - Largest step (mV)
-     - 1.3
-     - 1.65
-     - 1.3
+     - 1.05
+     - 1.15
+     - 1.15
    * - Smallest step (mV)
      - 0.85
-     - 0.9
-     - 0.75
+     - 0.85
+     - 0.85
    * - Mean step times 31 (mV)
-     - 31.9
-     - 32.5
-     - 31.5
+     - 30.7
+     - 30.7
+     - 30.3
 
-Every step is at most 1.65 mV, under the specification's 2 mV, and the
-threshold rises with the code at every pair. The span, about 32 mV at the
-pin (about +-16 mV), is narrower than the specification's "about +-31 mV"
-and stands in ``signoff/pending`` as trim_span. One bisection at ff ended
-at its bracket's edge and was confirmed by the bench's extra trial there.
-Each run took about 44 minutes of one core while other runs shared the
-machine.
+Every step is at most 1.15 mV, under the specification's 2 mV, and the
+threshold rises with the code at every pair. The circuit of commit 7d5fc3c
+had steps of up to 1.3, 1.65 and 1.3 mV. The span, about 31 mV
+at the pin (about +-15 mV), is narrower than the specification's "about
++-31 mV" and stands in ``signoff/pending`` as trim_span. One bisection at
+tt and one at ff ended at their bracket's edge and were confirmed by the
+bench's extra trial there. Each run took about 50 minutes of one core while
+other runs shared the machine.
+
+Model threshold against code, standing circuit
+----------------------------------------------
+
+``make model-records`` on the standing circuit (model with the Schmitt
+trigger's release trip, parameters extracted at each corner from the
+extracted core and the schematic buffer and integrator) gives the curve of
+the datasheet. Around the mid code the model moves 0.82 mV per code at tt
+(25.25, 26.07 and 26.89 mV at codes 15, 16 and 17), 0.80 to 0.92 mV at slow
+and 0.81 to 0.93 mV at fast, and no code from 0 to 31 detects with no
+carrier. After a 2 us burst of 300 mV the model releases ``cd`` in 0.45,
+0.58 and 0.37 us at tt, slow and fast, within 0.05 us of the timing bench's
+release after 40 mV on the transistors (0.47, 0.63 and 0.38 us), so an
+overload holds ``cd`` no longer than a normal burst. The table of every code
+is in ``build/plots/threshold_code.dat`` after ``make plots``.
 
 Carrier just above the threshold, standing circuit
 --------------------------------------------------
@@ -500,8 +510,9 @@ Hysteresis ramp
 10 mV up to 40 mV and down to 4 mV at 3 mV/us, and reads the amplitude at
 ``dout``'s first rise on the way up and its first fall on the way down. The
 ramp's rate adds about 0.75 mV to the detect figure against a bisection (one
-tt run of the bench's first version). Commit 7d5fc3c's circuit, nominal
-devices:
+tt run of the bench's first version). The circuit with slicer D as a
+Schmitt trigger and the BS-aid's kick cancelled, nominal devices, with the
+figures of commit 7d5fc3c's circuit in brackets:
 
 .. list-table::
    :header-rows: 1
@@ -511,34 +522,34 @@ devices:
      - slow
      - fast
    * - Code
-     - 16
-     - 14
-     - 18
+     - 18 (16)
+     - 15 (14)
+     - 19 (18)
    * - Detect (mV)
-     - 26.02
-     - 27.90
-     - 31.59
+     - 26.27 (26.02)
+     - 28.95 (27.90)
+     - 28.76 (31.59)
    * - Release (mV)
-     - 14.11
-     - 19.86
-     - 19.28
+     - 19.74 (14.11)
+     - 22.00 (19.86)
+     - 22.06 (19.28)
    * - Hysteresis (mV)
-     - 11.91
-     - 8.05
-     - 12.31
+     - 6.53 (11.91)
+     - 6.95 (8.05)
+     - 6.70 (12.31)
    * - ``dout`` edges
-     - 2
-     - **20**
-     - 2
+     - 2 (2)
+     - 2 (**20**)
+     - 2 (2)
 
-At the slow corner ``dout`` toggled at about 25 MHz for 0.33 us after its
-first rise (5.91 to 6.24 us) and again after its first fall on the way down,
-before it settled each time. A steady carrier 1 mV above the threshold gave
-one edge there, so the chatter is confined to the ramp's passage through the
-threshold. It stands in ``signoff/pending`` as ramp_chatter_slow. One
-candidate cause is the charge that ``doutb``'s edge couples through the
-BS-aid's gate into ``b`` and ``g`` against the slow BS-aid's step, which a
-run with ``b``, ``g`` and ``x`` recorded has to confirm.
+``dout`` now rises once and falls once at every locked corner. The former
+circuit toggled at about 25 MHz for 0.33 us after each edge at the slow
+corner, where ``dout`` hovered near mid-rail (``doc/failures.rst``). The
+hysteresis at the pin, 6.5 to 7 mV, is now what B of 3.5 mV at ``g`` gives
+through the input divider. The former circuit read the release up to 6 mV
+lower and the fast corner's detect 3 mV higher. Its ``dout`` dwelt near
+mid-rail around each edge, which delays the crossing that the bench reads,
+but no run has split that part from the rest.
 
 Extracted core against the schematic
 ------------------------------------

@@ -268,14 +268,21 @@ What is left
 The trim's quantization puts a die up to one step above 25 mV at the trim
 condition, and the window ends at 31 mV, so the aim is a trimmed threshold
 that moves at most +1.5 mV and -3 mV from its value there. ``make box``
-(``doc/records.rst``) reads 22.75 to 29.25 mV over its 28 points with
-nominal devices on the drawn core, every point inside 21.5 to 29.5 mV, and
-no point latches. Under mismatch the worst point is not yet held: 30 samples
-at fs, 1.32 V, -20 C (``make mismatch-worst``) read 25.75 to 31.75 mV, and
-the two above 31 mV had trimmed to codes 26 and 29, where the rest distance,
-and with it its supply term, is largest. The cold, high-supply points of fs and ff come closest to
-the top, because the copy still adds to the supply slope of ``D`` there (18%
-for 10% of supply at tt, against 10% for plain resistors).
+(``doc/records.rst``) reads 23.25 to 29.75 mV over its 28 points with
+nominal devices on the drawn core, and no point latches. One point, ff with
+worst-case passives at 1.32 V and -20 C, lies 0.25 mV above the bar of
+29.5 mV. The circuit before slicer D became a Schmitt trigger read 22.75 to
+29.25 mV, but held ``dout`` at mid-rail for a carrier near the threshold.
+Under mismatch the worst point is not yet held: 30 samples at fs, 1.32 V,
+-20 C (``make mismatch-worst``) read 26.75 to 31.25 mV, and the three at
+31.25 mV had trimmed to codes 27 to 30, where the rest distance, and with
+it its supply term, is largest. The cold points come closest to the top:
+at high supply because the copy adds to the supply slope of ``D`` (18% for
+10% of supply at tt, against 10% for plain resistors), and at ss and low
+supply because the main amplifier slows there. The generator's operating
+points show that a narrower or longer copy or another shunt trades one of
+these against the other, so the next candidate is a rest distance with a
+small positive temperature coefficient, which lowers both.
 
 The fine code step costs span. The 31 steps cover about 33 mV at the pin
 (about +-16 mV around the mid code), against the specification's "about

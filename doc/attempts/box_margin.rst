@@ -67,8 +67,18 @@ LVS and extracted, and run through the whole box unless it says otherwise.
        generator's operating points predict no better than 29.69 mV at
        that point from a narrower copy, a longer copy or another shunt
        length, because each of them raises ss, 1.08 V, -20 C as much as
-       it lowers the cold high-supply points. This is the circuit that
-       stands
+       it lowers the cold high-supply points. In the signoff run of
+       f0dff48 the CI samples read 24.68 to 29.75 mV at the locked corners
+       and up to 30.75 mV in worst_high, against 29.25 and 29.75 mV
+       before. At the ff process with best-case passives and code 19, the
+       Schmitt trigger lowers the threshold by 1.06 mV at 27 C and 1.2 V
+       and by 0.84 mV at 1.32 V and -20 C, because the former slicer's
+       mid-rail region cost more overdrive at the trim condition, so it
+       adds about 0.2 mV to that point against the trim condition. The
+       cancellation moves neither, because a die decides before ``doutb``
+       switches (nominal devices, thresholds bisected to 0.1 mV at the
+       pin). The rest of the rise is where the trim lands within its
+       step. This is the circuit that stands
 
 Circuit 2 met the box's bar. Circuit 4 misses it by 0.25 mV at one point,
 and stands because circuit 2 held ``dout`` at mid-rail for a carrier at the

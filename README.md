@@ -60,11 +60,11 @@ curves.
 
 ## Results
 
-The figures below come from the signoff run of commit 7d5fc3c on the work
-tree (`signoff run` on `signoff/bucs.toml` and `signoff/bucs_core.toml`; the
-reports land in `build/signoff/bucs/report.json` and
-`build/signoff/bucs_core/report.json`). Both configurations read SIGNOFF
-PASS. Every seed is fixed. The core is simulated from its extracted layout:
+The figures below come from the signoff run of commit f0dff48 on a clean
+clone (`.ci/run` with an empty HOME; the reports land in
+`build/signoff/bucs/report.json` and `build/signoff/bucs_core/report.json`).
+Both configurations read SIGNOFF PASS. Every seed is fixed. The core is
+simulated from its extracted layout:
 Magic's capacitance extraction, reduced by `scripts/lump.tcl`, which moves
 the couplings between static nets to ground, merges MOS fingers and joins the
 ladder's series strips into one strip each with the same resistance. The
@@ -75,24 +75,24 @@ schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.98 to 26.79 | 26.75 to 28.75 | 25.25 to 29.25 |
-| thr_sigma, 20 samples (mV) | at most 6 | 3.86 | | |
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.68 to 26.52 | 27.75 to 29.25 | 25.75 to 29.75 |
+| thr_sigma, 20 samples (mV) | at most 6 | 3.70 | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
-| detect (us) | at most 1 | 0.155 | 0.189 | 0.132 |
-| release (us) | at most 5 | 0.400 | 0.504 | 0.338 |
-| settle (us) | at most 10 | 3.48 | 4.69 | 2.76 |
+| detect (us) | at most 1 | 0.157 | 0.206 | 0.135 |
+| release (us) | at most 5 | 0.471 | 0.629 | 0.384 |
+| settle (us) | at most 10 | 3.44 | 4.64 | 2.72 |
 | active (uW) | at most 420 at tt | 331.5 | | |
-| standby (nW) | at most 30 at tt | 2.96 | | 81.0 (stretch row, at most 300) |
+| standby (nW) | at most 30 at tt | 3.05 | | 85.9 (stretch row, at most 300) |
 | receive_typical and receive (bit errors) | 0 | 0 | 0 | 0 |
 | replica_stability (deg), schematic of the generator | at least 60 | 97.3 | 106.5 | 95.0 |
 | rest_unique, 5 samples (latched dies) | 0 | 0 | 0 | 0 |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
-| model_agreement (mV), model against the extracted core | at most 3 | 0.94 | 0.56 | 0.94 |
+| model_agreement (mV), model against the extracted core | at most 3 | 2.34 | 1.31 | 2.34 |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | |
 | logic_cosim (codes away from the expected) | 0 | 0 | | |
 | flow_setup, flow_hold (ns), flow_violations | at least 0, at least 0, 0 | 9.717, 0.097, 0 | | |
-| worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 26.25 to 29.75, none latched |
-| worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 22.75 to 23.75, none latched |
+| worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 26.75 to 30.75, none latched |
+| worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 22.25 to 24.75, none latched |
 | core_settle, drawn core alone (us) | at most 10 | 3.36 | 7.09 | 2.51 |
 
 The core's own configuration has zero DRC errors in the kit's KLayout deck
@@ -102,20 +102,22 @@ always on, the BS-aid drive taken from the wrong node, an off-by-one search
 result) turns its row from met to missed, and the core's planted layout fault
 (the replica's p-device drawn with a 0.3 um gate) fails LVS.
 
-Over the whole operating range, `make box` reads 22.75 to 29.25 mV at 28
+Over the whole operating range, `make box` reads 23.25 to 29.75 mV at 28
 points (every process, 1.08 and 1.32 V, -20 and 85 C, both passive corners
 for ss and ff, nominal devices) and no die latches. Every CI sample's final
-bracket lies inside 21 to 30 mV. A carrier 1 mV above a die's threshold gives
-exactly one `dout` rise in 5 us at tt, slow, fast and three box points, and
-every code step is at most 1.65 mV (`make code-steps`). Six items stay open
-in `signoff/pending`: the code span of about +-16 mV against the
-specification's "about +-31 mV" (`trim_span`), the chatter of `dout` on a
-slow ramp through the threshold at the slow corner (`ramp_chatter_slow`),
-the own rows of the two box points that share no locked corner
-(`worst_point_rows`), 2 of 30 mismatch samples above 31 mV at fs, 1.32 V,
--20 C (`worst_point_mismatch`), the model's stale default parameters
-(`model_defaults`) and the 915 MHz variant (`bucs915`). The whole run took 147.8 core-minutes
-(`doc/cpu.rst`). The design failures are in `doc/failures.rst`, the
+bracket at the locked corners lies inside 24.43 to 30.0 mV. A carrier 1 mV
+above a die's threshold gives exactly one `dout` rise in 5 us at tt, slow,
+fast and three box points, and a slow ramp up and down through the
+threshold gives exactly two `dout` edges at each locked corner, with 6.5 to
+7 mV of hysteresis at the pin (`make hysteresis`). Every code step is at most 1.15 mV (`make
+code-steps`). Six items stay
+open in `signoff/pending`: the code span of about +-16 mV against the
+specification's "about +-31 mV" (`trim_span`), one box point 0.25 mV above
+the box's bar (`box_margin`), one worst_high sample whose bracket ends at
+31.0 mV (`ci_bracket_margin`), the own rows of the two box points that share
+no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at 31.25 mV
+at fs, 1.32 V, -20 C (`worst_point_mismatch`) and the 915 MHz variant
+(`bucs915`). CPURUN The design failures are in `doc/failures.rst`, the
 recorded runs in `doc/records.rst` and the review findings in
 `doc/design_review.rst`.
 
