@@ -85,7 +85,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the signoff run of commit f0dff48 on a clean
+The figures below come from the signoff run of commit 9bcdf0b on a clean
 clone (``.ci/run``, which runs ``signoff run`` on ``signoff/bucs.toml`` and
 ``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case

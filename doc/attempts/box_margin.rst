@@ -89,4 +89,11 @@ which stands in ``signoff/pending`` under trim_span. The cold points come
 closest to the top of the bar: at high supply because the copy adds to the
 supply slope of ``D``, and at ss and low supply because the main amplifier
 slows there. A rest distance with a small positive temperature coefficient
-would lower both, and it is the candidate for the next attempt.
+would lower both, and it is the candidate for the next attempt. An rhigh
+strip in series at the foot of the bottom resistor (1 um wide, 15 to 20 um
+long) gives ``D`` such a coefficient. Scaled from the measured box of circuit
+4 by the generator's operating points at code 18 (22 mV at the pin for a
+unit change of ``D`` against its value at 27 C and 1.2 V), it predicts 23.6
+to 29.4 mV, every point inside the bar, with fs, 1.32 V, -20 C 0.55 mV lower
+and ff, best-case passives, 1.32 V, -20 C 0.45 mV lower. It has not been
+drawn or run.

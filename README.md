@@ -60,8 +60,9 @@ curves.
 
 ## Results
 
-The figures below come from the signoff run of commit f0dff48 on a clean
-clone (`.ci/run` with an empty HOME; the reports land in
+The figures below come from the signoff run of commit 9bcdf0b on a clean
+clone (`.ci/run` with an empty HOME, which read the same figures as the
+run of f0dff48; the reports land in
 `build/signoff/bucs/report.json` and `build/signoff/bucs_core/report.json`).
 Both configurations read SIGNOFF PASS. Every seed is fixed. The core is
 simulated from its extracted layout:
@@ -117,7 +118,8 @@ the box's bar (`box_margin`), one worst_high sample whose bracket ends at
 31.0 mV (`ci_bracket_margin`), the own rows of the two box points that share
 no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at 31.25 mV
 at fs, 1.32 V, -20 C (`worst_point_mismatch`) and the 915 MHz variant
-(`bucs915`). CPURUN The design failures are in `doc/failures.rst`, the
+(`bucs915`). The clean-clone CI run took 175.0 core-minutes, within the
+180 allowed and over the aim of 100 (`doc/cpu.rst`). The design failures are in `doc/failures.rst`, the
 recorded runs in `doc/records.rst` and the review findings in
 `doc/design_review.rst`.
 
