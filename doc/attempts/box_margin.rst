@@ -79,6 +79,21 @@ LVS and extracted, and run through the whole box unless it says otherwise.
        switches (nominal devices, thresholds bisected to 0.1 mV at the
        pin). The rest of the rise is where the trim lands within its
        step. This is the circuit that stands
+   * - 5
+     - As 4, with a 15 um rhigh strip (1 um wide) in series at the foot of
+       the bottom resistor, drawn (DRC clean, LVS match, 47,741 um2) and
+       extracted
+     - 24.75 to 30.25
+     - None latched, six thin points, every one at 1.32 V. The rhigh
+       strip did what it was for: the cold and hot points at 1.32 V now
+       read the same (29.25 and 29.25 mV at tt, 30.25 and 30.25 mV at ff).
+       But the foot raised the bottom resistance, so every die trimmed
+       five to six codes higher (tt at code 23 instead of 18), where the
+       rest distance and its supply term are larger, and all points at
+       1.32 V rose by 0.5 to 1.5 mV. The generator's operating points at a
+       fixed code had not shown that shift. Eleven of 30 samples of
+       ``make mismatch-worst`` finished before the run was stopped, at
+       24.25 to 30.75 mV. Dropped
 
 Circuit 2 met the box's bar. Circuit 4 misses it by 0.25 mV at one point,
 and stands because circuit 2 held ``dout`` at mid-rail for a carrier at the
@@ -89,11 +104,10 @@ which stands in ``signoff/pending`` under trim_span. The cold points come
 closest to the top of the bar: at high supply because the copy adds to the
 supply slope of ``D``, and at ss and low supply because the main amplifier
 slows there. A rest distance with a small positive temperature coefficient
-would lower both, and it is the candidate for the next attempt. An rhigh
-strip in series at the foot of the bottom resistor (1 um wide, 15 to 20 um
-long) gives ``D`` such a coefficient. Scaled from the measured box of circuit
-4 by the generator's operating points at code 18 (22 mV at the pin for a
-unit change of ``D`` against its value at 27 C and 1.2 V), it predicts 23.6
-to 29.4 mV, every point inside the bar, with fs, 1.32 V, -20 C 0.55 mV lower
-and ff, best-case passives, 1.32 V, -20 C 0.45 mV lower. It has not been
-drawn or run.
+would lower both. Circuit 5 gave the rest distance that coefficient with
+an rhigh foot, and the cold and hot points came together, but the trim
+moved five codes up the range. The next attempt keeps the foot and
+re-centres the reference halves, so that a die trims near the mid code
+again. With the rest distance at the trimmed code back to that of circuit
+4, the points at 1.32 V should fall by about the 0.9 mV that five codes of
+supply term add (0.18 of 2.9 mV at ``g``, 1.8 at the pin).

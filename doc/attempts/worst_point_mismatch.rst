@@ -28,12 +28,20 @@ follows the change in the netlist.
      - 26.75 to 31.25, 27 of 30 inside
      - Samples 8 (code 28), 19 (code 27) and 30 (code 30) read 31.25 mV
        (bracket 31.0 to 31.5 mV), none latched
+   * - 3
+     - As 2, with a 15 um rhigh foot on the bottom resistor (circuit 5)
+     - 24.25 to 30.75 on the 11 samples that finished
+     - Stopped, because the box of the circuit rose at 1.32 V (six thin
+       points) and the dies trimmed five codes higher
 
 Every miss trimmed far up the code range. A die that trims high carries the
 largest rest distance, and the copy in the bottom current gives the rest
 distance a supply slope of about 18% for 10% of supply, against 10% for
 plain resistors (``doc/threshold.rst``), so these dies gain most at 1.32 V.
-The third attempt is the one named at the end of
-``doc/attempts/box_margin.rst``: a rest distance whose supply and
-temperature slopes lower the cold, high-supply points without raising the
-hot ones.
+The third attempt gave the rest distance a positive temperature
+coefficient with an rhigh foot on the bottom resistor (circuit 5 of
+``doc/attempts/box_margin.rst``). Eleven of its 30 samples finished before
+the run was stopped, at 24.25 to 30.75 mV, none above 31 mV, but the box
+of the same circuit rose at 1.32 V because every die trimmed five codes
+higher, so it was dropped before the full run. The next attempt is that
+circuit with the reference halves re-centred.
