@@ -94,6 +94,21 @@ LVS and extracted, and run through the whole box unless it says otherwise.
        fixed code had not shown that shift. Eleven of 30 samples of
        ``make mismatch-worst`` finished before the run was stopped, at
        24.25 to 30.75 mV. Dropped
+   * - 6
+     - As 5, with the lower reference half 13.7 um instead of 10.02 um
+       long, so that the rest distance at code 18 is that of circuit 4
+       again (14.83 mV at tt by the generator's operating point); drawn
+       (DRC clean, LVS match) and extracted
+     - 23.75 to 29.75
+     - None latched, two thin points (ff with worst-case passives at
+       1.32 V, 29.75 mV at -20 C and at 85 C). The dies trim within one
+       code of circuit 4. Against circuit 4 the ss points at 1.08 V and
+       -20 C fell by 1 mV and ff with best-case passives at 1.32 V, -20 C
+       by 0.5 mV, but the hot points at 1.32 V rose by 1 mV, so ff with
+       worst-case passives is thin at both ends of the temperature range.
+       ``make mismatch-worst`` read 23.75 to 31.25 mV on 29 samples, one
+       above 31 mV (code 31, the top of the range), against three on
+       circuit 4. Not adopted
 
 Circuit 2 met the box's bar. Circuit 4 misses it by 0.25 mV at one point,
 and stands because circuit 2 held ``dout`` at mid-rail for a carrier at the
@@ -104,10 +119,9 @@ which stands in ``signoff/pending`` under trim_span. The cold points come
 closest to the top of the bar: at high supply because the copy adds to the
 supply slope of ``D``, and at ss and low supply because the main amplifier
 slows there. A rest distance with a small positive temperature coefficient
-would lower both. Circuit 5 gave the rest distance that coefficient with
-an rhigh foot, and the cold and hot points came together, but the trim
-moved five codes up the range. The next attempt keeps the foot and
-re-centres the reference halves, so that a die trims near the mid code
-again. With the rest distance at the trimmed code back to that of circuit
-4, the points at 1.32 V should fall by about the 0.9 mV that five codes of
-supply term add (0.18 of 2.9 mV at ``g``, 1.8 at the pin).
+would lower both. Circuits 5 and 6 gave the rest distance that
+coefficient with an rhigh foot on the bottom resistor. The cold and hot
+points at 1.32 V came together, but rhigh lifts the hot points more than it
+lowers the cold ones, as circuit 1a showed, so ff with worst-case passives
+stays at 29.75 mV. What is left to try is a smaller supply slope of the
+rest distance at high supply, which the copy in the bottom current sets.

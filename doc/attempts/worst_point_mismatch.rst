@@ -33,6 +33,13 @@ follows the change in the netlist.
      - 24.25 to 30.75 on the 11 samples that finished
      - Stopped, because the box of the circuit rose at 1.32 V (six thin
        points) and the dies trimmed five codes higher
+   * - 4
+     - As 3, with the lower reference half lengthened from 10.02 to
+       13.7 um, so that dies trim within one code of circuit 4 (circuit 6)
+     - 23.75 to 31.25 on 29 samples (the 30th was stopped unfinished)
+     - Sample 24 (code 31) reads 31.25 mV, none latched. Its box has two
+       thin points at ff, worst-case passives, 1.32 V, so it was not
+       adopted
 
 Every miss trimmed far up the code range. A die that trims high carries the
 largest rest distance, and the copy in the bottom current gives the rest
@@ -43,5 +50,7 @@ coefficient with an rhigh foot on the bottom resistor (circuit 5 of
 ``doc/attempts/box_margin.rst``). Eleven of its 30 samples finished before
 the run was stopped, at 24.25 to 30.75 mV, none above 31 mV, but the box
 of the same circuit rose at 1.32 V because every die trimmed five codes
-higher, so it was dropped before the full run. The next attempt is that
-circuit with the reference halves re-centred.
+higher, so it was dropped before the full run. The fourth re-centred the
+reference halves of that circuit: one of its samples, at the top code,
+read 31.25 mV, and its box rose at the hot, high-supply points of ff. The
+miss stays listed with the standing circuit's three samples at 31.25 mV.
