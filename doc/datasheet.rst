@@ -220,9 +220,7 @@ routed search at the kit's slow and fast Liberty corners with a 5% derate
 and reports the worse one. The stretch row for standby power at the fast
 corner gates nothing. ``signoff/pending`` lists what is still open: the code
 span, one box point 0.25 mV above the box's bar, the bracket of one
-worst_high sample that ends at 31.0 mV, the chatter of ``dout`` on a slow
-ramp at the slow corner until the ramp is recorded again, the own rows of
-two box points, three of 30 mismatch samples at 31.25 mV at fs, 1.32 V,
+worst_high sample that ends at 31.0 mV, the own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs, 1.32 V,
 -20 C, and the 915 MHz variant.
 
 Operating range
