@@ -162,9 +162,10 @@ proc model::slicer_run {header} {
     set waves [bench::waves slicer]
     set time [dict get $waves time]
     set x [dict get $waves v(x)]
+    set dout [dict get $waves v(dout)]
     set half [expr {$vdd / 2.0}]
-    set rise [bucs::first_crossing $time [dict get $waves v(dout)] $half 1 0]
-    set fall [bucs::first_crossing $time [dict get $waves v(dout)] $half -1 $turn]
+    set rise [bucs::first_crossing $time $dout $half 1 0]
+    set fall [bucs::first_crossing $time $dout $half -1 $turn]
     return [dict create slicer_trip [bucs::Interpolate $time $x $rise] \
         slicer_release [bucs::Interpolate $time $x $fall]]
 }
