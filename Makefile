@@ -1,6 +1,11 @@
 # BUCS
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Band of the recorded runs: 433 or 915 (make box BAND=915). Each band's
+# runs go to folders of their own.
+BAND ?= 433
+SETTING := signoff/band$(BAND).spice
+RECORDS := build/records$(BAND)
 # Longest first, so that a machine with few cores finishes soonest
 BENCHES := ook trim timing quiet settle ramp power standby loop
 
@@ -76,8 +81,8 @@ exit-tone: layout
 # box points of least margin (recorded, not gated)
 NEAR_BOX_CORNERS ?= fs_typ_high_cold,ff_wcs_high_cold,ss_bcs_low_hot
 near-threshold: layout
-	$(SIGNOFF) sim signoff/bucs.toml near --corner tt,slow,fast --samples 0 --out build/near
-	$(SIGNOFF) sim signoff/box/bucs_box.toml near --corner $(NEAR_BOX_CORNERS) --samples 0 --out build/near_box
+	$(SIGNOFF) sim signoff/bucs.toml near -D setting=$(SETTING) --corner tt,slow,fast --samples 0 --out $(RECORDS)/near
+	$(SIGNOFF) sim signoff/box/bucs_box.toml near -D setting=$(SETTING) --corner $(NEAR_BOX_CORNERS) --samples 0 --out $(RECORDS)/near_box
 
 # Thirty mismatch samples of the trimmed threshold at the slow corner (recorded, not gated)
 mismatch-slow: layout
@@ -154,22 +159,22 @@ HYST_CORNERS := tt slow fast
 .PHONY: hysteresis hysteresis-runs
 
 hysteresis: layout
-	rm -rf build/hysteresis
+	rm -rf $(RECORDS)/hysteresis
 	@$(MAKE) --no-print-directory -j3 hysteresis-runs
-	@tclsh scripts/crossings.tcl build/hysteresis "$(HYST_CORNERS)" hyst
+	@tclsh scripts/crossings.tcl $(RECORDS)/hysteresis "$(HYST_CORNERS)" hyst
 
-hysteresis-runs: $(HYST_CORNERS:%=build/hysteresis/%_hyst/run.log)
+hysteresis-runs: $(HYST_CORNERS:%=$(RECORDS)/hysteresis/%_hyst/run.log)
 
 # Keep the status of each run, so that the table lists a failed run
-build/hysteresis/%_hyst/run.log:
+$(RECORDS)/hysteresis/%_hyst/run.log:
 	@echo "== hyst at $* started"
-	@mkdir -p build/hysteresis
-	@$(SIGNOFF) sim $(HYST_CONFIG) hyst --corner $* --samples 0 \
-		--out build/hysteresis/$*_hyst > build/hysteresis/$*_hyst.log 2>&1; \
+	@mkdir -p $(RECORDS)/hysteresis
+	@$(SIGNOFF) sim $(HYST_CONFIG) hyst -D setting=$(SETTING) --corner $* --samples 0 \
+		--out $(RECORDS)/hysteresis/$*_hyst > $(RECORDS)/hysteresis/$*_hyst.log 2>&1; \
 		status=$$?; \
-		mkdir -p build/hysteresis/$*_hyst; \
-		mv build/hysteresis/$*_hyst.log $@; \
-		echo $$status > build/hysteresis/$*_hyst/status; \
+		mkdir -p $(RECORDS)/hysteresis/$*_hyst; \
+		mv $(RECORDS)/hysteresis/$*_hyst.log $@; \
+		echo $$status > $(RECORDS)/hysteresis/$*_hyst/status; \
 		echo "== hyst at $* ended with status $$status"
 
 
@@ -177,6 +182,7 @@ build/hysteresis/%_hyst/run.log:
 # signoff sim only (recorded, not gated)
 BOX_CONFIG := signoff/box/bucs_box.toml
 BOX_BENCH ?= trim
+BOX_JOBS ?= $(shell nproc)
 BOX_CORNERS := $(foreach setting,tt_typ sf_typ fs_typ ss_wcs ss_bcs ff_wcs ff_bcs,$(foreach supply,low high,$(foreach climate,cold hot,$(setting)_$(supply)_$(climate))))
 WORST ?= fs_typ_high_cold
 WORST_SAMPLES ?= 30
@@ -188,7 +194,7 @@ STEPS_CORNERS ?= tt slow fast
 # a failed run (bench, corner, run folder)
 box_run = echo "== $1 at $2 started"; \
 	mkdir -p $(dir $3); \
-	$(SIGNOFF) sim $(BOX_CONFIG) $1 --corner $2 --samples 0 --out $3 > $3.log 2>&1; \
+	$(SIGNOFF) sim $(BOX_CONFIG) $1 -D setting=$(SETTING) --corner $2 --samples 0 --out $3 > $3.log 2>&1; \
 	status=$$?; \
 	mkdir -p $3; \
 	mv $3.log $3/run.log; \
@@ -199,31 +205,64 @@ box_run = echo "== $1 at $2 started"; \
 # corners of least margin. Another bench (BOX_BENCH=near) gets the plain
 # table of its figures.
 box: layout
-	rm -rf build/box
-	@$(MAKE) --no-print-directory -j$(shell nproc) box-runs
-	@tclsh scripts/crossings.tcl $(if $(filter trim,$(BOX_BENCH)),--box) build/box "$(BOX_CORNERS)" $(BOX_BENCH)
+	rm -rf $(RECORDS)/box
+	@$(MAKE) --no-print-directory -j$(BOX_JOBS) box-runs
+	@tclsh scripts/crossings.tcl $(if $(filter trim,$(BOX_BENCH)),--box) $(RECORDS)/box "$(BOX_CORNERS)" $(BOX_BENCH)
 
-box-runs: $(BOX_CORNERS:%=build/box/%_$(BOX_BENCH)/run.log)
+box-runs: $(BOX_CORNERS:%=$(RECORDS)/box/%_$(BOX_BENCH)/run.log)
 
-build/box/%_$(BOX_BENCH)/run.log:
-	@$(call box_run,$(BOX_BENCH),$*,build/box/$*_$(BOX_BENCH))
+$(RECORDS)/box/%_$(BOX_BENCH)/run.log:
+	@$(call box_run,$(BOX_BENCH),$*,$(RECORDS)/box/$*_$(BOX_BENCH))
 
 # Mismatch samples of the trim bench at one corner of the box, with every
 # missed sample listed. The summary is printed even when a sample failed.
 mismatch-worst: layout
-	rm -rf build/mismatch_worst
-	@$(SIGNOFF) sim $(BOX_CONFIG) trim --corner $(WORST) --samples $(WORST_SAMPLES) --out build/mismatch_worst; \
+	rm -rf $(RECORDS)/mismatch_worst
+	@$(SIGNOFF) sim $(BOX_CONFIG) trim -D setting=$(SETTING) --corner $(WORST) --samples $(WORST_SAMPLES) --out $(RECORDS)/mismatch_worst; \
 		status=$$?; \
-		tclsh scripts/crossings.tcl --samples build/mismatch_worst trim $(WORST) $(WORST_SAMPLES) && exit $$status
+		tclsh scripts/crossings.tcl --samples $(RECORDS)/mismatch_worst trim $(WORST) $(WORST_SAMPLES) && exit $$status
 
 # Threshold at every code within 8 of the trimmed one, at the trim
 # condition, with one table of code against threshold
 code-steps: layout
-	rm -rf build/code_steps
+	rm -rf $(RECORDS)/code_steps
 	@$(MAKE) --no-print-directory -j3 code-steps-runs
-	@tclsh scripts/crossings.tcl --codes build/code_steps "$(STEPS_CORNERS)" steps
+	@tclsh scripts/crossings.tcl --codes $(RECORDS)/code_steps "$(STEPS_CORNERS)" steps
 
-code-steps-runs: $(STEPS_CORNERS:%=build/code_steps/%_steps/run.log)
+code-steps-runs: $(STEPS_CORNERS:%=$(RECORDS)/code_steps/%_steps/run.log)
 
-build/code_steps/%_steps/run.log:
-	@$(call box_run,steps,$*,build/code_steps/$*_steps)
+$(RECORDS)/code_steps/%_steps/run.log:
+	@$(call box_run,steps,$*,$(RECORDS)/code_steps/$*_steps)
+
+
+# Trimmed threshold against the carrier at tt in each band setting, with the
+# code held, run outside CI with signoff sim only (recorded, not gated)
+CARRIER_CONFIG_433 ?= signoff/bucs.toml
+CARRIER_CONFIG_915 ?= signoff/bucs915.toml
+CARRIER_RUNS := 433_low 433_high 915_low 915_high
+carrier_setting = $(firstword $(subst _, ,$1))
+carrier_part = $(lastword $(subst _, ,$1))
+
+.PHONY: carrier-record carrier-runs
+
+carrier-record: layout
+	rm -rf build/carrier
+	@$(MAKE) --no-print-directory -j2 carrier-runs
+	@command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh scripts/carrier_record.tcl build/carrier build/plots/threshold_carrier.dat signoff/bucs.limits.toml
+	gnuplot doc/plots/threshold_carrier.gp
+
+carrier-runs: $(CARRIER_RUNS:%=build/carrier/%/run.log)
+
+# Keep each run's status and go on, so that the record step names what a
+# failed run left out
+build/carrier/%/run.log:
+	@echo "== carrier_$(call carrier_part,$*) in the $(call carrier_setting,$*) MHz setting started"
+	@mkdir -p build/carrier
+	@$(SIGNOFF) sim $(CARRIER_CONFIG_$(call carrier_setting,$*)) carrier_$(call carrier_part,$*) \
+		--corner tt --samples 0 --out build/carrier/$* > build/carrier/$*.log 2>&1; \
+		status=$$?; \
+		mkdir -p build/carrier/$*; \
+		mv build/carrier/$*.log $@; \
+		echo $$status > build/carrier/$*/status; \
+		echo "== carrier_$(call carrier_part,$*) in the $(call carrier_setting,$*) MHz setting ended with status $$status"

@@ -36,8 +36,12 @@ xenbuf en enin vddd 0 sg13g2_buf_1
 vsource source 0 0
 rsource source rfin 500
 
+* band pin low through 1 kohm, the 433.92 MHz setting; the macro's settle
+* rows cover both settings
+rband band 0 1k
+
 * core loaded by the output buffer
-xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 en enb vdd 0 bucs_core
+xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 band en enb vdd 0 bucs_core
 xbuffer o ob en enb vdd 0 bucs_buffer
 
 * integrator input and wire on ob

@@ -18,6 +18,29 @@ namespace eval cosim {
     # Die offsets in volts. At -20 mV even code 31 detects, and at -30 mV
     # and +25 mV the die lies well outside the code range at either end.
     variable offsets {-0.020 -0.005 0.005 0.011 -0.030 0.025}
+
+    # One die in the 915 MHz setting: a 915 MHz reference tone and the
+    # model's parameters that the model bench printed at tt in that setting
+    # (signoff sim signoff/bucs915.toml model --corner tt, extracted core,
+    # band pin high). The other cases use the model's defaults.
+    variable band915 {
+        vm 0.569923 rest_distance 0.0077645 code_step 0.000515126 bs_step 0.00309302
+        cfb 2.06243e-12 cg 1.30041e-13 cgo 2.26851e-14 gm 0.00295829 gm_delay 1.18266e-11
+        co 2.80132e-14 buffer_time 4.57041e-10 buffer_knee 0.418619 raid 5396.83
+        rrail 71741.9 crail 5.5656e-12 trip 0.56867 gain 30.859 tail_low 0.0678506
+        tail_high 0.0762335 buffer_trip 0.611966 buffer_gain 17.1209
+        buffer_tail_low 0.0532457 buffer_tail_high 0.0571335 release_time 3.11263e-07
+        cd_delay 1.79333e-07 slicer_trip 0.672503 slicer_release 0.8016 cx 1.04907e-12
+        kdis 0.000420197 vtdis 0.384369 cd_trip 0.6
+    }
+
+    # Cases: offset, carrier (empty for the setting's) and model parameters
+    variable cases {}
+    foreach offset $offsets {lappend cases [list $offset "" {}]}
+    lappend cases [list 0.0 915e6 $band915]
+
+    # Parameters of the case being run
+    variable parameters {}
 }
 
 # Supply, trim pins through 1 kohm from rails, and the model with an offset
@@ -33,9 +56,12 @@ proc cosim::instance {code offset} {
 }
 
 proc cosim::model {offset} {
-    return [join [list \
-        "ndut rfin en code4 code3 code2 code1 code0 dout cd vdd 0 bucs_model" \
-        ".model bucs_model bucs offset=[format %.6g $offset]"] \n]
+    variable parameters
+    set card ".model bucs_model bucs offset=[format %.6g $offset]"
+    dict for {name value} $parameters {
+        append card "\n+ $name=[format %.6g $value]"
+    }
+    return [join [list "ndut rfin en code4 code3 code2 code1 code0 dout cd vdd 0 bucs_model" $card] \n]
 }
 
 # Pin over source amplitude of the model from a small tone
@@ -52,7 +78,7 @@ proc cosim::detects {header osdi pin offset code amplitude} {
     variable count
     variable listen
     variable period
-    set key [format "%.6g %d %.9g" $offset $code $amplitude]
+    set key [format "%.6g %d %.9g %s" $offset $code $amplitude $bench::tone_carrier]
     if {[dict exists $trials $key]} {
         return [dict get $trials $key]
     }
@@ -191,7 +217,8 @@ proc cosim::search {header osdi bound vvp pin offset tag} {
 
     lappend lines "* reference tone while tone_on is high, and its step bound"
     lappend lines "venvelope envelope 0 [format %.9g [expr {$target / $pin}]]"
-    lappend lines "bsource source 0 v = v(envelope)*v(tone)*sin(6.283185307*433.92e6*time)"
+    set carrier [expr {$bench::tone_carrier eq "" ? [bench::setting carrier] : $bench::tone_carrier}]
+    lappend lines "bsource source 0 v = v(envelope)*v(tone)*sin(6.283185307*$carrier*time)"
     lappend lines "rsource source rfin 500"
     lappend lines "nbound tone carrier_bound"
     lappend lines ".model carrier_bound step_bound fine=50p coarse=5n"
@@ -219,15 +246,22 @@ bench::main {
     set osdi [cosim::compile [file join $bench::root model bucs.va] $dir]
     set bound [cosim::compile [file join $bench::root benches step_bound.va] $dir]
 
-    # Measure the pin's share of the source once
-    set pin [cosim::pin_ratio $header $osdi]
-    bench::figure pin_ratio $pin
+    # Measure the pin's share of the source once for each carrier
+    set base_pin [cosim::pin_ratio $header $osdi]
+    bench::figure pin_ratio $base_pin
 
     set total 0
     set unfinished 0
-    foreach offset $cosim::offsets {
+    foreach case $cosim::cases {
+        lassign $case offset carrier cosim::parameters
+        set bench::tone_carrier $carrier
         set tag [format "%+.0fmv" [expr {$offset * 1e3}]]
         set tag [string map {+ p - m} $tag]
+        set pin $base_pin
+        if {$carrier ne ""} {
+            append tag _[format %.0f [expr {$carrier / 1e6}]]mhz
+            set pin [cosim::pin_ratio $header $osdi]
+        }
 
         # Take the expected result from the model's own thresholds
         lassign [cosim::expect $header $osdi $pin $offset] thresholds expected
@@ -243,7 +277,7 @@ bench::main {
         if {![dict get $result finished]} {
             incr unfinished
         }
-        puts [format "case offset %+.1f mV: expected code %d flag %d (mV at codes %s, margin %.3f mV),\
+        puts [format "case $tag, offset %+.1f mV: expected code %d flag %d (mV at codes %s, margin %.3f mV),\
             got code %d flag %d, done %d at %.2f us, error %d" \
             [expr {$offset * 1e3}] [dict get $expected code] [dict get $expected flag] [join $curve {, }] \
             [expr {[dict get $expected margin] * 1e3}] [dict get $result code] [dict get $result flag] \

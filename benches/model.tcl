@@ -6,7 +6,7 @@ package require bucs::model
 namespace eval model {
     variable code 16
     variable answers {}
-    variable instance "xdut rfin en code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
+    variable instance "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
 }
 
 # Replace the macro in a deck from bench::macro by other lines
@@ -22,7 +22,7 @@ proc model::swap {lines replacement} {
 # by a source on doutb, so that no decision feeds back into the bias
 proc model::blocks {code} {
     return [swap [bench::macro $code high 0] [join {
-        "xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 en enb vdd 0 bucs_core"
+        "xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 band en enb vdd 0 bucs_core"
         "xbuffer o ob en enb vdd 0 bucs_buffer"
         "xinteg ob dout spare cd b vh vl en enb vdd 0 bucs_integ"
         "xwires o ob doutb dout cd b vh vl 0 bucs_wires"
@@ -46,7 +46,7 @@ proc model::static_transfer {header code} {
 # Drive g and then o at the carrier with the core and buffer at the point
 # where ob crosses half the supply, and split their loads
 proc model::small_signal_run {header code transfer} {
-    set frequency 433.92e6
+    set frequency [bench::setting carrier]
 
     # Print the real and imaginary parts of each source's current and of ob
     set names {}

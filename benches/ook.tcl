@@ -9,13 +9,12 @@ bench::main {
     set setup [bench::corner_setup $trim corner]
     set amplitude [expr {0.040 / [dict get $setup pin]}]
 
-    # Leave standby, give the bias 4 us (the settle bench reads 3.4 us from a
-    # start at 0 V at the slow corner), then send 1 0 1 at 250 kbit/s. Detect
-    # and release have rows of their own, so a bit only has to outlast them.
-    # A 4 us bit leaves 2 us from each edge to its sample, four times the
-    # slow corner's release of 0.5 us.
+    # Leave standby, give the bias 4 us, then send 1 0 1 at 500 kbit/s.
+    # Detect and release have rows of their own, so a bit only has to outlast
+    # them. A 2 us bit leaves 1 us from each edge to its sample, 1.6 times
+    # the slowest release of the locked corners (0.63 us at slow).
     set bits {1 0 1}
-    set bit_time 4e-6
+    set bit_time 2e-6
     set exit 0.2e-6
     set first 4.2e-6
     set edge 10e-9

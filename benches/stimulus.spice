@@ -29,7 +29,11 @@ rcode4 code4 rail4 1k
 venin enin 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd})
 xenbuf en enin vddd 0 sg13g2_buf_1
 
-xdut rfin en code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top
+* band pin through 1 kohm from a rail, level from the configuration's setting
+vbandrail bandrail 0 {vdd*band}
+rband band bandrail 1k
+
+xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top
 
 * outputs into flip-flop D pins, clock held low by a kit buffer
 xffdout qdout qdoutn clk dout vddd vddd 0 sg13g2_dfrbp_1

@@ -6,7 +6,6 @@ logic::main {
     set dir [logic::run_dir trimtb]
     set rtl [file join $logic::root rtl bucs_trim.sv]
     set benches [file join $logic::root benches]
-    set start [clock milliseconds]
 
     # Build both tests
     logic::run [file join $dir build_search.log] iverilog -g2012 -Wall -o [file join $dir search.vvp] \
@@ -26,8 +25,8 @@ logic::main {
     set reset [logic::run [file join $dir reset.log] vvp -n [file join $dir reset.vvp]]
     set unknown [logic::figure_of $reset unknown_outputs]
 
-    # Report the figures and the run time
+    # Report the figures and the CPU time of the programs run
     logic::figure failures $failures
     logic::figure unknown_outputs $unknown
-    logic::figure sim_s [expr {([clock milliseconds] - $start) / 1000.0}]
+    logic::figure sim_s [logic::children_seconds]
 }

@@ -3,7 +3,7 @@ BUCS datasheet
 
 BUCS is a carrier-sense amplifier macro for the 433.92 MHz on-off-keyed
 wake-up receiver of a wearable patch chip, on IHP SG13G2 with sg13_lv devices
-only. It follows the receiver's front-end amplifier. A carrier whose amplitude
+only. The band pin selects a 915 MHz setting on the same macro. It follows the receiver's front-end amplifier. A carrier whose amplitude
 at ``rfin`` exceeds the detect threshold (25 mV after trim) sets ``dout``, the
 demodulated data bit, and, a little later, ``cd``, the carrier-detect flag. A
 carrier below the threshold leaves both outputs low.
@@ -50,6 +50,9 @@ Pins
    * - ``code4`` .. ``code0``
      - input
      - trim code, 16 is the mid code, a higher code gives a higher threshold
+   * - ``band``
+     - input
+     - 0 for 433.92 MHz, 1 for 915 MHz; static, set before the trim
    * - ``dout``
      - output
      - data bit, high while a carrier above the threshold is present
@@ -76,7 +79,8 @@ Operating conditions
    * - Temperature
      - -20 C to 85 C
    * - Carrier
-     - 433.92 MHz, on-off keyed, 250 kbit/s in the benches
+     - 433.92 MHz with ``band`` low, 915 MHz with ``band`` high, on-off
+       keyed, 500 kbit/s in the benches
    * - Source at ``rfin``
      - 500 ohm
    * - Trim condition
@@ -154,7 +158,7 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - 
      - 85.9
      - extracted
-   * - Bit errors, OOK 1 0 1 at 40 mV and 250 kbit/s from standby into a flip-flop
+   * - Bit errors, OOK 1 0 1 at 40 mV and 500 kbit/s from standby into a flip-flop
      - 0
      - 0
      - 0
@@ -240,7 +244,10 @@ Trimming
 --------
 
 Each die is trimmed once, at 27 C and 1.2 V, with a 25 mV reference tone at
-``rfin``. The trim search ``bucs_trim`` (``rtl/bucs_trim.sv``) runs from the
+``rfin`` at the carrier of its band, with ``band`` already at its final
+level. The band pin shifts the ladder by about ten codes, so a code found in
+one band is about 6 mV off in the other, and a part that serves both bands
+needs a code for each. The trim search ``bucs_trim`` (``rtl/bucs_trim.sv``) runs from the
 tester's 10 MHz clock:
 
 .. list-table::

@@ -393,9 +393,15 @@ changed architecture that answers them is in ``doc/threshold.rst``.
    * - PR3
      - The second band inherits none of the guards.
      - medium
-     - The 915 MHz configuration carries the same own rows and records.
-     - Not built yet: listed in ``signoff/pending`` under the 915 MHz
-       configuration.
+     - The 915 MHz configuration carries rest_unique at every corner with
+       5 samples, recover, and worst_high and worst_low with their rest
+       rows. The band pin shifts the ladder, so the 915 MHz trim lands
+       near the mid code. It does not change the dynamic part, which no
+       stage in reach could hold at the slow corner
+       (``doc/attempts/thr_trimmed_915_slow.rst``).
+     - Rows of ``signoff/bucs915.toml``. The records at 915 MHz (box,
+       hysteresis, near-threshold, code steps) are not run yet and stand
+       in ``signoff/pending`` (bucs915_records).
    * - PR4
      - A ``[[corner]]`` for each worst point would cost about 25
        core-minutes a corner.
@@ -602,3 +608,82 @@ recovery over tenths of a microsecond), the extra load on ``b``, ``vh`` and
 ``vl`` (about 9, 8 and 5 fF against 1.5 pF of decoupling), standby leakage
 of the new devices, active power at rest, the detect path and trip margins,
 and the trim search.
+
+Review of the 915 MHz band
+--------------------------
+
+The band pin and ``doc/band915.rst`` were read by a reader who had no part
+in them and who got only the specification, that document, the band lines
+of ``ip/bucs_vgen.spice`` and the 915 MHz limits. Its findings, with the
+action taken:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 10 45
+
+   * - No.
+     - Finding
+     - Severity
+     - Action and cover
+   * - BR1
+     - The slow corner misses thr_trimmed at 915 MHz, and band high reads
+       36.75 mV against 32.25 mV with band low. The die latches in both.
+     - high
+     - Rows thr_trimmed, rest_unique, detect, release, recover and receive
+       of ``signoff/bucs915.toml`` stay in ``signoff/pending`` at the slow
+       corner. The split of the 4.5 mV between the switch, the step and the
+       dynamic part was not run.
+   * - BR2
+     - The held-rest-distance runs overstate the rise, and doubling the
+       width cut it by 2.5 mV, so a fix may be in reach.
+     - high
+     - Attempts 2 and 3 of ``doc/attempts/thr_trimmed_915_slow.rst`` were
+       run with the real generator and the trim bench at the slow corner:
+       31.75 mV at best, on the schematic core with no wiring load. A
+       redrawn core with a wider amplifier was not run.
+   * - BR3
+     - The band switch's resistance at the corners is not shown.
+     - medium
+     - Not run. Open with BR1.
+   * - BR4
+     - The trim range at 915 MHz is about +-9 mV, and fast trims to code
+       21, with 5 samples only.
+     - medium
+     - Row trim_span stays in ``signoff/pending``. A larger mismatch set
+       at 915 MHz was not run.
+   * - BR5
+     - The effect on the 433.92 MHz band is shown only on the schematic
+       at tt.
+     - medium
+     - The drawn core with the band devices passed ``signoff run
+       signoff/bucs_core.toml`` (DRC, LVS, extraction, core_settle). The
+       whole 433.92 MHz configuration has not run since
+       (``signoff/pending``, ci_band_pin).
+   * - BR6
+     - Rows left to the 433.92 MHz configuration depend on the carrier or
+       the band.
+     - low
+     - The locked 915 MHz limits leave them to the 433.92 MHz band. No
+       extra row was added.
+   * - BR7
+     - The plan's figures for ``e`` and the code step do not agree.
+     - low
+     - The 0.58 mV step is at ``g`` and the 6-to-18 difference spans codes
+       of the extracted core. Not reworked.
+   * - BR8
+     - Only tt figures are given for the other rows.
+     - medium
+     - The signoff run of ``signoff/bucs915.toml`` gives every corner: tt
+       and fast meet every row, the slow corner fails as in BR1.
+   * - BR9
+     - The band pin during trim and in standby is not specified.
+     - medium
+     - The datasheet's trimming section says that ``band`` is set before
+       the trim and that a part for both bands needs a code for each. The
+       settle row at 915 MHz passed at every corner (5.94 us at slow).
+   * - BR10
+     - Model agreement at 915 MHz is shown at tt only.
+     - low
+     - Row model_agreement of ``signoff/bucs915.toml`` met at the three
+       corners (at most 2.34 mV, at slow).
+

@@ -551,6 +551,113 @@ lower and the fast corner's detect 3 mV higher. Its ``dout`` dwelt near
 mid-rail around each edge, which delays the crossing that the bench reads,
 but no run has split that part from the rest.
 
+Threshold against carrier frequency
+-----------------------------------
+
+``make carrier-record`` trims a nominal die at tt (27 C, 1.2 V) once in each
+band setting by the search's rule, with that setting's own 25 mV reference
+tone: 433.92 MHz with the band pin low (``signoff/bucs.toml``) and 915 MHz
+with it high (``signoff/bucs915.toml``). With the code held, it bisects the
+threshold at the ``rfin`` pin at twelve carriers to a final bracket of 0.5 mV,
+each amplitude set through the pin ratio of its own carrier. Each setting
+runs as two benches of six carriers (``carrier_low`` and ``carrier_high`` of
+``benches/carrier.tcl``). A carrier left undetected at 60 mV is listed as
+above 60 mV, and none was. The figures come from the extracted core with the
+schematic buffer and integrator, at tt with nominal devices. The run was
+made on commit a4e4040 with the band pin's changes still uncommitted in the
+working tree. The two configurations did not yet hold the carrier benches,
+so it named configurations that include them and add the two benches
+(``make carrier-record CARRIER_CONFIG_433=build/freq.toml
+CARRIER_CONFIG_915=build/freq915.toml``). The trim gave code 18 in the
+433.92 MHz setting and code 16 in the 915 MHz setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier (MHz)
+     - 433.92 MHz setting (mV)
+     - Final bracket (mV)
+     - 915 MHz setting (mV)
+     - Final bracket (mV)
+   * - 300
+     - 23.44
+     - 23.19 to 23.69
+     - 12.00
+     - 11.75 to 12.25
+   * - 315
+     - 23.69
+     - 23.44 to 23.94
+     - 12.25
+     - 12.00 to 12.50
+   * - 400
+     - 25.44
+     - 25.19 to 25.69
+     - 13.50
+     - 13.25 to 13.75
+   * - 433.92
+     - 26.19
+     - 25.94 to 26.44
+     - 14.25
+     - 14.00 to 14.50
+   * - 500
+     - 27.94
+     - 27.69 to 28.19
+     - 15.50
+     - 15.25 to 15.75
+   * - 600
+     - 30.19
+     - 29.94 to 30.44
+     - 17.75
+     - 17.50 to 18.00
+   * - 700
+     - 32.75
+     - 32.50 to 33.00
+     - 20.25
+     - 20.00 to 20.50
+   * - 800
+     - 36.00
+     - 35.75 to 36.25
+     - 22.50
+     - 22.25 to 22.75
+   * - 868
+     - 37.75
+     - 37.50 to 38.00
+     - 24.75
+     - 24.50 to 25.00
+   * - 900
+     - 39.00
+     - 38.75 to 39.25
+     - 25.50
+     - 25.25 to 25.75
+   * - 915
+     - 39.25
+     - 39.00 to 39.50
+     - 25.75
+     - 25.50 to 26.00
+   * - 1000
+     - 42.50
+     - 42.25 to 42.75
+     - 28.50
+     - 28.25 to 28.75
+
+The 433.92 MHz setting keeps the threshold within 20 to 31 mV from 300 to
+600 MHz, which covers the 315 and 433.92 MHz bands, and the 915 MHz setting
+from 700 to 1000 MHz, which covers the 868 and 915 MHz bands. At 700 MHz the
+915 MHz setting has only 0.25 mV to spare. The threshold rises with the
+carrier in both settings, by about 2.7 mV per 100 MHz in the 433.92 MHz
+setting and 2.4 mV per 100 MHz in the 915 MHz setting, so a die in the wrong
+setting misses the bar: the 433.92 MHz setting reads 39.25 mV at 915 MHz, and
+the 915 MHz setting reads 14.25 mV at 433.92 MHz. At its own carrier each
+setting reads within one code step above the 25 mV reference (26.19 and
+25.75 mV). The pin ratio falls from 0.84 at 300 MHz to 0.57 at 1000 MHz in
+the 433.92 MHz setting, and every figure here is the amplitude at the pin,
+after that divider.
+``doc/threshold_carrier.png`` draws the table. The four runs took 556 and
+1141 s of simulator CPU (433.92 MHz setting, low and high carriers) and 766
+and 785 s (915 MHz setting). The runs of the 433.92 MHz setting's high
+carriers and of the 915 MHz setting's low carriers include the trim, which
+the other run of each setting read from the trim cache.
+
 Extracted core against the schematic
 ------------------------------------
 

@@ -52,7 +52,7 @@ x2 m b vss bucs_ru8
 * follows the current out of the bottom of the string, so it moves with the
 * supply like the resistors and does not move with temperature, except
 * where the bottom current's copy runs out of overdrive.
-.subckt bucs_ladder vh vl vm code0 code1 code2 code3 code4 enb vdd vss
+.subckt bucs_ladder vh vl vm code0 code1 code2 code3 code4 band enb vdd vss
 
 * supply cut
 * 2u keeps its on-resistance (about 0.9 kohm) under 0.5% of R_top
@@ -91,6 +91,18 @@ xrefup t tm vss rppd w=1u l=30.58u
 xrefuph tm vm vss rppd w=1u l=22.48u
 xrefdownh vm bm vss rppd w=1u l=22.48u
 xrefdown bm b vss rppd w=1u l=10.02u
+* Band offset
+* At 915 MHz the main amplifier needs about 10 mV more of the carrier at the
+* pin to slew o, so the trim would take the rest distance ten codes lower
+* and land near code 6. With band high, xsband puts xrband (6.75 kohm)
+* beside the lower inner half, which lifts the code string 5.7 mV at g at
+* the mid code (schematic, tt), ten code steps, and brings the 915 MHz trim
+* back near the mid code. The code step falls from 0.58 to 0.52 mV at g.
+* The switch is the segment switches' size, so its on-resistance is under
+* 7% of xrband at every corner. With band low it is off and the string is
+* as before (same operating points at every code, schematic, tt).
+xrband vm rx vss rppd w=1u l=26u
+xsband rx bgate bm vss sg13_lv_nmos w=60u l=0.13u ng=2
 
 * upper code segments, 16 Ru down to 1 Ru
 xru4 t u3 vss bucs_ru16
@@ -157,6 +169,11 @@ xdrvup4 ugate4 code4 top vdd sg13_lv_pmos w=0.5u l=0.13u
 xdrvun4 ugate4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdrvlp4 lgate4 ugate4 top vdd sg13_lv_pmos w=0.5u l=0.13u
 xdrvln4 lgate4 ugate4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* band switch driver, from the cut like the code drivers
+xdrvbp bandb band top vdd sg13_lv_pmos w=0.5u l=0.13u
+xdrvbn bandb band vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdrvgp bgate bandb top vdd sg13_lv_pmos w=0.5u l=0.13u
+xdrvgn bgate bandb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Rail decoupling
 * 1.5 pF each against the BS-aid's switching current
@@ -165,7 +182,7 @@ xcvl vl vss cap_cmim w=31.5u l=31.5u
 .ends bucs_ladder
 
 * Generator
-.subckt bucs_vgen vh vl vm code0 code1 code2 code3 code4 en enb vdd vss
+.subckt bucs_vgen vh vl vm code0 code1 code2 code3 code4 band en enb vdd vss
 
 * standby inverter
 * 2u/1u gives a 0.2 ns fall into 50 fF of header gates in the other blocks
@@ -175,5 +192,5 @@ xenbn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * replica with gate and drain tied
 xreplica vm vm enb vdd vss bucs_replica
 
-xladder vh vl vm code0 code1 code2 code3 code4 enb vdd vss bucs_ladder
+xladder vh vl vm code0 code1 code2 code3 code4 band enb vdd vss bucs_ladder
 .ends bucs_vgen

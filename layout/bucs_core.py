@@ -64,9 +64,9 @@ NETS = ["rfin", "vss", "g", "vdd", "b", "vh", "vl", "o", "doutb", "vm", "ph", "n
         "en", "enb", "code0", "code1", "code2", "code3", "code4", "top", "t", "bot", "cb",
         "u3", "u2", "u1", "u0", "u0x", "l1", "l2", "l3", "l4",
         "ugate0", "ugate1", "ugate2", "ugate3", "ugate4",
-        "lgate0", "lgate1", "lgate2", "lgate3", "lgate4"]
+        "lgate0", "lgate1", "lgate2", "lgate3", "lgate4", "band", "bandb", "bgate", "rx", "bm"]
 PORTS = ["rfin", "g", "b", "o", "doutb", "vh", "vl", "vm", "code0", "code1", "code2",
-         "code3", "code4", "en", "enb", "vdd", "vss"]
+         "code3", "code4", "band", "en", "enb", "vdd", "vss"]
 SUPPLY_WIDTH = 1.0
 TRACK_WIDTH = 0.3
 
@@ -257,6 +257,9 @@ x = mos(NMOS_ROW, x, "nmos", 1, 0.13, 1, "enb", "en", "vss") + GAP
 for bit in range(5):
     x = mos(NMOS_ROW, x, "nmos", 0.3, 0.13, 1, "ugate%d" % bit, "code%d" % bit, "vss") + GAP
     x = mos(NMOS_ROW, x, "nmos", 0.3, 0.13, 1, "lgate%d" % bit, "ugate%d" % bit, "vss") + GAP
+# band switch driver
+x = mos(NMOS_ROW, x, "nmos", 0.3, 0.13, 1, "bandb", "band", "vss") + GAP
+x = mos(NMOS_ROW, x, "nmos", 0.3, 0.13, 1, "bgate", "bandb", "vss") + GAP
 x = tie(NMOS_ROW, x, "vss")
 nmos_end = x + 0.5
 rail(NMOS_ROW, nmos_start, nmos_end, "ptap1")
@@ -283,6 +286,8 @@ x = mos(PMOS_ROW, x, "pmos", 2, 0.13, 1, "enb", "en", "vdd") + GAP
 for bit in range(5):
     x = mos(PMOS_ROW, x, "pmos", 0.5, 0.13, 1, "ugate%d" % bit, "code%d" % bit, "top", rail_source=False) + GAP
     x = mos(PMOS_ROW, x, "pmos", 0.5, 0.13, 1, "lgate%d" % bit, "ugate%d" % bit, "top", rail_source=False) + GAP
+x = mos(PMOS_ROW, x, "pmos", 0.5, 0.13, 1, "bandb", "band", "top", rail_source=False) + GAP
+x = mos(PMOS_ROW, x, "pmos", 0.5, 0.13, 1, "bgate", "bandb", "top", rail_source=False) + GAP
 x = tie(PMOS_ROW, x, "vdd")
 pmos_end = x + 0.5
 rail(PMOS_ROW, pmos_start, pmos_end, "ntap1")
@@ -340,6 +345,15 @@ rect("Metal1", x1 + 0.02, ROW_A + REF_MID + 0.15, x2 + 0.98, ROW_A + REF_MID + 0
 end_column("t", UPPER, x0, x0 + 1.0, ROW_A + REF_UP + HEAD, 1)
 end_column("vm", UPPER, x1, x1 + 1.0, ROW_A + REF_MID + HEAD, 1)
 end_column("bot", UPPER, x3, x3 + 1.0, ROW_A + REF_DOWN + HEAD, 1)
+# bm, the joint of the lower halves, for the band switch
+column("bm", UPPER.take(x2 + 1.2), ROW_A - 0.28, "Metal1")
+
+# band resistor, from vm to the band switch
+BAND = 26.0
+pcell("rppd", x, ROW_A, w="1u", l="%gu" % BAND)
+end_column("vm", UPPER, x, x + 1.0, ROW_A + BAND + HEAD, 1)
+end_column("rx", UPPER, x, x + 1.0, ROW_A - HEAD, -1)
+x += 2.5
 
 # rhigh shunt of the copy, three strips in series from cb to vss
 SHUNT = 30.0
@@ -432,7 +446,7 @@ x = tie(SWITCH_ROW, x, "vss") + GAP
 SWITCHES = [("t", "ugate4", "u3"), ("u3", "ugate3", "u2"), ("u2", "ugate2", "u1"),
             ("u1", "ugate1", "u0"), ("u0", "ugate0", "u0x"), ("vl", "lgate0", "l1"),
             ("l1", "lgate1", "l2"), ("l2", "lgate2", "l3"), ("l3", "lgate3", "l4"),
-            ("l4", "lgate4", "bot")]
+            ("l4", "lgate4", "bot"), ("rx", "bgate", "bm")]
 for drain, gate, source in SWITCHES:
     x = mos(SWITCH_ROW, x, "nmos", 60, 0.13, 2, drain, gate, source, rail_source=False) + GAP
 x = tie(SWITCH_ROW, x, "vss")

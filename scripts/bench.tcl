@@ -1,10 +1,10 @@
 # BUCS bench plumbing
 package provide bucs::bench 1.0
 package require bucs::measure
+package require bucs::logic
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable seconds 0.0
     variable stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 }
 
@@ -40,6 +40,35 @@ proc bench::header {{temp ""} {vdd ""}} {
     return [join $lines \n]
 }
 
+# Return a parameter of the configuration's band setting: the file that the
+# header includes with a .param line of that name (signoff/band433.spice or
+# signoff/band915.spice)
+proc bench::setting {name} {
+    set header [Slurp [env HEADER]]
+    set found {}
+    foreach {- path} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $header] {
+        lappend found {*}[setting_of [Slurp $path] $name]
+    }
+    if {[llength $found] != 1} {
+        error "the header's setting has [llength $found] values of $name, expected one"
+    }
+    return [lindex $found 0]
+}
+
+# Values of a numeric .param NAME= line in a setting file's text
+proc bench::setting_of {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "setting $name is not a number: \"$value\""
+            }
+            lappend values $value
+        }
+    }
+    return $values
+}
+
 # Return the supply voltage that a header sets
 proc bench::header_vdd {text} {
     if {![regexp -line -nocase {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $text -> vdd]} {
@@ -60,7 +89,6 @@ proc bench::netlist {} {
 
 # Write a deck into the run folder, run ngspice on one thread and return its output
 proc bench::run {name deck} {
-    variable seconds
     set dir [env DIR]
     set path [file join $dir $name.sp]
     set file [open $path w]
@@ -68,13 +96,11 @@ proc bench::run {name deck} {
     close $file
     puts "bench: running $name"
     flush stdout
-    set start [clock milliseconds]
     set here [pwd]
     cd $dir
     # Keep ngspice's notes on stderr apart, so they can't split a printed line
     set status [catch {exec ngspice -b $path > $name.log 2> $name.err} message]
     cd $here
-    set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
     set log [Slurp [file join $dir $name.log]]
     set notes [Slurp [file join $dir $name.err]]
     if {$status} {
@@ -125,10 +151,9 @@ proc bench::figure {name value} {
     flush stdout
 }
 
-# Print the simulation time that the bench spent
+# Print the CPU time of every simulator run that the bench waited for
 proc bench::report_time {} {
-    variable seconds
-    figure sim_s $seconds
+    figure sim_s [logic::children_seconds]
 }
 
 # Run a bench body, print its time, and exit non-zero on any error
@@ -173,7 +198,11 @@ proc bench::macro {code en {loads 1}} {
     }
     lappend lines "xenbuf en enin vddd 0 sg13g2_buf_1"
 
-    lappend lines "xdut rfin en code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
+    lappend lines "* band pin through 1 kohm from a rail, level from the configuration's setting"
+    lappend lines "vbandrail bandrail 0 {vdd*band}"
+    lappend lines "rband band bandrail 1k"
+
+    lappend lines "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
 
     if {$loads} {
         lappend lines "* outputs into flip-flop D pins, clocked by a kit buffer"
@@ -184,16 +213,23 @@ proc bench::macro {code en {loads 1}} {
     return [join $lines \n]
 }
 
-# A 433.92 MHz tone behind 500 ohm whose amplitude follows a piecewise-linear envelope
+# Carrier of the tones in Hz, when not the setting's (the frequency record)
+namespace eval bench {
+    variable tone_carrier ""
+}
+
+# A tone at the carrier behind 500 ohm whose amplitude follows a piecewise-linear envelope
 #   envelope  list of {time amplitude} pairs, volts at the rfin pin's open-circuit source
 proc bench::tone {envelope} {
+    variable tone_carrier
+    set carrier [expr {$tone_carrier eq "" ? [setting carrier] : $tone_carrier}]
     set points {}
     foreach {time amplitude} $envelope {
         lappend points $time $amplitude
     }
     return [join [list \
         "venvelope envelope 0 pwl([join $points { }])" \
-        "bsource source 0 v = v(envelope)*sin(6.283185307*433.92e6*time)" \
+        "bsource source 0 v = v(envelope)*sin(6.283185307*$carrier*time)" \
         "rsource source rfin 500"] \n]
 }
 
@@ -351,25 +387,126 @@ proc bench::walk_trial {header sweep amplitude code} {
 proc bench::trim {} {
     variable trim_temp
     variable trim_vdd
+    set header [header $trim_temp $trim_vdd]
+    set result [shared [trim_key $header] [list ::bench::trim_at $header]]
+    foreach name {trim_gain trim_step_mv code} {
+        figure $name [dict get $result $name]
+    }
+    return $result
+}
+
+# The trim of one die under its trim header, run in this run folder
+proc bench::trim_at {header} {
     variable mid_code
     variable target
-    set header [header $trim_temp $trim_vdd]
     set sweep [sweep_codes $header trim]
     set tlist [dict get $sweep t]
     set vl_mid [dict get $sweep points $mid_code vl]
     set ratios [input_gain $header $mid_code $vl_mid trim]
     set gain [dict get $ratios gate]
     set pin [dict get $ratios pin]
-    figure trim_gain $gain
-    figure trim_step_mv [expr {([lindex $tlist 15] - [lindex $tlist 16]) * 1e3}]
 
     # Walk the code to where the tone is just not detected
     set amplitude [expr {$target / $pin}]
     set command [list ::bench::walk_trial $header $sweep $amplitude]
     set code [bucs::walk_code $mid_code 3 $command]
-    figure code $code
     return [dict create code $code gain $gain t $tlist \
+        trim_gain $gain trim_step_mv [expr {([lindex $tlist 15] - [lindex $tlist 16]) * 1e3}] \
         header $header sweep $sweep pin $pin amplitude $amplitude]
+}
+
+# Shared trims
+
+# Rows at another temperature or supply of the same corner, and the other
+# benches at a corner, trim the same die under the same trim header: the trim
+# condition replaces the corner's temperature and supply. The first run to
+# reach a die trims it and keeps the result under a key of every input of the
+# trim's decks, and the others read it. A run that finds the die being
+# trimmed waits for the result, or trims it itself when that run has ended
+# without one.
+namespace eval bench {
+    variable shared_dir [file join $root build trim_cache]
+    # polls of 2 s each: one hour, three times a trim's 20 minutes
+    variable shared_polls 1800
+}
+
+# Key of a trim: the trim header and the cells without their comment lines
+# (the cells' first line names the bench), with the text of every file that
+# the header includes, the circuit files and the bench scripts
+proc bench::trim_key {header} {
+    variable root
+    set text [uncommented "$header\n[Slurp [env NETLIST]]"]
+    set files {}
+    foreach {- path} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $header] {
+        lappend files $path
+    }
+    lappend files {*}[lsort [glob -directory [file join $root ip] *.spice]]
+    lappend files {*}[lsort [glob -directory [file join $root scripts] *.tcl]]
+    return [key_of $text $files]
+}
+
+# A netlist's text without its comment lines
+proc bench::uncommented {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {![string match {\**} $line]} {lappend lines $line}
+    }
+    return [join $lines \n]
+}
+
+# SHA-256 of a text followed by the digests of some files, every file needed
+proc bench::key_of {text files} {
+    foreach path $files {
+        if {![file isfile $path]} {error "trim key: no file $path"}
+    }
+    set digests [exec sha256sum -- {*}$files]
+    set material "$text\n$digests"
+    return [lindex [exec sha256sum << $material] 0]
+}
+
+# Run a command once for a key among all runs of the project, or read what
+# another run left under the key
+proc bench::shared {key command} {
+    variable shared_dir
+    variable shared_polls
+    file mkdir $shared_dir
+    set result [file join $shared_dir $key.result]
+    set lock [file join $shared_dir $key.lock]
+    for {set poll 0} {$poll <= $shared_polls} {incr poll} {
+        if {[file exists $result]} {
+            set found [Slurp $result]
+            if {[catch {dict size $found}] || ![dict exists $found code]} {
+                error "trim cache entry $result is not a trim result"
+            }
+            puts "bench: trim read from [file tail $result]"
+            return $found
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} file]} {
+            puts $file [pid]
+            close $file
+            set status [catch {uplevel #0 $command} value options]
+            if {!$status} {
+                set temporary $result.[pid]
+                set file [open $temporary w]
+                puts -nonewline $file $value
+                close $file
+                file rename -force $temporary $result
+            }
+            file delete $lock
+            if {$status} {
+                return -options $options $value
+            }
+            return $value
+        }
+        # Another run holds the lock: wait while it lives
+        set holder [string trim [Slurp $lock]]
+        if {[string is integer -strict $holder] && ![file exists /proc/$holder]} {
+            file delete $lock
+            continue
+        }
+        after 2000
+    }
+    error "trim of $key was not ready after $shared_polls polls"
 }
 
 # Source amplitude that gives the wanted amplitude at the rfin pin at the corner

@@ -310,6 +310,154 @@ proc plots::main {arguments} {
     }
 }
 
+# Threshold against carrier frequency
+
+namespace eval plots {
+    variable carriers {300 315 400 433.92 500 600 700 800 868 900 915 1000}
+    variable settings {433.92 915}
+}
+
+# Figures of one carrier run (benches/carrier.tcl): the setting's carrier in
+# MHz, the run's simulator seconds, and by carrier in MHz either thr, lo and
+# hi (the final bracket) or above (the search's ceiling) and lo, in mV
+proc plots::carrier_thresholds {path} {
+    variable carriers
+    set figures [read_figures $path]
+    foreach name {setting_mhz sim_s} {
+        if {![dict exists $figures $name]} {
+            error "$path: no $name"
+        }
+    }
+
+    # Group the carrier figures by the carrier's whole MHz
+    set byName [dict create]
+    foreach mhz $carriers {
+        dict set byName [expr {int($mhz)}] $mhz
+    }
+    set found [dict create]
+    dict for {figure value} $figures {
+        if {![regexp {^(thr|above)_([0-9]+)(_lo|_hi)?_mv$} $figure -> kind name end]} {
+            continue
+        }
+        if {![dict exists $byName $name]} {
+            error "$path: $figure is of no recorded carrier"
+        }
+        switch -- $kind$end {
+            thr {set key thr}
+            thr_lo {set key lo}
+            thr_hi {set key hi}
+            above {set key above}
+            default {error "$path: unknown figure $figure"}
+        }
+        dict set found [dict get $byName $name] $key $value
+    }
+    if {[dict size $found] == 0} {
+        error "$path: no carrier thresholds"
+    }
+
+    # Demand a whole bracket, or the ceiling with the miss below it
+    set thresholds [dict create]
+    foreach mhz $carriers {
+        if {![dict exists $found $mhz]} {
+            continue
+        }
+        set entry [dict get $found $mhz]
+        set name [expr {int($mhz)}]
+        if {[dict exists $entry above]} {
+            if {[dict exists $entry thr] || [dict exists $entry hi]} {
+                error "$path: $name MHz has a threshold and lies above the ceiling"
+            }
+            if {![dict exists $entry lo] || [dict get $entry lo] > [dict get $entry above]} {
+                error "$path: $name MHz above the ceiling without its miss at the ceiling"
+            }
+        } else {
+            foreach key {thr lo hi} {
+                if {![dict exists $entry $key]} {
+                    error "$path: no thr_${name}[expr {$key eq "thr" ? "" : "_$key"}]_mv"
+                }
+            }
+            if {!([dict get $entry lo] < [dict get $entry thr] && [dict get $entry thr] < [dict get $entry hi])} {
+                error "$path: threshold at $name MHz lies outside its final bracket"
+            }
+        }
+        dict set thresholds $mhz $entry
+    }
+    return [dict create setting [dict get $figures setting_mhz] sim_s [dict get $figures sim_s] \
+        thresholds $thresholds]
+}
+
+# Every carrier run under a folder, by setting in MHz, each with its logs,
+# simulator seconds and thresholds. Each setting must hold every carrier
+# exactly once.
+proc plots::carrier_runs {folder} {
+    variable carriers
+    variable settings
+    if {![file isdirectory $folder]} {
+        error "no carrier runs at $folder (run make carrier-record)"
+    }
+    set found [lsort [FindFiles $folder command.log]]
+    if {[llength $found] == 0} {
+        error "no command.log under $folder"
+    }
+    set runs [dict create]
+    foreach setting $settings {
+        dict set runs $setting [dict create logs {} sim_s {} thresholds {}]
+    }
+    foreach log $found {
+        puts "plots: reading $log"
+        set run [carrier_thresholds $log]
+        set setting ""
+        foreach known $settings {
+            if {abs([dict get $run setting] - $known) < 1e-6} {
+                set setting $known
+            }
+        }
+        if {$setting eq ""} {
+            error "$log: setting of [dict get $run setting] MHz is none of [join $settings {, }]"
+        }
+        dict with runs $setting {
+            lappend logs $log
+            lappend sim_s [dict get $run sim_s]
+            dict for {mhz entry} [dict get $run thresholds] {
+                if {[dict exists $thresholds $mhz]} {
+                    error "$log: $mhz MHz in the $setting MHz setting is in an earlier run too"
+                }
+                dict set thresholds $mhz $entry
+            }
+        }
+    }
+    foreach setting $settings {
+        foreach mhz $carriers {
+            if {![dict exists $runs $setting thresholds $mhz]} {
+                error "$folder: no threshold at $mhz MHz in the $setting MHz setting"
+            }
+        }
+    }
+    return $runs
+}
+
+# Rows of carrier in MHz with, in each setting, the threshold and its final
+# bracket in mV. A carrier above the ceiling has NaN for its threshold and
+# upper end, and the ceiling as its lower end.
+proc plots::carrier_rows {runs} {
+    variable carriers
+    variable settings
+    set rows {}
+    foreach mhz $carriers {
+        set row [list $mhz]
+        foreach setting $settings {
+            set entry [dict get $runs $setting thresholds $mhz]
+            if {[dict exists $entry above]} {
+                lappend row NaN [dict get $entry lo] NaN
+            } else {
+                lappend row [dict get $entry thr] [dict get $entry lo] [dict get $entry hi]
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set usage [join {
         "usage: tclsh scripts/plots.tcl codes OUTPUT RECORDS_FOLDER"

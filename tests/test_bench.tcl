@@ -72,4 +72,170 @@ test header-2.3 {a header with no supply fails} -body {
     bench::header_vdd ".temp 27\n"
 } -returnCodes error -result {header sets no vdd}
 
+
+# Band setting
+
+test setting-1.1 {a setting file gives its carrier and band} -body {
+    list [bench::setting_of ".param carrier=915e6\n.param band=1\n" carrier] \
+        [bench::setting_of ".param carrier=915e6\n.param band=1\n" band]
+} -result {915e6 1}
+
+test setting-1.2 {a setting without the name gives nothing} -body {
+    bench::setting_of ".param band=1\n" carrier
+} -result {}
+
+test setting-1.3 {a garbled value fails} -body {
+    bench::setting_of ".param carrier=fast\n" carrier
+} -returnCodes error -match glob -result {*not a number*}
+
+test setting-2.1 {the header's included setting is read} -setup {
+    set dir [makeDirectory setting]
+    set setting [makeFile ".param carrier=433.92e6\n.param band=0" band.spice $dir]
+    set header [makeFile ".temp 27\n.param vdd=1.2\n.include \"$setting\"" header.spice $dir]
+    set ::env(SIGNOFF_HEADER) $header
+} -body {
+    bench::setting carrier
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER)
+    removeDirectory setting
+} -result 433.92e6
+
+test setting-2.2 {a header that includes no setting fails} -setup {
+    set dir [makeDirectory setting]
+    set header [makeFile ".temp 27\n.param vdd=1.2" header.spice $dir]
+    set ::env(SIGNOFF_HEADER) $header
+} -body {
+    bench::setting carrier
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER)
+    removeDirectory setting
+} -returnCodes error -match glob -result {*0 values of carrier*}
+
+test setting-2.3 {two settings in one header fail} -setup {
+    set dir [makeDirectory setting]
+    set a [makeFile ".param carrier=433.92e6" a.spice $dir]
+    set b [makeFile ".param carrier=915e6" b.spice $dir]
+    set header [makeFile ".include \"$a\"\n.include \"$b\"" header.spice $dir]
+    set ::env(SIGNOFF_HEADER) $header
+} -body {
+    bench::setting carrier
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER)
+    removeDirectory setting
+} -returnCodes error -match glob -result {*2 values of carrier*}
+
+# Shared trims
+
+test key-1.1 {the key follows the text and each file's content} -setup {
+    set dir [makeDirectory key]
+    set a [makeFile "one" a.txt $dir]
+    set b [makeFile "two" b.txt $dir]
+} -body {
+    set first [bench::key_of header [list $a $b]]
+    set same [bench::key_of header [list $a $b]]
+    set text [bench::key_of header2 [list $a $b]]
+    makeFile "three" b.txt $dir
+    set content [bench::key_of header [list $a $b]]
+    list [expr {$first eq $same}] [expr {$first ne $text}] [expr {$first ne $content}] [string length $first]
+} -cleanup {
+    removeDirectory key
+} -result {1 1 1 64}
+
+test key-1.2 {a missing file fails} -body {
+    bench::key_of header [list /nonexistent/cells.spice]
+} -returnCodes error -match glob -result {*no file*}
+
+test key-2.1 {comment lines do not count, other lines do} -body {
+    list [bench::uncommented "* The cells of bench quiet\nx1 a b r\n* note\nr1 a b 1k"] \
+        [expr {[bench::uncommented "r1 a b 1k"] ne [bench::uncommented "r1 a b 2k"]}]
+} -result [list "x1 a b r\nr1 a b 1k" 1]
+
+test key-2.2 {the same die from two benches has one key} -setup {
+    set dir [makeDirectory key]
+    set quiet [makeFile "* The cells of bench quiet\nr1 a b 1k" quiet.spice $dir]
+    set ook [makeFile "* The cells of bench ook\nr1 a b 1k" ook.spice $dir]
+    set other [makeFile "* The cells of bench ook\nr1 a b 2k" other.spice $dir]
+    set saved [array get ::env SIGNOFF_NETLIST]
+} -body {
+    set keys {}
+    foreach cells [list $quiet $ook $other] {
+        set ::env(SIGNOFF_NETLIST) $cells
+        lappend keys [bench::trim_key ".temp 27\n.param vdd=1.2"]
+    }
+    list [expr {[lindex $keys 0] eq [lindex $keys 1]}] [expr {[lindex $keys 1] ne [lindex $keys 2]}]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+    removeDirectory key
+} -result {1 1}
+
+proc Counted {value} {
+    incr ::calls
+    return [dict create code $value]
+}
+
+test shared-1.1 {a key runs its command once and is then read} -setup {
+    set saved $bench::shared_dir
+    set bench::shared_dir [makeDirectory shared]
+    set ::calls 0
+} -body {
+    set first [bench::shared k1 {Counted 12}]
+    set second [bench::shared k1 {Counted 20}]
+    list $first $second $::calls
+} -cleanup {
+    removeDirectory shared
+    set bench::shared_dir $saved
+} -result {{code 12} {code 12} 1}
+
+test shared-1.2 {a failed command leaves no result and frees the key} -setup {
+    set saved $bench::shared_dir
+    set bench::shared_dir [makeDirectory shared]
+    set ::calls 0
+} -body {
+    catch {bench::shared k2 {error "trial failed"}} message
+    set next [bench::shared k2 {Counted 7}]
+    list $message $next $::calls [glob -nocomplain -tails -directory $bench::shared_dir *.lock]
+} -cleanup {
+    removeDirectory shared
+    set bench::shared_dir $saved
+} -result {{trial failed} {code 7} 1 {}}
+
+test shared-1.3 {a lock left by an ended run is taken over} -setup {
+    set saved $bench::shared_dir
+    set bench::shared_dir [makeDirectory shared]
+    # a process that has ended: a child that was waited for
+    set ended [exec sh -c {echo $$}]
+    makeFile $ended k3.lock $bench::shared_dir
+    set ::calls 0
+} -body {
+    list [bench::shared k3 {Counted 3}] $::calls
+} -cleanup {
+    removeDirectory shared
+    set bench::shared_dir $saved
+} -result {{code 3} 1}
+
+test shared-1.4 {a lock held by a live run is waited for, by count} -setup {
+    set saved [list $bench::shared_dir $bench::shared_polls]
+    set bench::shared_dir [makeDirectory shared]
+    set bench::shared_polls 1
+    makeFile [pid] k4.lock $bench::shared_dir
+    set ::calls 0
+} -body {
+    bench::shared k4 {Counted 4}
+} -cleanup {
+    removeDirectory shared
+    lassign $saved bench::shared_dir bench::shared_polls
+} -returnCodes error -match glob -result {*not ready after 1 polls*}
+
+test shared-1.5 {a garbled entry fails} -setup {
+    set saved $bench::shared_dir
+    set bench::shared_dir [makeDirectory shared]
+    makeFile "code \{" k5.result $bench::shared_dir
+} -body {
+    bench::shared k5 {Counted 5}
+} -cleanup {
+    removeDirectory shared
+    set bench::shared_dir $saved
+} -returnCodes error -match glob -result {*not a trim result*}
+
 cleanupTests

@@ -51,7 +51,7 @@ proc Figures {deck tag parameters {top standin_top.spice} {core standin_core.spi
 
     # The corner's lines go under the title line, as signoff puts them
     set lines [split [string map $map [Slurp [file join $benches $deck.sp]]] \n]
-    set corner [list ".temp 27" ".param vdd=1.2"]
+    set corner [list ".temp 27" ".param vdd=1.2" ".param band=0"]
     dict for {name value} $parameters {lappend corner ".param $name=$value"}
     Spit [file join $folder $deck.sp] [join [list [lindex $lines 0] {*}$corner {*}[lrange $lines 1 end]] \n]
 

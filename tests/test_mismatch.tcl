@@ -31,14 +31,19 @@ proc ReplicaOutput {header loads tag} {
     return [dict get [bench::rest_point 16 vm $tag $loads] vm]
 }
 
-set seed1 [file join $here fixtures header_tt.spice]
-set seed2 [file join $work header_seed2.spice]
-set file [open $seed1]
+# The kit's header of sample 1 with the project's 433.92 MHz band setting, as
+# signoff writes it for signoff/bucs.toml, and the same with another seed
+set file [open [file join $here fixtures header_tt.spice]]
 set text [read $file]
 close $file
-set file [open $seed2 w]
-puts $file [string map {seed=1 seed=2} $text]
-close $file
+append text "\n.include \"[file join $here .. signoff band433.spice]\"\n"
+set seed1 [file join $work header_seed1.spice]
+set seed2 [file join $work header_seed2.spice]
+foreach {path seed} [list $seed1 seed=1 $seed2 seed=2] {
+    set file [open $path w]
+    puts $file [string map [list seed=1 $seed] $text]
+    close $file
+}
 
 test draw-1.1 {one seed draws the same replica with and without the output loads} -body {
     set bare [ReplicaOutput $seed1 0 bare]

@@ -178,4 +178,81 @@ test write-1.1 {comments, column names and rows} -body {
     set text
 } -output "plots: wrote 2 rows to *\n" -match glob -result "# source run\n# code tt\n0 1.5\n1 2.5\n"
 
+# carrier_thresholds, carrier_runs, carrier_rows
+puts "testing the carrier record"
+set carrierRuns [file join $cases carrier_runs]
+
+# Copy the carrier runs into a scratch folder, with one substitution in a run's log
+proc CarrierRuns {run pattern replacement} {
+    set folder [file join $::work carrier_[incr ::scratch]]
+    file copy $::carrierRuns $folder
+    set log [file join $folder $run command.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set channel [open $log w]
+    puts -nonewline $channel [regsub -line $pattern $text $replacement]
+    close $channel
+    return $folder
+}
+
+test carrier-1.1 {thresholds, brackets and the ceiling of one run} -body {
+    set run [plots::carrier_thresholds [file join $carrierRuns 433_high command.log]]
+    list [dict get $run setting] [dict get $run sim_s] [dict keys [dict get $run thresholds]] \
+        [dict get $run thresholds 700] [dict get $run thresholds 1000]
+} -result {433.92 1104.9 {700 800 868 900 915 1000} {lo 32.5 thr 32.75 hi 33} {lo 60 above 60}}
+
+test carrier-1.2 {every carrier in carrier order, each setting in its own columns} -body {
+    set rows [plots::carrier_rows [plots::carrier_runs $carrierRuns]]
+    list [llength $rows] [lindex $rows 0] [lindex $rows 3] [lindex $rows 10] [lindex $rows 11]
+} -output {*} -match glob -result {12 {300 23.4417 23.1917 23.6917 17 16.75 17.25} {433.92 26.1917 25.9417 26.4417 19.25 19 19.5} {915 42.25 42 42.5 25.6917 25.4417 25.9417} {1000 NaN 60 NaN 26.75 26.5 27}}
+
+test carrier-1.3 {the runs' times by setting} -body {
+    set runs [plots::carrier_runs $carrierRuns]
+    list [dict get $runs 433.92 sim_s] [dict get $runs 915 sim_s]
+} -output {*} -match glob -result {{1104.9 812.4} {873 951.2}}
+
+test carrier-2.1 {missing folder fails} -body {
+    plots::carrier_runs [file join $cases absent_carrier_runs]
+} -returnCodes error -match glob -result {no carrier runs at *absent_carrier_runs (run make carrier-record)}
+
+test carrier-2.2 {missing run fails with the setting and carrier} -body {
+    set folder [CarrierRuns 915_high {^$} {}]
+    file delete -force [file join $folder 915_high]
+    plots::carrier_runs $folder
+} -output {*} -match glob -returnCodes error -result {*: no threshold at 700 MHz in the 915 MHz setting}
+
+test carrier-2.3 {garbled threshold fails with its line} -body {
+    plots::carrier_thresholds [file join [CarrierRuns 915_low {^thr_400_mv = .*$} {thr_400_mv = 18.7.5}] 915_low command.log]
+} -returnCodes error -match glob -result {*command.log:*: thr_400_mv is not a number: "18.7.5"}
+
+test carrier-2.4 {missing upper end of a bracket fails} -body {
+    plots::carrier_thresholds [file join [CarrierRuns 433_low {^thr_500_hi_mv = .*$} {}] 433_low command.log]
+} -returnCodes error -match glob -result {*command.log: no thr_500_hi_mv}
+
+test carrier-2.5 {threshold outside its bracket fails} -body {
+    plots::carrier_thresholds [file join [CarrierRuns 433_low {^thr_315_mv = .*$} {thr_315_mv = 24.5}] 433_low command.log]
+} -returnCodes error -match glob -result {*command.log: threshold at 315 MHz lies outside its final bracket}
+
+test carrier-2.6 {a run that did not finish fails} -body {
+    plots::carrier_thresholds [file join [CarrierRuns 915_high {^sim_s = .*$} {}] 915_high command.log]
+} -returnCodes error -match glob -result {*command.log: no sim_s}
+
+test carrier-2.7 {a carrier in two runs of one setting fails} -body {
+    set folder [CarrierRuns 433_high {^thr_700_lo_mv} "thr_600_lo_mv = 30\nthr_600_mv = 30.25\nthr_600_hi_mv = 30.5\nthr_700_lo_mv"]
+    plots::carrier_runs $folder
+} -output {*} -match glob -returnCodes error -result {*433_low/command.log: 600 MHz in the 433.92 MHz setting is in an earlier run too}
+
+test carrier-2.8 {a run of another setting fails} -body {
+    plots::carrier_runs [CarrierRuns 915_low {^setting_mhz = .*$} {setting_mhz = 868}]
+} -output {*} -match glob -returnCodes error -result {*915_low/command.log: setting of 868 MHz is none of 433.92, 915}
+
+test carrier-2.9 {a threshold beside the ceiling fails} -body {
+    plots::carrier_thresholds [file join [CarrierRuns 433_high {^above_1000_mv = 60$} "above_1000_mv = 60\nthr_1000_mv = 61"] 433_high command.log]
+} -returnCodes error -match glob -result {*command.log: 1000 MHz has a threshold and lies above the ceiling}
+
+test carrier-2.10 {a figure of no recorded carrier fails} -body {
+    plots::carrier_thresholds [file join [CarrierRuns 433_high {^thr_800_mv} {thr_810_mv}] 433_high command.log]
+} -returnCodes error -match glob -result {*command.log: thr_810_mv is of no recorded carrier}
+
 cleanupTests

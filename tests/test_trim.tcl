@@ -189,7 +189,7 @@ proc bench::netlist {} {
 # Return latched and the time in us at which the run ended, the latter
 # matched to 2 ns
 proc Latch {tag g_final g_tau cd_final cd_tau} {
-    set header ".temp 27\n.param vdd=1.2\n.param g_final=$g_final g_tau=$g_tau cd_final=$cd_final cd_tau=$cd_tau"
+    set header ".temp 27\n.param vdd=1.2\n.param band=0\n.param g_final=$g_final g_tau=$g_tau cd_final=$cd_final cd_tau=$cd_tau"
     set latched [bench::latches $header 16 0.5 0.503 $tag]
     set file [open [file join $::work release_$tag.log]]
     set figures [bucs::parse_figures [read $file]]

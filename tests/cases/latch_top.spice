@@ -2,7 +2,7 @@
 * From the detected start, dout and cd head for their final level and g and
 * b for the bias, each through its own time constant. The parameters come
 * from the deck's header.
-.subckt bucs_top rfin en code4 code3 code2 code1 code0 dout cd vdd vss
+.subckt bucs_top rfin en band code4 code3 code2 code1 code0 dout cd vdd vss
 
 * bias
 vbias tg vss {g_final}

@@ -2,7 +2,7 @@
 * vh, vl and vm charge through 1 kohm towards their final values once en is
 * high, and towards 0 V in standby. g and b head for vh_final while doutb is
 * low, as in the detected state, and for g_final once doutb is high.
-.subckt bucs_core rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 en enb vdd vss
+.subckt bucs_core rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 band en enb vdd vss
 
 * enable and release as fractions of the supply
 ben on vss v = v(en)/v(vdd)
