@@ -658,6 +658,12 @@ and 785 s (915 MHz setting). The runs of the 433.92 MHz setting's high
 carriers and of the 915 MHz setting's low carriers include the trim, which
 the other run of each setting read from the trim cache.
 
+The pin ratio comes from ``bench::input_gain``, which steps at 100 ps. On
+one die's deck at the mid code a 10 ps step read the ratio 0.4% higher at
+300 MHz, 0.7% at 433.92 MHz and 1.8 to 2.1% at 800 MHz to 1 GHz, so the
+figures at the highest carriers may read up to about 0.8 mV low, and the
+915 MHz setting's reference tone may sit about 0.5 mV above 25 mV at the pin.
+
 Extracted core against the schematic
 ------------------------------------
 
