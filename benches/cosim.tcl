@@ -217,8 +217,7 @@ proc cosim::search {header osdi bound vvp pin offset tag} {
 
     lappend lines "* reference tone while tone_on is high, and its step bound"
     lappend lines "venvelope envelope 0 [format %.9g [expr {$target / $pin}]]"
-    set carrier [expr {$bench::tone_carrier eq "" ? [bench::setting carrier] : $bench::tone_carrier}]
-    lappend lines "bsource source 0 v = v(envelope)*v(tone)*sin(6.283185307*$carrier*time)"
+    lappend lines "bsource source 0 v = v(envelope)*v(tone)*sin(6.283185307*[bench::carrier]*time)"
     lappend lines "rsource source rfin 500"
     lappend lines "nbound tone carrier_bound"
     lappend lines ".model carrier_bound step_bound fine=50p coarse=5n"

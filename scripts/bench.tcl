@@ -44,15 +44,34 @@ proc bench::header {{temp ""} {vdd ""}} {
 # header includes with a .param line of that name (signoff/band433.spice or
 # signoff/band915.spice)
 proc bench::setting {name} {
-    set header [Slurp [env HEADER]]
     set found {}
-    foreach {- path} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $header] {
+    foreach path [includes [Slurp [env HEADER]]] {
         lappend found {*}[setting_of [Slurp $path] $name]
     }
     if {[llength $found] != 1} {
         error "the header's setting has [llength $found] values of $name, expected one"
     }
     return [lindex $found 0]
+}
+
+# Paths of the files that a header's .include lines name
+proc bench::includes {header} {
+    set paths {}
+    foreach {- path} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $header] {
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Carrier of the tones in Hz, when not the setting's (the frequency record)
+namespace eval bench {
+    variable tone_carrier ""
+}
+
+# Carrier of the tones in Hz: the frequency record's when set, else the setting's
+proc bench::carrier {} {
+    variable tone_carrier
+    return [expr {$tone_carrier eq "" ? [setting carrier] : $tone_carrier}]
 }
 
 # Values of a numeric .param NAME= line in a setting file's text
@@ -213,16 +232,10 @@ proc bench::macro {code en {loads 1}} {
     return [join $lines \n]
 }
 
-# Carrier of the tones in Hz, when not the setting's (the frequency record)
-namespace eval bench {
-    variable tone_carrier ""
-}
-
 # A tone at the carrier behind 500 ohm whose amplitude follows a piecewise-linear envelope
 #   envelope  list of {time amplitude} pairs, volts at the rfin pin's open-circuit source
 proc bench::tone {envelope} {
-    variable tone_carrier
-    set carrier [expr {$tone_carrier eq "" ? [setting carrier] : $tone_carrier}]
+    set carrier [carrier]
     set points {}
     foreach {time amplitude} $envelope {
         lappend points $time $amplitude
@@ -389,8 +402,8 @@ proc bench::trim {} {
     variable trim_vdd
     set header [header $trim_temp $trim_vdd]
     set result [shared [trim_key $header] [list ::bench::trim_at $header]]
-    foreach name {trim_gain trim_step_mv code} {
-        figure $name [dict get $result $name]
+    foreach {name key} {trim_gain gain trim_step_mv step_mv code code} {
+        figure $name [dict get $result $key]
     }
     return $result
 }
@@ -411,7 +424,7 @@ proc bench::trim_at {header} {
     set command [list ::bench::walk_trial $header $sweep $amplitude]
     set code [bucs::walk_code $mid_code 3 $command]
     return [dict create code $code gain $gain t $tlist \
-        trim_gain $gain trim_step_mv [expr {([lindex $tlist 15] - [lindex $tlist 16]) * 1e3}] \
+        step_mv [expr {([lindex $tlist 15] - [lindex $tlist 16]) * 1e3}] \
         header $header sweep $sweep pin $pin amplitude $amplitude]
 }
 
@@ -436,10 +449,7 @@ namespace eval bench {
 proc bench::trim_key {header} {
     variable root
     set text [uncommented "$header\n[Slurp [env NETLIST]]"]
-    set files {}
-    foreach {- path} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $header] {
-        lappend files $path
-    }
+    set files [includes $header]
     lappend files {*}[lsort [glob -directory [file join $root ip] *.spice]]
     lappend files {*}[lsort [glob -directory [file join $root scripts] *.tcl]]
     return [key_of $text $files]

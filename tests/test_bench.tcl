@@ -88,40 +88,34 @@ test setting-1.3 {a garbled value fails} -body {
     bench::setting_of ".param carrier=fast\n" carrier
 } -returnCodes error -match glob -result {*not a number*}
 
-test setting-2.1 {the header's included setting is read} -setup {
+# Read a setting through a header that includes the given setting files
+proc SettingOf {name settings} {
     set dir [makeDirectory setting]
-    set setting [makeFile ".param carrier=433.92e6\n.param band=0" band.spice $dir]
-    set header [makeFile ".temp 27\n.param vdd=1.2\n.include \"$setting\"" header.spice $dir]
-    set ::env(SIGNOFF_HEADER) $header
-} -body {
-    bench::setting carrier
-} -cleanup {
-    unset ::env(SIGNOFF_HEADER)
-    removeDirectory setting
+    set lines {".temp 27" ".param vdd=1.2"}
+    set index 0
+    foreach text $settings {
+        lappend lines ".include \"[makeFile $text setting$index.spice $dir]\""
+        incr index
+    }
+    set ::env(SIGNOFF_HEADER) [makeFile [join $lines \n] header.spice $dir]
+    try {
+        return [bench::setting $name]
+    } finally {
+        unset ::env(SIGNOFF_HEADER)
+        removeDirectory setting
+    }
+}
+
+test setting-2.1 {the header's included setting is read} -body {
+    SettingOf carrier [list ".param carrier=433.92e6\n.param band=0"]
 } -result 433.92e6
 
-test setting-2.2 {a header that includes no setting fails} -setup {
-    set dir [makeDirectory setting]
-    set header [makeFile ".temp 27\n.param vdd=1.2" header.spice $dir]
-    set ::env(SIGNOFF_HEADER) $header
-} -body {
-    bench::setting carrier
-} -cleanup {
-    unset ::env(SIGNOFF_HEADER)
-    removeDirectory setting
+test setting-2.2 {a header that includes no setting fails} -body {
+    SettingOf carrier {}
 } -returnCodes error -match glob -result {*0 values of carrier*}
 
-test setting-2.3 {two settings in one header fail} -setup {
-    set dir [makeDirectory setting]
-    set a [makeFile ".param carrier=433.92e6" a.spice $dir]
-    set b [makeFile ".param carrier=915e6" b.spice $dir]
-    set header [makeFile ".include \"$a\"\n.include \"$b\"" header.spice $dir]
-    set ::env(SIGNOFF_HEADER) $header
-} -body {
-    bench::setting carrier
-} -cleanup {
-    unset ::env(SIGNOFF_HEADER)
-    removeDirectory setting
+test setting-2.3 {two settings in one header fail} -body {
+    SettingOf carrier [list ".param carrier=433.92e6" ".param carrier=915e6"]
 } -returnCodes error -match glob -result {*2 values of carrier*}
 
 # Shared trims

@@ -15,14 +15,18 @@ set work [makeDirectory plots]
 proc Records {corner pattern replacement} {
     set folder [file join $::work records_[incr ::scratch]]
     file copy $::records $folder
-    set log [plots::record_log $folder $corner]
+    Substitute [plots::record_log $folder $corner] $pattern $replacement
+    return $folder
+}
+
+# Replace each line that matches a pattern in a log
+proc Substitute {log pattern replacement} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
     set channel [open $log w]
     puts -nonewline $channel [regsub -line $pattern $text $replacement]
     close $channel
-    return $folder
 }
 set scratch 0
 
@@ -186,13 +190,7 @@ set carrierRuns [file join $cases carrier_runs]
 proc CarrierRuns {run pattern replacement} {
     set folder [file join $::work carrier_[incr ::scratch]]
     file copy $::carrierRuns $folder
-    set log [file join $folder $run command.log]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set channel [open $log w]
-    puts -nonewline $channel [regsub -line $pattern $text $replacement]
-    close $channel
+    Substitute [file join $folder $run command.log] $pattern $replacement
     return $folder
 }
 
