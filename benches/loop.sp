@@ -23,10 +23,13 @@ rcode1 code1 vss 1k
 rcode2 code2 vss 1k
 rcode3 code3 vss 1k
 rcode4 code4 vdd 1k
+* band from the configuration's setting file (0: 433.92 MHz, 1: 915 MHz)
+vband bandin 0 {band*vdd}
+rband band bandin 1k
 
 * loop broken between drain (out) and gate (in)
 xreplica in out enb vdd vss bucs_replica
-xladder vh vl out code0 code1 code2 code3 code4 enb vdd vss bucs_ladder
+xladder vh vl out code0 code1 code2 code3 code4 band enb vdd vss bucs_ladder
 vinject in out dc 0 ac 1
 iinject 0 in dc 0 ac 0
 

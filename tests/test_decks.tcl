@@ -9,7 +9,6 @@ if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /nonexistent}
 lappend auto_path [file join $here .. scripts]
 package require bucs::bench
 set benches [file join $here .. benches]
-set fixtures [file join $here fixtures]
 set cases [file join $here cases]
 set work [makeDirectory decks]
 
@@ -37,16 +36,16 @@ proc Spit {path text} {
 # given parameters in place of the corner. Return the figures, then fail on
 # any ngspice error.
 proc Figures {deck tag parameters {top standin_top.spice} {core standin_core.spice}} {
-    global benches fixtures cases work
+    global benches cases work
     set folder [file join $work $tag]
     file mkdir $folder
     set map [list \
-        {$ROOT/ip/bucs_top.spice} [file join $fixtures $top] \
+        {$ROOT/ip/bucs_top.spice} [file join $cases $top] \
         {$ROOT/ip/bucs_core.spice} [file join $cases $core] \
         {$ROOT/ip/bucs_buffer.spice} [file join $cases standin_buffer.spice] \
-        {$ROOT/ip/bucs_vgen.spice} [file join $fixtures standin_loop.spice] \
+        {$ROOT/ip/bucs_vgen.spice} [file join $cases standin_loop.spice] \
         {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice} \
-        [file join $fixtures standin_cells.spice]]
+        [file join $cases standin_cells.spice]]
     Spit [file join $folder stimulus.spice] [string map $map [Slurp [file join $benches stimulus.spice]]]
 
     # The corner's lines go under the title line, as signoff puts them
@@ -122,7 +121,7 @@ test settle-1.2 {vh slowest, and the worst is the start from high} -body {
     [list 0.002 [Settle 1.2 0.12 300e-9]]]
 
 test settle-2.1 {a macro without vh fails} -setup {
-    set top [Slurp [file join $fixtures standin_top.spice]]
+    set top [Slurp [file join $cases standin_top.spice]]
     Spit [file join $work no_vh.spice] [string map {"tvh vh" "tvh vhx" "cvh vh" "cvh vhx"} $top]
 } -body {
     Figures settle no_vh $slowGate [file join $work no_vh.spice]

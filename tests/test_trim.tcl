@@ -9,7 +9,6 @@ if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /nonexistent}
 lappend auto_path [file join $here .. scripts]
 package require bucs::bench
 set cases [file join $here cases]
-set fixtures [file join $here fixtures]
 set work [makeDirectory trim]
 
 proc Near {tolerance expected actual} {
@@ -183,7 +182,7 @@ set ::env(SPICE_USERINIT_DIR) $work
 set ::env(SIGNOFF_DIR) $work
 rename bench::netlist RealNetlist
 proc bench::netlist {} {
-    return ".include \"[file join $::cases latch_top.spice]\"\n.include \"[file join $::fixtures standin_cells.spice]\""
+    return ".include \"[file join $::cases latch_top.spice]\"\n.include \"[file join $::cases standin_cells.spice]\""
 }
 
 # Return latched and the time in us at which the run ended, the latter
