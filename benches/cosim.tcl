@@ -203,7 +203,13 @@ proc cosim::search {header osdi bound vvp pin offset tag} {
     lappend lines ".model logic_in adc_bridge in_low=$half in_high=$half"
     lappend lines ".model pin_drive dac_bridge out_low=0 out_high=$vdd t_rise=1n t_fall=1n"
     lappend lines ".model unit_level dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n"
-    lappend lines ".model trim_search d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
+    # ngspice lowercases the model card's strings, quoted or not, so a path
+    # with capitals would not be found; the search lies in the run folder,
+    # where ngspice runs, and is named by its file name alone
+    if {[file normalize [file dirname $vvp]] ne [file normalize [bench::env DIR]]} {
+        error "the search $vvp is not in the run folder"
+    }
+    lappend lines ".model trim_search d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\]"
     lappend lines "ainputs \[clock reset cd\] \[clock_d reset_d cd_d\] logic_in"
     lappend lines "asearch \[clock_d reset_d cd_d\] \[[join $digital]\] trim_search"
     lappend lines "apins \[[join [lrange $digital 0 5]]\] \[[join [lmap name [concat $codes en] {set name ${name}_drive}]]\] pin_drive"
@@ -233,6 +239,12 @@ proc cosim::search {header osdi bound vvp pin offset tag} {
     lappend lines ".endc" ".end"
 
     set log [bench::run search_$tag [join $lines \n]]
+    # vvp that can't load the search leaves the bridges at 0 and says so
+    # only on stderr
+    set notes [bench::Slurp [file join [bench::env DIR] search_$tag.err]]
+    if {[regexp {Unable to open input file} $notes]} {
+        error "vvp could not load the search in search_$tag: $notes"
+    }
     return [cosim::search_result [bucs::parse_figures $log]]
 }
 

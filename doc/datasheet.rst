@@ -27,8 +27,8 @@ switched against it, take back its gate charge, so ``b`` steps cleanly when
    :alt: Layout of the drawn core
 
 The core (main amplifier, BS-aid, generator with its ladder and switches,
-Cfb and the high-pass resistor) is one drawn cell of 417 by 114 um
-(47,491 um2), made from the kit's PCells by ``layout/bucs_core.py``. The replica and the main
+Cfb and the high-pass resistor) is one drawn cell of 429.1 by 116.9 um
+(50,145 um2, ``make layout``), made from the kit's PCells by ``layout/bucs_core.py``. The replica and the main
 amplifier are matched neighbours in both MOS rows. The buffer and the
 integrator are schematics.
 
@@ -344,6 +344,24 @@ held.
 
 ``dout`` and ``cd`` through a 40 mV burst at tt, trimmed code 18, from the
 timing bench run by ``make plots`` (extracted core).
+
+.. image:: threshold_carrier.png
+   :alt: Trimmed threshold against carrier frequency in each band setting
+
+Trimmed threshold against the carrier frequency in each band setting, from
+``make carrier-record`` (``doc/records.rst``; tt, 27 C, 1.2 V, nominal
+devices, extracted core). The die is trimmed once in each setting with that
+setting's 25 mV reference tone (code 18 with ``band`` low at 433.92 MHz,
+code 16 with ``band`` high at 915 MHz) and the threshold is bisected at each
+carrier with the code held. The threshold rises with the carrier, because
+the main amplifier has less time in each half cycle to slew ``o``. With
+``band`` low the threshold stays within 20 to 31 mV from 300 to 600 MHz
+(23.44 mV at 300 MHz, 30.19 mV at 600 MHz); with ``band`` high it does from
+700 MHz (20.25 mV) to 1 GHz (28.50 mV), and it reads 24.75 mV at 868 MHz.
+The record has no point between 600 and 700 MHz; by the slopes of the two
+curves (about 2.7 and 2.4 mV per 100 MHz) neither setting would hold the
+window in the middle of that gap. The curves are for tt only. Outside its own carrier, a setting
+needs a trim with a tone at the carrier of use.
 
 The layout picture at the top of this page comes from ``make layout-png``.
 

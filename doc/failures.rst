@@ -323,3 +323,34 @@ Verilog-A model
   0.5 mV but detected at the bottom of its 8 mV bracket, and the bisection
   refused to move below 0 mV. The records now bisect down to the 0.5 mV miss
   in that case.
+
+915 MHz band
+------------
+
+- **Trim far below the mid code.** Without a band setting the 915 MHz
+  reference tone trimmed a tt die to code 6 and a slow die to code 2
+  (trim bench, nominal devices, extracted core), because the main
+  amplifier needs about 10 mV more at the pin to slew ``o`` within the
+  shorter half cycle and the trim hands that back to the rest distance.
+  The band pin now switches 6.75 kohm of rppd beside the ladder's lower
+  inner reference half, which moves the code string about ten steps, and
+  the 915 MHz trim lands at code 16 at tt (``doc/band915.rst``).
+- **Slow corner at 915 MHz.** A die trimmed at 27 C and 1.2 V at ss reads
+  36.75 mV at ss, 1.08 V, -20 C and stays latched in the detected state,
+  so thr_trimmed, rest_unique, detect, release, recover and receive fail
+  at the slow corner of ``signoff/bucs915.toml``. The supply and
+  temperature term of the slew's overdrive grows with the carrier, and no
+  width, length or load of the main amplifier that was tried brings it
+  within the 6 mV above the trimmed 25 mV. It is open and listed in
+  ``signoff/pending``, with four attempts in
+  ``doc/attempts/thr_trimmed_915_slow.rst``.
+- **Loop bench without the band pin.** The first clean-clone CI run after
+  the band pin stopped at replica_stability: ``benches/loop.sp`` breaks
+  the generator apart and instantiates the ladder itself, with the port
+  list of before, and ngspice reported too few parameters for
+  ``bucs_ladder``. The unit tests passed because their stand-in ladder had
+  the old ports too. The bench now drives the band pin from the
+  configuration's setting (``{band}``), and the stand-in has the new port.
+  The loop reads 110.6 deg with band low and 109.9 deg with band high at
+  tt (``signoff sim signoff/bucs.toml loop --corner tt``, with
+  ``-D setting=signoff/band915.spice`` for the second).

@@ -39,7 +39,7 @@ analysis and `doc/records.rst` the box of 28 points that records it.
 ![Layout of the drawn core](doc/layout.png)
 
 The core (main amplifier, BS-aid, generator with its ladder, switches and
-decoupling, Cfb and R) is one drawn cell, 417 by 114 um (47,491 um2), made by
+decoupling, Cfb and R) is one drawn cell, 429.1 by 116.9 um (50,145 um2), made by
 `layout/bucs_core.py` from the kit's PCells (`make layout`; the picture comes
 from `make layout-png`). From left to right it holds the decoupling MIMs of
 `vh` and `vl` and then Cfb, over a bus with one Metal2 track a net. Next come
@@ -47,8 +47,8 @@ the MOS rows, with p-devices above the bus and n-devices below it. In each row
 the main amplifier's devices are split in two halves around the replica's,
 with the same finger and orientation and a dummy at each end. Then come the
 ladder's 197 rppd strips in two matched rows with dummies at their ends,
-beside the reference strips and the copy's rhigh shunt, and the ten 30 um
-code switches. The buffer and the integrator stay schematics.
+beside the reference strips and the copy's rhigh shunt, the ten 30 um
+code switches, and the band pin's rppd strip with its 60 um switch. The buffer and the integrator stay schematics.
 
 Around the macro sit a Verilog-A model (`model/bucs.va`) whose parameters
 are extracted from block simulations at each corner, and the trim search
@@ -127,8 +127,9 @@ recorded runs in `doc/records.rst` and the review findings in
 
 | Port | Direction | Description |
 |---|---|---|
-| rfin | input | RF input, AC-coupled inside, 433.92 MHz carrier |
+| rfin | input | RF input, AC-coupled inside, 433.92 MHz or 915 MHz carrier |
 | en | input | 1 active, 0 standby |
+| band | input | 0 for 433.92 MHz, 1 for 915 MHz; static, set before the trim |
 | code4..code0 | input | trim code, 16 is the mid code, a higher code gives a higher threshold |
 | dout | output | data bit, high while a carrier above threshold is present |
 | cd | output | carrier-detect flag, slower than dout |
@@ -170,7 +171,14 @@ The longer runs are make targets whose results are recorded in
 | `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt, slow, fast and three box points: `dout` edges and `vh - vl` |
 | `make exit-tone` | standby exit with the 25 mV reference tone already on |
 | `make model-records` | the model's threshold at every code and its release after a 300 mV burst, at tt, slow and fast |
+| `make carrier-record` | the trimmed threshold at tt against the carrier, 300 MHz to 1 GHz and at 315, 433.92, 868 and 915 MHz, in each band setting, with its plot (`doc/threshold_carrier.png`) |
 | `make plots` | the datasheet's curves (`doc/*.png`) from the model records, the last `make signoff` run and a timing run of its own; installs gnuplot-nox if gnuplot is missing |
+
+`make box`, `make hysteresis`, `make near-threshold`, `make mismatch-worst`
+and `make code-steps` take `BAND=915` for the 915 MHz setting (the default is
+`BAND=433`); their runs then land in `build/records915`. Any single bench
+takes the setting of the other band with `signoff sim CONFIG BENCH -D
+setting=signoff/band915.spice`.
 
 CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 `make test`.
@@ -186,6 +194,6 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 | `flow/` | the trim search's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | the benches: plain ngspice decks on a shared stimulus (`stimulus.spice`), Tcl scripts for the benches that trim, search or extract the model, and the trim search's Icarus and d_cosim benches |
 | `scripts/` | the bench plumbing (`bench.tcl`, `logic.tcl`), the measurement procedures (`measure.tcl`, `model.tcl`, `cosim.tcl`, `plots.tcl`), the reduction of the extracted netlist (`lump.tcl`) and the CPU record (`cpu_record.tcl`) |
-| `signoff/` | the sign-off configurations of the macro (`bucs.toml`) and of the drawn core (`bucs_core.toml`), the locked limits (the 915 MHz variant's too), the open items and, in subfolders that CI does not run, the crossing corners (`crossings/`), the operating box with the code-step bench (`box/`) and the hysteresis bench (`records/`) |
+| `signoff/` | the sign-off configurations of the macro in its two band settings (`bucs.toml` at 433.92 MHz, `bucs915.toml` at 915 MHz) and of the drawn core (`bucs_core.toml`), the band settings that the benches read (`band433.spice`, `band915.spice`), the locked limits, the open items and, in subfolders that CI does not run, the crossing corners (`crossings/`), the operating box with the code-step bench (`box/`) and the hysteresis bench (`records/`) |
 | `tests/` | tests of the measurement procedures and of the decks on stand-in circuits, their input cases and the planted faults |
 | `doc/` | datasheet, threshold analysis, design review, design failures, CPU record, recorded runs and the datasheet's plot scripts |
