@@ -16,18 +16,22 @@ bench::main {
     # and the code below it detecting it, so the threshold lies within one
     # code step (about 1 mV) above 25 mV. The bracket runs 2 mV up from the
     # walk's own amplitude (25 mV at the mid code's pin ratio), whose answer
-    # is reused, and two halvings leave 0.5 mV. Elsewhere the corner raises
-    # the threshold by up to about 5 mV, so the bracket is 26 to 30 mV with
-    # three halvings. A threshold outside it moves the bracket by its width,
-    # at the cost of the trial at the moved end and three more halvings.
+    # is reused, and two halvings leave 0.5 mV. Elsewhere the bracket is
+    # 4 mV wide with three halvings, from the band setting's lower end: the
+    # corners raise the threshold by up to about 5 mV at 433.92 MHz (26 to
+    # 30 mV), while at 915 MHz the fast corner's points read within about
+    # 1 mV of the trim (23 to 27 mV). A threshold outside it moves the
+    # bracket by its width, at the cost of the trial at the moved end and
+    # three more halvings.
     if {$header eq [dict get $trim header]} {
         set lo [dict get $trim amplitude]
         set hi [expr {$lo + 0.002 / $pin}]
         set steps 2
         set known [dict create $lo 0]
     } else {
-        set lo [expr {0.026 / $pin}]
-        set hi [expr {0.030 / $pin}]
+        set lower [bench::setting corner_bracket_mv]
+        set lo [expr {$lower * 1e-3 / $pin}]
+        set hi [expr {($lower + 4) * 1e-3 / $pin}]
         set steps 3
         set known {}
     }

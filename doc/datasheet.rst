@@ -89,8 +89,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the signoff run of commit 9bcdf0b on a clean
-clone (``.ci/run``, which runs ``signoff run`` on ``signoff/bucs.toml`` and
+The figures below come from the signoff run of commit 9b25ff2 on a clean
+clone (``.ci/run`` with an empty HOME, which runs ``signoff run`` on
+``signoff/bucs.toml``, ``signoff/bucs915.toml`` and
 ``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
 passives). Mismatch samples use fixed seeds. Amplitudes are at the ``rfin``
@@ -99,6 +100,12 @@ core from its extraction (Magic's capacitances, reduced by
 ``scripts/lump.tcl``) with the buffer and integrator as schematics, which
 ``signoff`` reports as "met on the schematic". *Schematic* is the whole
 circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
+
+433.92 MHz, ``band`` low
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff/bucs.toml``, which ends SIGNOFF OPEN: every row is met but
+worst_high and logic_cosim, which stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,13 +119,13 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - Source
    * - Detect threshold after trim, 5 mismatch samples each (mV)
      - 20 to 31
-     - 24.68 to 26.52
-     - 27.75 to 29.25
-     - 25.75 to 29.75
+     - 24.38 to 27.61
+     - 28.75 to 29.25
+     - 26.25 to 30.75
      - extracted
    * - Threshold sigma before trim, mid code, 20 samples (mV)
      - at most 6
-     - 3.70
+     - 4.13
      - 
      - 
      - extracted
@@ -131,24 +138,24 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
    * - Detect time, 40 mV carrier start to ``cd`` high (us)
      - at most 1
      - 0.157
-     - 0.206
+     - 0.202
      - 0.135
      - extracted
    * - Release time, carrier stop to ``cd`` low (us)
      - at most 5
      - 0.471
-     - 0.629
+     - 0.630
      - 0.384
      - extracted
    * - Settling from standby, worst of three start states (us)
      - at most 10
-     - 3.44
-     - 4.64
-     - 2.72
+     - 3.45
+     - 4.66
+     - 2.73
      - extracted
    * - Active power with no carrier (uW)
      - at most 420 at tt
-     - 331.5
+     - 331.4
      - 
      - 
      - extracted
@@ -156,7 +163,7 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - at most 30 at tt, 300 at fast (stretch)
      - 3.05
      - 
-     - 85.9
+     - 86.0
      - extracted
    * - Bit errors, OOK 1 0 1 at 40 mV and 500 kbit/s from standby into a flip-flop
      - 0
@@ -164,11 +171,11 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - 0
      - 0
      - extracted
-   * - Phase margin of the replica loop (deg)
+   * - Phase margin of the replica loop, ``band`` low (deg)
      - at least 60
-     - 97.3
-     - 106.5
-     - 95.0
+     - 110.6
+     - 125.8
+     - 106.4
      - schematic
    * - Trimmed dies latched with no carrier, 5 samples
      - 0
@@ -185,7 +192,7 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
    * - Model threshold against the transistors at code 16 (mV)
      - at most 3
      - 2.34
-     - 1.31
+     - 0.94
      - 2.34
      - model and extracted
    * - Trim search bench failures and unknown outputs after reset
@@ -196,7 +203,7 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - logic (Icarus)
    * - Trim search around the model, codes away from the expected
      - 0
-     - 0
+     - 1 (open)
      - 
      - 
      - logic and model
@@ -208,24 +215,41 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
      - routed logic
    * - Settling of the drawn core alone (us)
      - at most 10
-     - 3.36
-     - 7.09
-     - 2.51
+     - CORE_TT
+     - CORE_SLOW
+     - CORE_FAST
      - extracted
 
 The thresholds and power figures are for one die at each corner, except
 where samples are named. The largest trimmed threshold of the CI samples at
-the locked corners is 29.75 mV at the fast corner, and its final bisection
-bracket ends at 30.0 mV. Two more rows run the trim bench at the fast
-corner's process and passives at the worst points of the range: 26.75 to
-30.75 mV at 1.32 V and -20 C, and 22.25 to 24.75 mV at 1.08 V and 85 C, with
-no die latched. The logic rows are corner-free: the flow script times the
-routed search at the kit's slow and fast Liberty corners with a 5% derate
-and reports the worse one. The stretch row for standby power at the fast
-corner gates nothing. ``signoff/pending`` lists what is still open: the code
-span, one box point 0.25 mV above the box's bar, the bracket of one
-worst_high sample that ends at 31.0 mV, the own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs, 1.32 V,
--20 C, and the 915 MHz variant.
+the locked corners is 30.75 mV at the fast corner (second sample, code 26),
+and its final bisection bracket ends at 31.0 mV. Two more rows run the
+trim bench at the fast corner's process and passives at the worst points of
+the range: 27.25 to 31.25 mV at 1.32 V and -20 C, where the same second
+sample reads 31.25 mV (open), and 22.75 to 24.25 mV at 1.08 V and 85 C, with
+no die latched. The band pin's devices changed every sample's mismatch
+draws, which is why these samples differ from those of earlier runs; the
+nominal die at 1.32 V and -20 C reads 29.25 mV as before the pin
+(``doc/attempts/worst_point_mismatch.rst``). The trim search around the
+model returned the expected code in its six 433.92 MHz cases and one code
+high in its 915 MHz case, whose expectation lies 0.063 mV from the next
+code (listed miss). The logic rows are corner-free: the flow script times
+the routed search at the kit's slow and fast Liberty corners with a 5%
+derate and reports the worse one. The stretch row for standby power at the
+fast corner gates nothing.
+
+915 MHz, ``band`` high
+~~~~~~~~~~~~~~~~~~~~~~
+
+BAND915_TABLE
+
+``signoff/pending`` lists what is still open, each with its figure: the
+code span, one box point 0.25 mV above the box's bar, the worst_high sample
+at 31.25 mV and the thr_trimmed sample whose bracket ends at 31.0 mV, the
+own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs,
+1.32 V, -20 C, the 915 MHz case of the co-simulated search, the slow corner
+of the 915 MHz band, the 915 MHz setting's own records, and the pin ratio's
+step.
 
 Operating range
 ---------------

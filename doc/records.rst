@@ -274,6 +274,273 @@ corner's process as own rows instead (worst_high at ff, best-case passives,
 1.32 V, -20 C and worst_low at 1.08 V, 85 C). The earlier attempts are in
 ``doc/attempts/box_margin.rst``.
 
+Operating box at 915 MHz
+------------------------
+
+``make box BAND=915`` runs the same 28 points in the 915 MHz setting: band
+pin high, each die trimmed with the 915 MHz reference tone at its own
+process and passives at 27 C and 1.2 V, then bisected at the point with a
+915 MHz carrier (extracted core, nominal devices). It ran on the working
+tree of f13032c, and six points were rerun on that of 9b25ff2; the two
+differ only in the co-simulation bench and the documents. The verdicts use
+the bars of the box above. The run shared the
+machine with the clean-clone CI run, and six points whose trim waited
+behind it past the 20 minute time-out were rerun alone with the same make
+rule; their figures are in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Passives
+     - vdd (V)
+     - temp (C)
+     - Code
+     - Threshold (mV)
+     - Latched
+     - Verdict
+   * - tt
+     - typ
+     - 1.08
+     - -20
+     - 16
+     - 32.75
+     - 0
+     - miss
+   * - tt
+     - typ
+     - 1.08
+     - 85
+     - 16
+     - 27.75
+     - 0
+     - ok
+   * - tt
+     - typ
+     - 1.32
+     - -20
+     - 16
+     - 24.25
+     - 0
+     - ok
+   * - tt
+     - typ
+     - 1.32
+     - 85
+     - 16
+     - 24.25
+     - 0
+     - ok
+   * - sf
+     - typ
+     - 1.08
+     - -20
+     - 14
+     - 31.75
+     - 0
+     - miss
+   * - sf
+     - typ
+     - 1.08
+     - 85
+     - 14
+     - 27.75
+     - 0
+     - ok
+   * - sf
+     - typ
+     - 1.32
+     - -20
+     - 14
+     - 23.75
+     - 0
+     - ok
+   * - sf
+     - typ
+     - 1.32
+     - 85
+     - 14
+     - 23.75
+     - 0
+     - ok
+   * - fs
+     - typ
+     - 1.08
+     - -20
+     - 17
+     - 31.75
+     - 0
+     - miss
+   * - fs
+     - typ
+     - 1.08
+     - 85
+     - 17
+     - 26.75
+     - 0
+     - ok
+   * - fs
+     - typ
+     - 1.32
+     - -20
+     - 17
+     - 24.25
+     - 0
+     - ok
+   * - fs
+     - typ
+     - 1.32
+     - 85
+     - 17
+     - 24.25
+     - 0
+     - ok
+   * - ss
+     - wcs
+     - 1.08
+     - -20
+     - 12
+     - 36.75
+     - 1
+     - latched
+   * - ss
+     - wcs
+     - 1.08
+     - 85
+     - 12
+     - 30.75
+     - 1
+     - latched
+   * - ss
+     - wcs
+     - 1.32
+     - -20
+     - 12
+     - 25.25
+     - 0
+     - ok
+   * - ss
+     - wcs
+     - 1.32
+     - 85
+     - 12
+     - 24.25
+     - 0
+     - ok
+   * - ss
+     - bcs
+     - 1.08
+     - -20
+     - 11
+     - 36.25
+     - 1
+     - latched
+   * - ss
+     - bcs
+     - 1.08
+     - 85
+     - 11
+     - 31.25
+     - 1
+     - latched
+   * - ss
+     - bcs
+     - 1.32
+     - -20
+     - 11
+     - 23.75
+     - 0
+     - ok
+   * - ss
+     - bcs
+     - 1.32
+     - 85
+     - 11
+     - 23.75
+     - 0
+     - ok
+   * - ff
+     - wcs
+     - 1.08
+     - -20
+     - 21
+     - 28.25
+     - 0
+     - ok
+   * - ff
+     - wcs
+     - 1.08
+     - 85
+     - 21
+     - 25.75
+     - 0
+     - ok
+   * - ff
+     - wcs
+     - 1.32
+     - -20
+     - 21
+     - 24.75
+     - 0
+     - ok
+   * - ff
+     - wcs
+     - 1.32
+     - 85
+     - 21
+     - 24.75
+     - 0
+     - ok
+   * - ff
+     - bcs
+     - 1.08
+     - -20
+     - 21
+     - 28.75
+     - 0
+     - ok
+   * - ff
+     - bcs
+     - 1.08
+     - 85
+     - 21
+     - 26.75
+     - 0
+     - ok
+   * - ff
+     - bcs
+     - 1.32
+     - -20
+     - 21
+     - 25.25
+     - 0
+     - ok
+   * - ff
+     - bcs
+     - 1.32
+     - 85
+     - 21
+     - 25.75
+     - 0
+     - ok
+
+At 1.32 V the 915 MHz setting reads 23.75 to 25.75 mV at every process, and
+at 1.08 V and 85 C it reads 25.75 to 27.75 mV everywhere but ss. At 1.08 V
+and -20 C the tt, sf and fs dies read 31.75 to 32.75 mV, over the 31 mV
+limit, and ff reads 28.25 to 28.75 mV. The ss dies latch at 1.08 V at both
+temperatures and with both passive corners: their threshold reads 30.75 to
+36.75 mV and they stay in the detected state once there. Seven of the 28
+points miss. The low-supply rise is the supply term of the slew's overdrive
+(``doc/band915.rst``): with half a 915 MHz cycle to slew ``o``, the main
+amplifier's drive at 1.08 V and the cold end falls short of what the trim
+at 1.2 V set. At tt the threshold rises 7.0 mV from the trim condition
+(25.75 mV at code 16) to 1.08 V and -20 C, where the 433.92 MHz setting
+rises by less than 0.1 mV (26.19 to 26.25 mV at code 18). The
+locked slow corner is the worst of these points, and it stands open in
+``signoff/pending`` with its attempts; the own rows worst_high and
+worst_low of ``signoff/bucs915.toml`` sit at the fast corner's process and
+are met, so they do not cover the 915 MHz box's worst points.
+
 Thirty mismatch samples at the worst point
 ------------------------------------------
 

@@ -175,11 +175,13 @@ proc bench::report_time {} {
     figure sim_s [logic::children_seconds]
 }
 
-# Run a bench body, print its time, and exit non-zero on any error
+# Run a bench body, print its time, and exit non-zero on any error. The
+# time is printed for a failed body too, so that the CPU record counts it.
 proc bench::main {body} {
     if {[catch {uplevel #0 $body} message options]} {
         puts stderr "bench failed: $message"
         puts stderr [dict get $options -errorinfo]
+        report_time
         exit 1
     }
     report_time
@@ -313,7 +315,9 @@ proc bench::sweep_codes {header tag} {
 # So does one whose integrator still sits above 0.9 vdd after 0.5 us: x falls
 # towards its level under the tone with a time constant of at most the 0.3 us
 # release constant, so that level lies above 0.87 vdd, far above slicer D's
-# detect trip, and the BS-aid can't act before dout rises.
+# detect trip, and the BS-aid can't act before dout rises. The trial runs at
+# reltol 1e-3: the trim bench at tt gave the same code, threshold and
+# bracket as at 1e-4 in both band settings (doc/cpu.rst).
 proc bench::detects {header code vl amplitude tag} {
     variable trial_us
     set stop [expr {$trial_us * 1e-6}]
@@ -322,7 +326,7 @@ proc bench::detects {header code vl amplitude tag} {
         [tone [list 0 0 20n 0 40n $amplitude $stop $amplitude]] \
         "vdecide decide 0 pwl(0 0 0.5u 0 0.51u 1)" \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
-        [options] \
+        [options 1e-3] \
         ".control" \
         "stop when v(cd) > [expr {0.75 * $vdd}]" \
         "stop when v(decide) > 0.5 when v(xdut.xinteg.x) > [expr {0.9 * $vdd}]" \

@@ -232,4 +232,27 @@ test shared-1.5 {a garbled entry fails} -setup {
     set bench::shared_dir $saved
 } -returnCodes error -match glob -result {*not a trim result*}
 
+# main
+
+# A bench script around the given body, run in a child tclsh
+proc MainRun {body} {
+    set script [file join [tcltest::temporaryDirectory] main_[clock clicks].tcl]
+    set file [open $script w]
+    puts $file "lappend auto_path [list [file join $::here .. scripts]]"
+    puts $file "package require bucs::bench"
+    puts $file "bench::main [list $body]"
+    close $file
+    set status [catch {exec tclsh $script 2>@1} output]
+    file delete $script
+    return [list $status [regexp -line {^sim_s = [0-9.]+$} $output]]
+}
+
+test main-1.1 {a bench that ends prints its time and exits 0} -body {
+    MainRun {bench::figure answer 1}
+} -result {0 1}
+
+test main-1.2 {a bench that fails still prints its time, and exits non-zero} -body {
+    MainRun {error "no crossing"}
+} -result {1 1}
+
 cleanupTests

@@ -54,3 +54,15 @@ higher, so it was dropped before the full run. The fourth re-centred the
 reference halves of that circuit: one of its samples, at the top code,
 read 31.25 mV, and its box rose at the hot, high-supply points of ff. The
 miss stays listed with the standing circuit's three samples at 31.25 mV.
+
+The band pin added a resistor, a switch and two drivers to the ladder, and
+with them the mismatch draws of every sample changed. In the signoff runs
+of 768689a and 9b25ff2 the row worst_high (ff, best-case passives, 1.32 V,
+-20 C, 5 samples) reads 27.25 to 31.25 mV, and its second sample, trimmed
+to code 26, reads 31.25 mV with none latched. The nominal die there reads
+29.25 mV at code 19 both before the pin (``make box``) and after it
+(``signoff sim signoff/bucs.toml trim --corner fast --at temp=-20
+--samples 0``), so the pin did not move the threshold; the new draws put a
+die that trims high into the CI samples. It is the same tail as above, a
+die far up the code range at high supply and cold, and it stands in
+``signoff/pending`` as ``bucs:spec:worst_high``.
