@@ -135,3 +135,25 @@ error in the OOK bench, no toggle under the 12.5 mV carrier, detect
 active power 336.6 uW, standby power 3.05 nW and a model error of 1.41 mV
 (``signoff sim signoff/bucs915.toml BENCH --corner tt``, extracted core).
 The signoff run of the configuration gives every corner.
+
+Over the operating range
+------------------------
+
+The locked corners are not the 915 MHz setting's worst points. ``make box
+BAND=915`` (``doc/records.rst``) trims a nominal die at each process and
+passive corner with the 915 MHz tone and bisects it at the four corners of
+1.08 to 1.32 V and -20 to 85 C. At 1.32 V every process reads 23.75 to
+25.75 mV, because the supply term of the slew's overdrive works the other
+way there. At 1.08 V and -20 C the tt, sf and fs dies read 31.75 to
+32.75 mV, and the ss dies latch at 1.08 V at both temperatures. The supply
+and temperature term that the held-rest-distance runs above show at ss
+is present at every process in this band: the tt die's threshold rises
+7.0 mV from the trim condition to 1.08 V and -20 C, where the 433.92 MHz
+setting's rises by less than 0.1 mV. A band setting that also raised the
+main amplifier's drive at low supply would be needed to hold the whole
+range at 915 MHz; the drive that the held-rest-distance runs found in reach
+(twice the width) takes back only about 2.5 mV of the 17 mV at ss.
+
+The replica loop does not depend on the carrier, but the band switch loads
+the ladder: the loop reads 110.6 deg with ``band`` low and 109.9 deg with it
+high at tt (``benches/loop.sp``, schematic of the generator).

@@ -89,7 +89,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the signoff run of commit 9b25ff2 on a clean
+The figures below come from the signoff run of commit 51eea36 on a clean
 clone (``.ci/run`` with an empty HOME, which runs ``signoff run`` on
 ``signoff/bucs.toml``, ``signoff/bucs915.toml`` and
 ``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
@@ -120,7 +120,7 @@ worst_high and logic_cosim, which stand in ``signoff/pending``.
    * - Detect threshold after trim, 5 mismatch samples each (mV)
      - 20 to 31
      - 24.38 to 27.61
-     - 28.75 to 29.25
+     - 28.75 to 29.75
      - 26.25 to 30.75
      - extracted
    * - Threshold sigma before trim, mid code, 20 samples (mV)
@@ -215,9 +215,9 @@ worst_high and logic_cosim, which stand in ``signoff/pending``.
      - routed logic
    * - Settling of the drawn core alone (us)
      - at most 10
-     - CORE_TT
-     - CORE_SLOW
-     - CORE_FAST
+     - 3.36
+     - 7.10
+     - 2.51
      - extracted
 
 The thresholds and power figures are for one die at each corner, except
@@ -226,7 +226,7 @@ the locked corners is 30.75 mV at the fast corner (second sample, code 26),
 and its final bisection bracket ends at 31.0 mV. Two more rows run the
 trim bench at the fast corner's process and passives at the worst points of
 the range: 27.25 to 31.25 mV at 1.32 V and -20 C, where the same second
-sample reads 31.25 mV (open), and 22.75 to 24.25 mV at 1.08 V and 85 C, with
+sample reads 31.25 mV (open), and 22.25 to 24.25 mV at 1.08 V and 85 C, with
 no die latched. The band pin's devices changed every sample's mismatch
 draws, which is why these samples differ from those of earlier runs; the
 nominal die at 1.32 V and -20 C reads 29.25 mV as before the pin
@@ -241,7 +241,104 @@ fast corner gates nothing.
 915 MHz, ``band`` high
 ~~~~~~~~~~~~~~~~~~~~~~
 
-BAND915_TABLE
+From ``signoff/bucs915.toml``, which ends SIGNOFF OPEN: the typical and
+fast corners meet every row, and the slow corner misses. There a die
+trimmed at 27 C and 1.2 V needs more than the 31 mV limit at 1.08 V and
+-20 C and stays latched once it has detected, so its detect, release and
+recovery runs see no ``cd`` edge and its OOK run has two bit errors. The
+slow corner's rows stand in ``signoff/pending`` with four recorded
+attempts (``doc/attempts/thr_trimmed_915_slow.rst``). The code span, the
+replica loop, the logic rows and the untrimmed spread are those of the
+433.92 MHz table; the replica loop reads 109.9 deg at tt with ``band``
+high (``signoff sim signoff/bucs.toml loop --corner tt -D
+setting=signoff/band915.spice``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Detect threshold after trim, 5 mismatch samples each (mV)
+     - 20 to 31
+     - 25.01 to 25.83
+     - 33.25 (sample 2, latched); no threshold up to 35 mV in the other 4 (open)
+     - 24.25 to 26.25
+     - extracted
+   * - Data output toggles in 5 us of a 12.5 mV carrier
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Detect time, 40 mV carrier start to ``cd`` high (us)
+     - at most 1
+     - 0.161
+     - no ``cd`` edge (open)
+     - 0.135
+     - extracted
+   * - Release time, carrier stop to ``cd`` low (us)
+     - at most 5
+     - 0.472
+     - no ``cd`` edge (open)
+     - 0.385
+     - extracted
+   * - Settling from standby, worst of three start states (us)
+     - at most 10
+     - 3.69
+     - 5.94
+     - 2.86
+     - extracted
+   * - Active power with no carrier (uW)
+     - at most 420 at tt
+     - 336.6
+     - 
+     - 
+     - extracted
+   * - Standby power (nW)
+     - at most 30 at tt
+     - 3.05
+     - 
+     - 
+     - extracted
+   * - Bit errors, OOK 1 0 1 at 40 mV and 500 kbit/s from standby into a flip-flop
+     - 0
+     - 0
+     - 2 (open)
+     - 0
+     - extracted
+   * - Trimmed dies latched with no carrier, 5 samples
+     - 0
+     - 0
+     - 1 of the 1 die measured (open)
+     - 0
+     - extracted
+   * - Data output toggles in 5 us of 12.5 mV, 1 us after a 40 mV burst
+     - 0
+     - 0
+     - no ``cd`` edge (open)
+     - 0
+     - extracted
+   * - Model threshold against the transistors at code 16 (mV)
+     - at most 3
+     - 1.41
+     - 2.34
+     - 0.19
+     - model and extracted
+
+Two own rows run the trim bench at the fast corner's process and passives:
+24.75 to 25.25 mV at 1.32 V and -20 C and 25.25 to 26.75 mV at 1.08 V and 85 C, with no die latched. They
+do not sit at the worst points of the 915 MHz setting's own box, which lie
+at 1.08 V (``make box BAND=915`` in ``doc/records.rst``): at -20 C the tt,
+sf and fs dies read 31.75 to 32.75 mV, and the ss dies latch at 1.08 V at
+both temperatures. The 915 MHz setting therefore holds the 20 to 31 mV
+window at 1.32 V at every process and at 1.08 V and 85 C at every process
+but ss, but not over the whole operating range; the operating range below
+is that of the 433.92 MHz setting.
 
 ``signoff/pending`` lists what is still open, each with its figure: the
 code span, one box point 0.25 mV above the box's bar, the worst_high sample
@@ -254,15 +351,22 @@ step.
 Operating range
 ---------------
 
-The trimmed threshold holds over the whole operating range, not only at the
-three corners that CI runs. ``make box`` trims a nominal die at each process
+With ``band`` low (433.92 MHz) the trimmed threshold of a nominal die holds
+over the whole operating range, not only at the three corners that CI runs;
+with ``band`` high (915 MHz) it does not, as the table below the 915 MHz
+results says. ``make box`` trims a nominal die at each process
 and passive corner and measures it at the four corners of 1.08 to 1.32 V and
 -20 to 85 C (28 points, extracted core). It reads 23.25 to 29.75 mV, and no
 die stays latched in the detected state (``doc/records.rst``). Every point
 but one lies at least 1.5 mV inside 20 to 31 mV; ff with worst-case passives
 at 1.32 V and -20 C reads 29.75 mV. The highest points are the cold corners:
 high supply at the ff and fs processes and low supply at ss. The lowest are
-the hot, low-supply corners.
+the hot, low-supply corners. This box was run before the band pin was added;
+the pin's devices sit behind an open switch with ``band`` low, and the
+nominal die at ff, best-case passives, 1.32 V, -20 C reads the same 29.25 mV
+at code 19 with them (``signoff sim signoff/bucs.toml trim --corner fast
+--at temp=-20 --samples 0``). Under mismatch, 3 of 30 samples at fs, 1.32 V,
+-20 C and one of the five worst_high samples read 31.25 mV (open).
 
 Trimming
 --------

@@ -657,14 +657,20 @@ action taken:
      - medium
      - The drawn core with the band devices passed ``signoff run
        signoff/bucs_core.toml`` (DRC, LVS, extraction, core_settle). The
-       whole 433.92 MHz configuration has not run since
-       (``signoff/pending``, ci_band_pin).
+       clean-clone CI run of 9b25ff2 ran the whole 433.92 MHz
+       configuration on it: every row met except worst_high, whose second
+       sample reads 31.25 mV, and the 915 MHz case of logic_cosim, both in
+       ``signoff/pending``. The nominal die at that point reads 29.25 mV as
+       before the pin; the band devices changed the mismatch draws.
    * - BR6
      - Rows left to the 433.92 MHz configuration depend on the carrier or
        the band.
      - low
      - The locked 915 MHz limits leave them to the 433.92 MHz band. No
-       extra row was added.
+       extra row was added. The replica loop, which the band switch loads,
+       was run with ``band`` high at tt: 109.9 deg against 110.6 deg with
+       it low (``signoff sim signoff/bucs.toml loop --corner tt -D
+       setting=signoff/band915.spice``).
    * - BR7
      - The plan's figures for ``e`` and the code step do not agree.
      - low

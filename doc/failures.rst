@@ -344,6 +344,14 @@ Verilog-A model
   within the 6 mV above the trimmed 25 mV. It is open and listed in
   ``signoff/pending``, with four attempts in
   ``doc/attempts/thr_trimmed_915_slow.rst``.
+- **Low supply and cold at every process at 915 MHz.** ``make box
+  BAND=915`` reads 31.75 to 32.75 mV at tt, sf and fs at 1.08 V and -20 C,
+  and the ss dies latch at 1.08 V at both temperatures; seven of 28 points
+  miss (``doc/records.rst``). The tt die's threshold rises 7.0 mV from the
+  trim condition to 1.08 V and -20 C in this band, against less than
+  0.1 mV at 433.92 MHz. The band pin moves only the ladder, so it cannot
+  take this out; it is open with the slow corner (``bucs915_records`` in
+  ``signoff/pending``).
 - **Loop bench without the band pin.** The first clean-clone CI run after
   the band pin stopped at replica_stability: ``benches/loop.sp`` breaks
   the generator apart and instantiates the ladder itself, with the port

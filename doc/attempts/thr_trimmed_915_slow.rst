@@ -50,3 +50,16 @@ their threshold at the trip. ``doc/band915.rst`` gives the held-rest-distance
 runs behind this. Attempt 1 is adopted, because it keeps the trim near the
 mid code at the typical and fast corners, and the row stays pending with its
 best figure on the drawn core, 36.75 mV.
+
+Where it stands
+---------------
+
+In the clean-clone signoff run of 51eea36 the slow corner of
+``signoff/bucs915.toml`` reads 33.25 mV with the die latched for the second
+mismatch sample, and the other four find no threshold up to 35 mV (three
+4 mV brackets from 23 mV). The best figure stays the 31.75 mV of the
+schematic core with the main amplifier twice as wide. ``make box
+BAND=915`` shows that the miss is not the slow corner's alone: at 1.08 V
+and -20 C the tt, sf and fs dies read 31.75 to 32.75 mV too
+(``doc/records.rst``). A fix needs more drive in the main amplifier at low
+supply in the 915 MHz setting, which none of the four attempts reached.

@@ -57,7 +57,7 @@ miss stays listed with the standing circuit's three samples at 31.25 mV.
 
 The band pin added a resistor, a switch and two drivers to the ladder, and
 with them the mismatch draws of every sample changed. In the signoff runs
-of 768689a and 9b25ff2 the row worst_high (ff, best-case passives, 1.32 V,
+of 768689a, 9b25ff2 and 51eea36 the row worst_high (ff, best-case passives, 1.32 V,
 -20 C, 5 samples) reads 27.25 to 31.25 mV, and its second sample, trimmed
 to code 26, reads 31.25 mV with none latched. The nominal die there reads
 29.25 mV at code 19 both before the pin (``make box``) and after it

@@ -25,10 +25,12 @@ runs from one 1.2 V supply (1.08 to 1.32 V) with sg13_lv devices only.
  en: standby control of every block (zigzag cut-off)
 ```
 
-The trimmed threshold of a nominal die holds over the whole operating range
-(every process, 1.08 to 1.32 V, -20 to 85 C), not only at the locked
-corners; under mismatch at the worst point, 2 of 30 samples still read above
-31 mV. The main
+With the band pin low (433.92 MHz) the trimmed threshold of a nominal die
+holds over the whole operating range (every process, 1.08 to 1.32 V, -20 to
+85 C), not only at the locked corners; under mismatch at the worst point, 3
+of 30 samples still read 31.25 mV. With the band pin high (915 MHz) it holds
+at the typical and fast corners but not at 1.08 V and -20 C, nor at the ss
+process at 1.08 V (`doc/band915.rst`). The main
 amplifier runs at L 0.35 um, which keeps the dynamic part of the threshold
 small, and the rest distance `vm - vl` follows the ladder's rppd resistors,
 except at the ss process at low supply and cold, where a copy of the
@@ -60,41 +62,74 @@ curves.
 
 ## Results
 
-The figures below come from the signoff run of commit 9bcdf0b on a clean
-clone (`.ci/run` with an empty HOME, which read the same figures as the
-run of f0dff48; the reports land in
-`build/signoff/bucs/report.json` and `build/signoff/bucs_core/report.json`).
-Both configurations read SIGNOFF PASS. Every seed is fixed. The core is
-simulated from its extracted layout:
-Magic's capacitance extraction, reduced by `scripts/lump.tcl`, which moves
-the couplings between static nets to ground, merges MOS fingers and joins the
-ladder's series strips into one strip each with the same resistance. The
-buffer and the integrator are schematics with the estimated wire loads of
+The figures below come from the signoff run of commit 51eea36 on a clean
+clone (`.ci/run` with an empty HOME; the reports land in
+`build/signoff/NAME/report.json`). `signoff/bucs.toml` (433.92 MHz, band
+low) and `signoff/bucs915.toml` (915 MHz, band high) read SIGNOFF OPEN,
+each failed item being on the list in `signoff/pending`, and
+`signoff/bucs_core.toml` reads SIGNOFF PASS. Every seed is fixed. The core
+is simulated from its extracted layout: Magic's capacitance extraction,
+reduced by `scripts/lump.tcl`, which moves the couplings between static
+nets to ground, merges MOS fingers and joins the ladder's series strips
+into one strip each with the same resistance. The buffer and the
+integrator are schematics with the estimated wire loads of
 `ip/bucs_wires.spice`, which is why signoff marks the macro's rows "met on
 the schematic". The loop bench runs the replica and ladder from their
 schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 
+433.92 MHz (`signoff/bucs.toml`):
+
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.68 to 26.52 | 27.75 to 29.25 | 25.75 to 29.75 |
-| thr_sigma, 20 samples (mV) | at most 6 | 3.70 | | |
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.38 to 27.61 | 28.75 to 29.75 | 26.25 to 30.75 |
+| thr_sigma, 20 samples (mV) | at most 6 | 4.13 | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
-| detect (us) | at most 1 | 0.157 | 0.206 | 0.135 |
-| release (us) | at most 5 | 0.471 | 0.629 | 0.384 |
-| settle (us) | at most 10 | 3.44 | 4.64 | 2.72 |
-| active (uW) | at most 420 at tt | 331.5 | | |
-| standby (nW) | at most 30 at tt | 3.05 | | 85.9 (stretch row, at most 300) |
+| detect (us) | at most 1 | 0.157 | 0.202 | 0.135 |
+| release (us) | at most 5 | 0.471 | 0.630 | 0.384 |
+| settle (us) | at most 10 | 3.45 | 4.66 | 2.73 |
+| active (uW) | at most 420 at tt | 331.4 | | |
+| standby (nW) | at most 30 at tt | 3.05 | | 86.0 (stretch row, at most 300) |
 | receive_typical and receive (bit errors) | 0 | 0 | 0 | 0 |
-| replica_stability (deg), schematic of the generator | at least 60 | 97.3 | 106.5 | 95.0 |
+| replica_stability (deg), schematic of the generator | at least 60 | 110.6 | 125.8 | 106.4 |
 | rest_unique, 5 samples (latched dies) | 0 | 0 | 0 | 0 |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
-| model_agreement (mV), model against the extracted core | at most 3 | 2.34 | 1.31 | 2.34 |
+| model_agreement (mV), model against the extracted core | at most 3 | 2.34 | 0.94 | 2.34 |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | |
-| logic_cosim (codes away from the expected) | 0 | 0 | | |
+| logic_cosim (codes away from the expected) | 0 | 1 (open: the 915 MHz case) | | |
 | flow_setup, flow_hold (ns), flow_violations | at least 0, at least 0, 0 | 9.717, 0.097, 0 | | |
-| worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 26.75 to 30.75, none latched |
-| worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 22.25 to 24.75, none latched |
-| core_settle, drawn core alone (us) | at most 10 | 3.36 | 7.09 | 2.51 |
+| worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 27.25 to 31.25 (open: one sample at 31.25), none latched |
+| worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 22.25 to 24.25, none latched |
+| core_settle, drawn core alone (us) | at most 10 | 3.36 | 7.10 | 2.51 |
+
+915 MHz (`signoff/bucs915.toml`; the code span, the loop, the logic rows and
+the untrimmed spread are the 433.92 MHz configuration's):
+
+| Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
+|---|---|---|---|---|
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 25.01 to 25.83 | 33.25 latched in one sample, no threshold up to 35 in four (open) | 24.25 to 26.25 |
+| quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
+| detect (us) | at most 1 | 0.161 | no cd edge (open) | 0.135 |
+| release (us) | at most 5 | 0.472 | no cd edge (open) | 0.385 |
+| settle (us) | at most 10 | 3.69 | 5.94 | 2.86 |
+| active (uW) | at most 420 at tt | 336.6 | | |
+| standby (nW) | at most 30 at tt | 3.05 | | |
+| receive (bit errors) | 0 | 0 | 2 (open) | 0 |
+| rest_unique, 5 samples (latched dies) | 0 | 0 | 1 of 1 measured (open) | 0 |
+| recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | no cd edge (open) | 0 |
+| model_agreement (mV), model against the extracted core | at most 3 | 1.41 | 2.34 | 0.19 |
+| worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 24.75 to 25.25, none latched |
+| worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 25.25 to 26.75, none latched |
+
+At 915 MHz the slow corner is out of reach of this main amplifier: a die
+trimmed at 27 C and 1.2 V needs more than 31 mV at 1.08 V and -20 C and
+stays latched once it has detected (`doc/band915.rst`,
+`doc/attempts/thr_trimmed_915_slow.rst`). `make box BAND=915` shows the
+same rise at 1.08 V and -20 C at every process, so the 915 MHz setting
+holds the window at 1.32 V and at 1.08 V, 85 C (but ss), not over the
+whole range. `make carrier-record` gives the trimmed threshold against the
+carrier in each setting (`doc/records.rst`, `doc/threshold_carrier.png`):
+the 433.92 MHz setting stays within 20 to 31 mV from 300 to 600 MHz, the
+915 MHz setting from 700 MHz to 1 GHz, at tt.
 
 The core's own configuration has zero DRC errors in the kit's KLayout deck
 (density and antenna rules are not run), an LVS match, and core_settle on its
@@ -103,25 +138,28 @@ always on, the BS-aid drive taken from the wrong node, an off-by-one search
 result) turns its row from met to missed, and the core's planted layout fault
 (the replica's p-device drawn with a 0.3 um gate) fails LVS.
 
-Over the whole operating range, `make box` reads 23.25 to 29.75 mV at 28
-points (every process, 1.08 and 1.32 V, -20 and 85 C, both passive corners
-for ss and ff, nominal devices) and no die latches. Every CI sample's final
-bracket at the locked corners lies inside 24.43 to 30.0 mV. A carrier 1 mV
-above a die's threshold gives exactly one `dout` rise in 5 us at tt, slow,
-fast and three box points, and a slow ramp up and down through the
-threshold gives exactly two `dout` edges at each locked corner, with 6.5 to
-7 mV of hysteresis at the pin (`make hysteresis`). Every code step is at most 1.15 mV (`make
-code-steps`). Six items stay
-open in `signoff/pending`: the code span of about +-16 mV against the
-specification's "about +-31 mV" (`trim_span`), one box point 0.25 mV above
-the box's bar (`box_margin`), one worst_high sample whose bracket ends at
-31.0 mV (`ci_bracket_margin`), the own rows of the two box points that share
-no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at 31.25 mV
-at fs, 1.32 V, -20 C (`worst_point_mismatch`) and the 915 MHz variant
-(`bucs915`). The clean-clone CI run took 175.0 core-minutes, within the
-180 allowed and over the aim of 100 (`doc/cpu.rst`). The design failures are in `doc/failures.rst`, the
-recorded runs in `doc/records.rst` and the review findings in
-`doc/design_review.rst`.
+Over the whole operating range at 433.92 MHz, `make box` reads 23.25 to
+29.75 mV at 28 points (every process, 1.08 and 1.32 V, -20 and 85 C, both
+passive corners for ss and ff, nominal devices) and no die latches. A
+carrier 1 mV above a die's threshold gives exactly one `dout` rise in 5 us
+at tt, slow, fast and three box points, and a slow ramp up and down through
+the threshold gives exactly two `dout` edges at each locked corner, with
+6.5 to 7 mV of hysteresis at the pin (`make hysteresis`). Every code step
+is at most 1.15 mV (`make code-steps`). Each open item is a row of
+`signoff/pending` with its figure: the code span of about +-16 mV against
+the specification's "about +-31 mV" (`trim_span`), one box point 0.25 mV
+above the box's bar (`box_margin`), the worst_high sample at 31.25 mV
+(`bucs:spec:worst_high`) and a thr_trimmed sample whose bracket ends at
+31.0 mV (`ci_bracket_margin`), the own rows of the two box points that
+share no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at
+31.25 mV at fs, 1.32 V, -20 C (`worst_point_mismatch`), the 915 MHz case of
+the co-simulated search (`bucs:spec:logic_cosim`), the 915 MHz slow corner
+(`bucs915:spec:*`), the 915 MHz setting's own records
+(`bucs915_records`), the pin ratio's step (`input_gain_step`) and the CPU
+time (`cpu_budget`: 282.2 core-minutes for the three configurations,
+against 180, `doc/cpu.rst`). The design failures are in
+`doc/failures.rst`, the recorded runs in `doc/records.rst` and the review
+findings in `doc/design_review.rst`.
 
 ## Ports
 
