@@ -345,8 +345,9 @@ code span, one box point 0.25 mV above the box's bar, the worst_high sample
 at 31.25 mV and the thr_trimmed sample whose bracket ends at 31.0 mV, the
 own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs,
 1.32 V, -20 C, the 915 MHz case of the co-simulated search, the slow corner
-of the 915 MHz band, the 915 MHz setting's own records, and the pin ratio's
-step.
+of the 915 MHz band, the 915 MHz setting's own records, the pin ratio's
+step, and the CPU time of the three configurations (282.2 core-minutes
+against 180, ``doc/cpu.rst``).
 
 Operating range
 ---------------

@@ -541,6 +541,28 @@ locked slow corner is the worst of these points, and it stands open in
 worst_low of ``signoff/bucs915.toml`` sit at the fast corner's process and
 are met, so they do not cover the 915 MHz box's worst points.
 
+Code steps at 915 MHz
+---------------------
+
+``make code-steps BAND=915`` bisects the threshold of every code within 8 of
+the trimmed one at the trim condition (27 C, 1.2 V, nominal devices,
+extracted core, 0.1 mV) in the 915 MHz setting, on the working tree of
+51eea36. At the fast corner's process (ff, best-case passives, trimmed
+code 21) codes 13 to 29 read 16.8 to 32.85 mV, monotonic, with steps of
+0.75 to 1.35 mV and a span of 31.1 mV over the 16 steps; the largest step
+is larger than the 1.15 mV of the 433.92 MHz setting. At tt (code 16) the
+chain went up to code 24 and down to code 10, and code 9's bracket moved
+down twice and still detected at its bottom, about 4.5 mV at the pin; at
+ss (worst-case passives, code 12) code 5 detected with 0.95 mV at the
+source. So in this setting the codes 7 below the trimmed one put the rest
+bias so close to the main amplifier's trip that almost any carrier is
+detected, and both runs stopped there without printing their chain. The
+search scans down from code 31 and stops at the first code that detects,
+so it never reaches codes this far below a die's own; the record shows
+that the 915 MHz setting's threshold falls steeply a few codes below the
+trimmed one, which the 433.92 MHz setting does not within 8 codes. The runs shared the machine with
+the CI run of 51eea36 at nice 19 (fast took 2527 s of CPU).
+
 Thirty mismatch samples at the worst point
 ------------------------------------------
 
@@ -817,6 +839,46 @@ through the input divider. The former circuit read the release up to 6 mV
 lower and the fast corner's detect 3 mV higher. Its ``dout`` dwelt near
 mid-rail around each edge, which delays the crossing that the bench reads,
 but no run has split that part from the rest.
+
+``make hysteresis BAND=915`` runs the same ramp in the 915 MHz setting
+(working tree of 51eea36; tt and fast were rerun alone after their first
+runs, which shared the machine with the CI run at nice 19, passed the time-out):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code
+     - 16
+     - 12
+     - 21
+   * - Detect (mV)
+     - 25.99
+     - not read
+     - 26.07
+   * - Release (mV)
+     - 14.06
+     - no fall
+     - 18.55
+   * - Hysteresis (mV)
+     - 11.93
+     - 
+     - 7.52
+   * - ``dout`` edges
+     - 2
+     - no fall
+     - 2
+
+At tt and fast ``dout`` rises once and falls once. At the slow corner
+``dout`` never falls on the way down to 4 mV: the die latches, as the
+trim bench and ``make box BAND=915`` show there. At tt the hysteresis at
+the pin is 11.9 mV, near twice the 433.92 MHz setting's: the detected
+state holds down to a carrier of 14.1 mV, which is the trend that ends in
+the latched dies at the slow corner. No run has split its cause. The run took 1832 s of CPU at tt
+and 2002 s at fast.
 
 Threshold against carrier frequency
 -----------------------------------
