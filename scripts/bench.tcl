@@ -135,7 +135,9 @@ proc bench::check_output {name log notes} {
     # which ngspice prints for a real failure too, so drop them only there.
     # The middle line depends on where in the time step the condition was met.
     regsub {(?m)^\d+ : condition met: stop[^\n]*\ndoAnalyses: (?:Too many iterations without convergence|pause requested)\n\s*\ntran simulation interrupted\n?} $notes {} notes
-    foreach pattern {{(?m)^Error[: ]} {(?m)^ERROR} {(?i)timestep too small} {(?m)simulation\(s\) aborted} {(?m)^\s*doAnalyses:} {(?m)simulation interrupted}} {
+    # The last pattern is vvp's, in a co-simulation whose search could not
+    # load: its bridges then sit at 0 and nothing else says so.
+    foreach pattern {{(?m)^Error[: ]} {(?m)^ERROR} {(?i)timestep too small} {(?m)simulation\(s\) aborted} {(?m)^\s*doAnalyses:} {(?m)simulation interrupted} {Unable to open input file}} {
         if {[regexp $pattern "$log\n$notes" match]} {
             error "ngspice reported '$match' on $name, see $name.log"
         }
@@ -178,14 +180,13 @@ proc bench::report_time {} {
 # Run a bench body, print its time, and exit non-zero on any error. The
 # time is printed for a failed body too, so that the CPU record counts it.
 proc bench::main {body} {
-    if {[catch {uplevel #0 $body} message options]} {
+    set failed [expr {[catch {uplevel #0 $body} message options] != 0}]
+    if {$failed} {
         puts stderr "bench failed: $message"
         puts stderr [dict get $options -errorinfo]
-        report_time
-        exit 1
     }
     report_time
-    exit 0
+    exit $failed
 }
 
 # The macro under test, its pins driven as in the product

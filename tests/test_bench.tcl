@@ -40,6 +40,10 @@ test output-1.5 {a run paused by a breakpoint with two conditions passes} -body 
     bench::check_output trial "cd_max = 1.2\n" [Slurp [file join $cases stopped_paused.err]]
 } -result {}
 
+test output-1.6 {a co-simulation whose search vvp could not load fails} -body {
+    bench::check_output search "done_end = 0\n" "/tmp/run/search.vvp: Unable to open input file.\n"
+} -returnCodes error -result {ngspice reported 'Unable to open input file' on search, see search.log}
+
 # header
 
 test header-1.1 {the header moves to the trim conditions} -setup {
