@@ -362,3 +362,12 @@ Verilog-A model
   The loop reads 110.6 deg with band low and 109.9 deg with band high at
   tt (``signoff sim signoff/bucs.toml loop --corner tt``, with
   ``-D setting=signoff/band915.spice`` for the second).
+- **Co-simulation hung in a folder with capitals.** ngspice lowercases the
+  strings of a model card even when they are quoted, so the d_cosim card
+  named ``/tmp/ciA/...`` as ``/tmp/cia/...``; vvp could not open the
+  search, the first cases ran to their stop time with the bridges at 0,
+  and the third hung with no CPU time. The card now names the search by
+  its file name in the run folder, where ngspice runs, and the shared
+  output check fails any run in which vvp reports that it could not open
+  its input. The cosim bench then ran as before in a folder with capitals
+  (``signoff sim signoff/bucs.toml cosim --out /tmp/CosimTest2/Run``).
