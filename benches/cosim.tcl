@@ -4,15 +4,22 @@ package require bucs::bench
 package require bucs::cosim
 
 # The settle count is the trim search bench's, which leaves the model's rails
-# the 5 us that they need after en rises. The listen window (0.5 us) is
-# longer than the model takes to detect a tone 1 mV above its threshold, and
-# the expected codes come from trials of the same length.
+# the 5 us that they need after en rises. The expected codes come from runs
+# of the model with the code held, which see the reference tone as the
+# search does: from standby, through the settle count with the tone off, and
+# cd read where the search samples it.
 namespace eval cosim {
     variable settle 60
     variable listen 6
     variable period 100e-9
+
+    # Search clock: the first rising edge's mid-point, and the time from an
+    # edge's mid-point to that of a pin the search drives through its bridges
+    # (2.7 ns, read off a search run's en and tone)
+    variable clock_edge 50.5e-9
+    variable bridge 2.7e-9
     variable target 0.025
-    variable trials {}
+    variable answers {}
     variable count 0
 
     # Die offsets in volts. At -20 mV even code 31 detects, and at -30 mV
@@ -44,13 +51,13 @@ namespace eval cosim {
 }
 
 # Supply, trim pins through 1 kohm from rails, and the model with an offset
-proc cosim::instance {code offset} {
+proc cosim::instance {code offset {enable "{vdd}"}} {
     set lines [list "vmacro vdd 0 {vdd}"]
     for {set bit 0} {$bit < 5} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
         lappend lines "vrail$bit rail$bit 0 $level" "rcode$bit code$bit rail$bit 1k"
     }
-    lappend lines "venin enin 0 {vdd}" "ren en enin 1k"
+    lappend lines "venin enin 0 $enable" "ren en enin 1k"
     lappend lines [model $offset]
     return [join $lines \n]
 }
@@ -69,79 +76,77 @@ proc cosim::pin_ratio {header osdi} {
     return [bench::model_pin_ratio pin_ratio [join [list $header [instance 16 0]] \n] $osdi 50p]
 }
 
-# Return 1 when the model, at rest with the code set, detects a tone of the
-# given pin amplitude within the search's listen window. The window ends
-# where the search samples cd, two clock cycles ahead of its last count,
-# and allows 4 ns for the bridges.
-proc cosim::detects {header osdi pin offset code amplitude} {
-    variable trials
+# Return 1 when the model with the code held detects the reference tone as
+# the search sees it. The run starts in standby. en rises at a clock edge,
+# the tone comes on at the edge after the settle count, and cd is read at
+# the edge whose sample the synchroniser hands to the decision, the listen
+# count less one cycle after the tone. The search's own clock counts place
+# that en edge at the code's turn in the scan down from 31, and the
+# carrier's phase is taken from there, since a tone this close to the
+# threshold takes most of the listen window to be detected and its build-up
+# depends on the phase at which it starts. The run steps at 10 ps under the
+# tone: in the 915 MHz case the model's dout rose 415, 240, 208 and 198 ns
+# after the tone at steps of 50, 20, 10 and 5 ps.
+proc cosim::held {header osdi bound pin offset code} {
+    variable answers
     variable count
+    variable settle
     variable listen
     variable period
-    set key [format "%.6g %d %.9g %s" $offset $code $amplitude $bench::tone_carrier]
-    if {[dict exists $trials $key]} {
-        return [dict get $trials $key]
+    variable clock_edge
+    variable bridge
+    variable target
+    set key [format "%.6g %d %s" $offset $code $bench::tone_carrier]
+    if {[dict exists $answers $key]} {
+        return [dict get $answers $key]
     }
 
+    # Edges of this run, and the search's edge at which en rises for the code
     incr count
-    set level [expr {$amplitude / $pin}]
-    set stop [expr {21e-9 + ($listen - 1) * $period - 4e-9}]
     set vdd [bench::header_vdd $header]
-    set deck [join [list "* model detect trial" $header [instance $code $offset] \
-        [bench::tone [list 0 0 20n 0 21n $level $stop $level]] [bench::options] \
-        ".control" "pre_osdi $osdi" \
-        "stop when v(cd) > [expr {0.75 * $vdd}]" \
-        "tran 50p $stop 0 50p" \
-        "meas tran cd_max max v(cd)" \
+    set rise 0.1e-6
+    set tone [expr {$rise + ($settle + 1) * $period}]
+    set sample [expr {$tone + ($listen - 1) * $period}]
+    set turn [expr {1 + ($settle + 1) + (31 - $code) * (2 * $settle + $listen + 5)}]
+    set shift [expr {$clock_edge + $turn * $period - $rise}]
+
+    # Pins driven as the bridges drive them, 1 ns ramps centred on the delay
+    set start [expr {$bridge - 0.5e-9}]
+    set enable "pwl(0 0 [expr {$rise + $start}] 0 [expr {$rise + $start + 1e-9}] {vdd})"
+    set gate "pwl(0 0 [expr {$tone + $start}] 0 [expr {$tone + $start + 1e-9}] 1)"
+    set deck [join [list "* model held-code trial, code $code" $header [instance $code $offset $enable] \
+        "venvelope envelope 0 [format %.9g [expr {$target / $pin}]]" \
+        "vtone tone 0 $gate" \
+        "bsource source 0 v = v(envelope)*v(tone)*sin(6.283185307*[bench::carrier]*(time+[format %.12g $shift]))" \
+        "rsource source rfin 500" \
+        "nbound tone carrier_bound" \
+        ".model carrier_bound step_bound fine=10p coarse=5n" \
+        [bench::options] \
+        ".control" "pre_osdi $osdi" "pre_osdi $bound" \
+        "tran 10p [expr {$sample + 1e-9}] 0 5n" \
+        "meas tran cd_sample find v(cd) at=$sample" \
         "echo \"trial_ok = 1\"" \
         ".endc" ".end"] \n]
-    set figures [bench::figures_of trial_$count $deck {cd_max trial_ok}]
-    set answer [expr {[dict get $figures cd_max] > $vdd / 2.0 ? 1 : 0}]
-    dict set trials $key $answer
+    set figures [bench::figures_of held_$count $deck {cd_sample trial_ok}]
+    set answer [expr {[dict get $figures cd_sample] > $vdd / 2.0 ? 1 : 0}]
+    dict set answers $key $answer
     return $answer
 }
 
-proc cosim::detects_code {header osdi pin offset amplitude code} {
-    return [detects $header $osdi $pin $offset $code $amplitude]
-}
-
-# Threshold of one code at the pin. The first trial falls on the target, so
-# the estimate lies on the same side of it as that trial. The end codes get
-# a wide bracket because a die out of range leaves them far from the target,
-# and one whose rest bias detects with no carrier is taken as 0 V, as the
-# model bench records it.
-proc cosim::threshold {header osdi pin offset code} {
-    variable target
-    set command [list cosim::detects $header $osdi $pin $offset $code]
-    if {$code == 0 || $code == 31} {
-        if {[{*}$command $target] && [{*}$command 0.5e-3]} {
-            return 0.0
-        }
-        set lo 0.001
-        set hi [expr {2 * $target - $lo}]
-        set steps 6
-    } else {
-        set lo [expr {$target - 0.002}]
-        set hi [expr {$target + 0.002}]
-        set steps 5
-    }
-    return [bucs::bisect $lo $hi $steps $command]
-}
-
-# Expected code and flag of a die from the model's thresholds around the
-# crossing of the target
-proc cosim::expect {header osdi pin offset} {
-    variable target
-    set miss [cosim::first_miss [list cosim::detects_code $header $osdi $pin $offset $target]]
-
-    # Bisect the codes on both sides of the crossing
-    set thresholds {}
-    foreach code [list [expr {$miss - 1}] $miss] {
-        if {$code >= 0 && $code <= 31} {
-            dict set thresholds $code [threshold $header $osdi $pin $offset $code]
+# Expected code and flag of a die from held-code runs at the codes around
+# the crossing, with the answers that decide it
+proc cosim::expect {header osdi bound pin offset} {
+    variable answers
+    set command [list cosim::held $header $osdi $bound $pin $offset]
+    cosim::first_miss $command
+    set held {}
+    dict for {key answer} $answers {
+        lassign $key key_offset code key_carrier
+        if {$key_offset == [format %.6g $offset] && $key_carrier eq $bench::tone_carrier} {
+            dict set held $code $answer
         }
     }
-    return [list $thresholds [cosim::expected $thresholds $target]]
+    return [list $held [cosim::expected $held]]
 }
 
 # Build the search with the bench's counts
@@ -176,6 +181,7 @@ proc cosim::compile {source dir} {
 
 # Run the search on the model with one offset and return its result
 proc cosim::search {header osdi bound vvp pin offset tag} {
+    variable clock_edge
     variable settle
     variable listen
     variable period
@@ -196,7 +202,7 @@ proc cosim::search {header osdi bound vvp pin offset tag} {
     set lines [list "* trim search co-simulation, $tag" $header "vmacro vdd 0 {vdd}"]
 
     lappend lines "* 10 MHz clock and a reset released between its edges"
-    lappend lines "vclock clock 0 pulse(0 {vdd} 50n 1n 1n 49n $period)"
+    lappend lines "vclock clock 0 pulse(0 {vdd} [expr {$clock_edge - 0.5e-9}] 1n 1n 49n $period)"
     lappend lines "vreset reset 0 pwl(0 0 120n 0 121n {vdd})"
 
     lappend lines "* search in Icarus between bridges"
@@ -269,10 +275,10 @@ bench::main {
         }
 
         # Take the expected result from the model's own thresholds
-        lassign [cosim::expect $header $osdi $pin $offset] thresholds expected
+        lassign [cosim::expect $header $osdi $bound $pin $offset] held expected
         set curve {}
-        dict for {code value} $thresholds {
-            lappend curve [format "%d:%.3f" $code [expr {$value * 1e3}]]
+        foreach code [lsort -integer [dict keys $held]] {
+            lappend curve "$code:[dict get $held $code]"
         }
 
         # Run the search and compare
@@ -282,10 +288,10 @@ bench::main {
         if {![dict get $result finished]} {
             incr unfinished
         }
-        puts [format "case $tag, offset %+.1f mV: expected code %d flag %d (mV at codes %s, margin %.3f mV),\
+        puts [format "case $tag, offset %+.1f mV: expected code %d flag %d (held-code answers %s),\
             got code %d flag %d, done %d at %.2f us, error %d" \
             [expr {$offset * 1e3}] [dict get $expected code] [dict get $expected flag] [join $curve {, }] \
-            [expr {[dict get $expected margin] * 1e3}] [dict get $result code] [dict get $result flag] \
+            [dict get $result code] [dict get $result flag] \
             [dict get $result finished] [expr {[dict get $result end_s] * 1e6}] $away]
         flush stdout
     }

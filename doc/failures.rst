@@ -371,3 +371,17 @@ Verilog-A model
   output check fails any run in which vvp reports that it could not open
   its input. The cosim bench then ran as before in a folder with capitals
   (``signoff sim signoff/bucs.toml cosim --out /tmp/CosimTest2/Run``).
+- **Co-simulation expectation read a marginal code late.** The 915 MHz
+  case of the trim search returned code 17 where the expectation said 16.
+  The expectation came from a bisected threshold of each code, found with
+  0.125 mV resolution in trials at a 50 ps step from rest, and the model's
+  threshold at code 16 lay 0.063 mV above 25 mV. The expected code now
+  comes from runs of the model with the code held, each started from
+  standby with the 25 mV tone as the search applies it: en rises at a
+  clock edge, the tone comes on after the settle count at the carrier
+  phase of the search's own turn for that code, and cd is read at the
+  clock edge whose sample the search decides on. These runs step at 10 ps
+  under the tone: the 915 MHz case's dout rose 415, 240, 208 and 198 ns
+  after the tone at steps of 50, 20, 10 and 5 ps, so the 50 ps step had
+  read code 16 as a miss. With held-code runs all seven cases return their
+  expected codes (``signoff sim signoff/bucs.toml cosim --corner tt``).

@@ -27,67 +27,55 @@ proc cosim::first_miss {command} {
     return $miss
 }
 
-# Code and flag that the search must report for a die, from the threshold at
-# the rfin pin of each code around the crossing (a dict of code and volts).
-# The search reports the first code going down from 31 whose threshold lies
-# below the target, plus one: the smallest code whose threshold exceeds the
-# target. A die with no such code, or with code 0 above the target, is out of
-# range. The margin is the distance from the target of the nearer of the two
-# thresholds that decide.
-proc cosim::expected {thresholds target} {
-    if {![string is double -strict $target] || $target <= 0} {
-        error "target is not a positive number: \"$target\""
+# Code and flag that the search must report for a die, from held-code runs
+# (a dict of code and answer, 1 where the run detected the reference tone).
+# The search scans down from 31 and reports the first code that detects,
+# plus one: the smallest code that misses. A die whose code 31 detects, or
+# whose code 0 misses, is out of range. A hit above a miss fails, since the
+# bisection that chose the codes assumes the answer falls with the code.
+proc cosim::expected {answers} {
+    if {[catch {dict size $answers} size] || $size == 0} {
+        error "no held-code answers: \"$answers\""
     }
-    if {[dict size $thresholds] == 0} {
-        error "no thresholds"
-    }
-    dict for {code value} $thresholds {
+    dict for {code answer} $answers {
         if {![string is integer -strict $code] || $code < 0 || $code > 31} {
             error "code is not from 0 to 31: \"$code\""
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-            error "threshold of code $code is not a number: \"$value\""
+        if {$answer ni {0 1}} {
+            error "answer at code $code is \"$answer\", expected 0 or 1"
         }
     }
 
-    # Check that the thresholds rise with the code
-    set codes [lsort -integer [dict keys $thresholds]]
-    set previous ""
-    foreach code $codes {
-        set value [dict get $thresholds $code]
-        if {$previous ne "" && $value <= [dict get $thresholds $previous]} {
-            error "threshold of code $code does not rise above that of code $previous"
+    # Find the lowest miss and the highest hit
+    set lowest_miss 32
+    set highest_hit -1
+    dict for {code answer} $answers {
+        if {$answer} {
+            set highest_hit [expr {max($highest_hit, $code)}]
+        } else {
+            set lowest_miss [expr {min($lowest_miss, $code)}]
         }
-        set previous $code
+    }
+    if {$highest_hit > $lowest_miss} {
+        error "code $highest_hit detects above a miss at code $lowest_miss"
     }
 
-    # Find the smallest code above the target
-    set result 32
-    foreach code $codes {
-        if {[dict get $thresholds $code] > $target} {
-            set result $code
-            break
-        }
+    # Out of range at either end
+    if {$highest_hit == 31} {
+        return [dict create code 31 flag 1]
+    }
+    if {$lowest_miss == 0} {
+        return [dict create code 0 flag 1]
     }
 
     # Both sides of the crossing must be known
-    if {$result == 32} {
-        if {![dict exists $thresholds 31]} {
-            error "no threshold above the target, and none at code 31"
-        }
-        set margin [expr {$target - [dict get $thresholds 31]}]
-        return [dict create code 31 flag 1 margin $margin]
+    if {$lowest_miss == 32} {
+        error "no code misses, and code 31 was not run"
     }
-    set above [expr {[dict get $thresholds $result] - $target}]
-    if {$result == 0} {
-        return [dict create code 0 flag 1 margin $above]
+    if {$highest_hit != $lowest_miss - 1} {
+        error "no answer at code [expr {$lowest_miss - 1}], below the lowest miss"
     }
-    set below [expr {$result - 1}]
-    if {![dict exists $thresholds $below]} {
-        error "no threshold at code $below, below the first code above the target"
-    }
-    set margin [expr {min($above, $target - [dict get $thresholds $below])}]
-    return [dict create code $result flag 0 margin $margin]
+    return [dict create code $lowest_miss flag 0]
 }
 
 # Result of a co-simulated search from the levels (0 to 1) of done,

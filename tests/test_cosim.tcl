@@ -17,25 +17,10 @@ proc Figures {name} {
     return [bucs::parse_figures $text]
 }
 
-# Thresholds of a die that rise 1.24 mV a code and 1.21 mV for each mV of
-# offset, 25.1 mV at code 16 with no offset
-proc Curve {offset codes} {
-    set thresholds {}
-    foreach code $codes {
-        dict set thresholds $code [expr {0.0251 + 1.24e-3 * ($code - 16) + 1.21 * $offset}]
-    }
-    return $thresholds
-}
-
 # Detector that answers 1 below a code and notes every code it was asked
 proc Below {limit code} {
     lappend ::asked $code
     return [expr {$code < $limit ? 1 : 0}]
-}
-
-proc Round {result} {
-    dict set result margin [format %.3e [dict get $result margin]]
-    return $result
 }
 
 # first_miss
@@ -65,62 +50,65 @@ test miss-1.5 {a detector answer other than 0 or 1 fails} -body {
 
 # expected
 
-test expected-1.1 {the smallest code above the target, not the code below it} -body {
-    Round [cosim::expected {21 0.02494 22 0.02619} 0.025]
-} -result {code 22 flag 0 margin 6.000e-05}
+# Held-code answers of a die that detects below a code, at the codes that
+# first_miss asks for
+proc Answers {limit} {
+    set ::asked {}
+    cosim::first_miss [list Below $limit]
+    set answers {}
+    foreach code $::asked {
+        dict set answers $code [Below $limit $code]
+    }
+    return $answers
+}
 
-test expected-1.2 {the same thresholds listed from the top give the same code} -body {
-    Round [cosim::expected {22 0.02619 21 0.02494} 0.025]
-} -result {code 22 flag 0 margin 6.000e-05}
+test expected-1.1 {the lowest miss, not the highest hit} -body {
+    cosim::expected {21 1 22 0}
+} -result {code 22 flag 0}
 
-test expected-1.3 {a threshold on the target does not exceed it} -body {
-    dict get [cosim::expected {20 0.0238 21 0.025 22 0.0262} 0.025] code
-} -result 22
+test expected-1.2 {the same answers listed from the top give the same code} -body {
+    cosim::expected {22 0 21 1}
+} -result {code 22 flag 0}
 
-test expected-1.4 {the crossing one code lower} -body {
-    dict get [cosim::expected {20 0.0238 21 0.02506 22 0.0262} 0.025] code
-} -result 21
+test expected-1.3 {the answers that first_miss asked for give its crossing} -body {
+    list [cosim::expected [Answers 17]] [cosim::expected [Answers 5]]
+} -result {{code 17 flag 0} {code 5 flag 0}}
 
-test expected-1.5 {a positive offset raises the thresholds and lowers the code} -body {
-    list [dict get [cosim::expected [Curve 0.005 {10 11 12 13}] 0.025] code] \
-        [dict get [cosim::expected [Curve -0.005 {20 21 22 23}] 0.025] code]
-} -result {12 21}
+test expected-1.4 {a hit above a miss fails} -body {
+    cosim::expected {21 0 22 1}
+} -returnCodes error -result {code 22 detects above a miss at code 21}
 
-test expected-1.6 {thresholds that fall with the code fail} -body {
-    cosim::expected {21 0.02619 22 0.02494} 0.025
-} -returnCodes error -result {threshold of code 22 does not rise above that of code 21}
+test expected-2.1 {code 31 detecting is out of range at the top} -body {
+    list [cosim::expected {31 1}] [cosim::expected [Answers 40]]
+} -result {{code 31 flag 1} {code 31 flag 1}}
 
-test expected-2.1 {code 31 below the target is out of range at the top} -body {
-    Round [cosim::expected {31 0.0194} 0.025]
-} -result {code 31 flag 1 margin 5.600e-03}
+test expected-2.2 {code 0 missing is out of range at the bottom} -body {
+    list [cosim::expected {0 0}] [cosim::expected [Answers 0]]
+} -result {{code 0 flag 1} {code 0 flag 1}}
 
-test expected-2.2 {code 0 above the target is out of range at the bottom} -body {
-    Round [cosim::expected {0 0.0351} 0.025]
-} -result {code 0 flag 1 margin 1.010e-02}
+test expected-2.3 {code 31 missing above a hit is the last code in range} -body {
+    cosim::expected {30 1 31 0}
+} -result {code 31 flag 0}
 
-test expected-2.3 {code 31 above the target is the last code in range} -body {
-    dict get [cosim::expected {30 0.0245 31 0.0257} 0.025] flag
-} -result 0
+test expected-3.1 {a miss without the code below it fails} -body {
+    cosim::expected {19 1 22 0 23 0}
+} -returnCodes error -result {no answer at code 21, below the lowest miss}
 
-test expected-3.1 {a crossing without the code below it fails} -body {
-    cosim::expected {22 0.02619 23 0.0274} 0.025
-} -returnCodes error -result {no threshold at code 21, below the first code above the target}
+test expected-3.2 {hits only, without code 31, fail} -body {
+    cosim::expected {29 1 30 1}
+} -returnCodes error -result {no code misses, and code 31 was not run}
 
-test expected-3.2 {thresholds all below the target without code 31 fail} -body {
-    cosim::expected {29 0.022 30 0.0235} 0.025
-} -returnCodes error -result {no threshold above the target, and none at code 31}
-
-test expected-3.3 {a garbled threshold fails} -body {
-    cosim::expected {21 0.02494 22 nan} 0.025
-} -returnCodes error -result {threshold of code 22 is not a number: "nan"}
+test expected-3.3 {a garbled answer fails} -body {
+    cosim::expected {21 1 22 maybe}
+} -returnCodes error -result {answer at code 22 is "maybe", expected 0 or 1}
 
 test expected-3.4 {a code outside the range fails} -body {
-    cosim::expected {32 0.03} 0.025
+    cosim::expected {32 0}
 } -returnCodes error -result {code is not from 0 to 31: "32"}
 
-test expected-3.5 {no thresholds fail} -body {
-    cosim::expected {} 0.025
-} -returnCodes error -result {no thresholds}
+test expected-3.5 {no answers fail} -body {
+    cosim::expected {}
+} -returnCodes error -result {no held-code answers: ""}
 
 # search_result
 
