@@ -382,6 +382,6 @@ Verilog-A model
   phase of the search's own turn for that code, and cd is read at the
   clock edge whose sample the search decides on. These runs step at 10 ps
   under the tone: the 915 MHz case's dout rose 415, 240, 208 and 198 ns
-  after the tone at steps of 50, 20, 10 and 5 ps, so the 50 ps step had
-  read code 16 as a miss. With held-code runs all seven cases return their
+  after the tone at steps of 50, 20, 10 and 5 ps, later at 50 ps than at
+  the finer steps. With held-code runs all seven cases return their
   expected codes (``signoff sim signoff/bucs.toml cosim --corner tt``).
