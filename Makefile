@@ -9,7 +9,7 @@ RECORDS := build/records$(BAND)
 # Longest first, so that a machine with few cores finishes soonest
 BENCHES := ook trim timing quiet settle ramp power standby loop
 
-.PHONY: all typical test unit signoff layout layout-png drift exit-tone near-threshold mismatch-slow model-records plots clean
+.PHONY: all typical test unit signoff layout layout-png drift exit-tone near-threshold early-stops mismatch-slow model-records plots clean
 
 all: typical
 
@@ -57,15 +57,19 @@ layout-png: layout
 # The check that CI runs
 test: unit signoff
 
+# Each step prints its wall time for the CPU record (scripts/cpu_record.tcl)
 unit:
-	tclsh tests/all.tcl
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+		echo "ci: step unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		$(SIGNOFF) run $$config || exit 1; \
+		echo "ci: step signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 # Trimmed threshold drift at the typical process with the code held (recorded, not gated)
@@ -83,6 +87,24 @@ NEAR_BOX_CORNERS ?= fs_typ_high_cold,ff_wcs_high_cold,ss_bcs_low_hot
 near-threshold: layout
 	$(SIGNOFF) sim signoff/bucs.toml near -D setting=$(SETTING) --corner tt,slow,fast --samples 0 --out $(RECORDS)/near
 	$(SIGNOFF) sim signoff/box/bucs_box.toml near -D setting=$(SETTING) --corner $(NEAR_BOX_CORNERS) --samples 0 --out $(RECORDS)/near_box
+
+# Early stops of the detect trials against full-length trials: the trim
+# bench at tt and slow in both bands, nominal die and two mismatch samples,
+# every trial run to its end (recorded in doc/early_stops.rst, not gated)
+EARLY_RUNS := 433_nominal 433_samples 915_nominal 915_samples
+early_config = $(if $(filter 915_%,$1),signoff/bucs915.toml,signoff/bucs.toml)
+early_samples = $(if $(filter %_nominal,$1),0,2)
+
+early-stops: layout
+	rm -rf build/early
+	@$(MAKE) --no-print-directory -j4 $(EARLY_RUNS:%=build/early/%/run.log)
+	tclsh scripts/early_record.tcl $(foreach run,$(EARLY_RUNS),$(run)=build/early/$(run)) > doc/early_stops.rst
+
+build/early/%/run.log:
+	@mkdir -p build/early
+	BUCS_TRIALS=full $(SIGNOFF) sim $(call early_config,$*) trim --corner tt,slow \
+		--samples $(call early_samples,$*) -j 1 --out build/early/$* > build/early/$*.log 2>&1
+	mv build/early/$*.log $@
 
 # Thirty mismatch samples of the trimmed threshold at the slow corner (recorded, not gated)
 mismatch-slow: layout

@@ -36,16 +36,27 @@ bench::main {
         set known {}
     }
 
-    # Bisect, and print the threshold with the ends of its final bracket
-    set search [bench::threshold_bracket $header $code [dict get $setup vl] corner $lo $hi $steps $known]
+    # Bisect, and print the threshold with the ends of its final bracket. A
+    # bracket moved wholly above the rows' 31 mV limit is not searched: the
+    # threshold prints as its middle, which fails the rows as any threshold
+    # in it would. The ceiling sits a part in 1e9 low, so that a bracket end
+    # that rounding puts a hair under 31 mV counts as at it.
+    set ceiling [expr {$bench::ceiling_mv * 1e-3 / $pin * (1 - 1e-9)}]
+    set search [bench::threshold_bracket $header $code [dict get $setup vl] corner $lo $hi $steps $known $ceiling]
     set thr_lo [expr {[dict get $search lo] * $pin * 1e3}]
     set thr_hi [expr {[dict get $search hi] * $pin * 1e3}]
-    if {$thr_hi - $thr_lo > 0.5 + 1e-9} {
-        error "final bracket $thr_lo to $thr_hi mV is wider than 0.5 mV"
+    if {[dict get $search above]} {
+        puts [format "bench: search stopped: not detected at %.3f mV, so the bracket %.3f to %.3f mV lies above the %g mV limit" \
+            $thr_lo $thr_lo $thr_hi $bench::ceiling_mv]
+        bench::figure thr_mv [expr {[dict get $search thr] * $pin * 1e3}]
+    } else {
+        if {$thr_hi - $thr_lo > 0.5 + 1e-9} {
+            error "final bracket $thr_lo to $thr_hi mV is wider than 0.5 mV"
+        }
+        bench::figure thr_mv [expr {[dict get $search thr] * $pin * 1e3}]
+        bench::figure thr_lo_mv $thr_lo
+        bench::figure thr_hi_mv $thr_hi
     }
-    bench::figure thr_mv [expr {[dict get $search thr] * $pin * 1e3}]
-    bench::figure thr_lo_mv $thr_lo
-    bench::figure thr_hi_mv $thr_hi
 
     # Check that this die returns to rest from the detected state
     bench::figure latched [bench::latches $header $code [dict get $setup vl] [dict get $setup vh] corner]

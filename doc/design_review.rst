@@ -693,3 +693,56 @@ action taken:
      - Row model_agreement of ``signoff/bucs915.toml`` met at the three
        corners (at most 2.34 mV, at slow).
 
+
+Review of the two-core CI and the single threshold
+--------------------------------------------------
+
+A reader who had no part in them read the specification, the locked limits,
+the plan, the design as it stood at fc40c7e and the next two changes (CI on
+two cores, one threshold in both bands), on paper. Findings PR6 to PR8
+concern the benches and CI and are covered below. PR9 to PR11 concern the
+detection chain that follows the ladder in both bands, which is not built
+yet; they stand in ``signoff/pending`` (plan_review_chain).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR6
+     - A search stopped early can print a passing figure: the worst_high
+       sample at ff, 1.32 V, -20 C ends on a bracket of 31.0 to 31.5 mV,
+       whose lower end meets the row's 31 mV.
+     - high
+     - The trim bench prints the middle of the last bracket as the
+       threshold. A search whose bracket has moved wholly above the rows'
+       31 mV stops there, prints that bracket's middle (33 mV for 31 to
+       35 mV) and says in its log that it stopped; it prints no bracket
+       ends then. A final bracket of 31.0 to 31.5 mV reads 31.25 mV.
+     - The trim bench on the fast corner at -20 C, sample 2 (row
+       worst_high, open at 31.25 mV in the CI run) and the 915 MHz slow
+       corner, whose dies stop above 31 mV; unit tests ceiling-1.x in
+       ``tests/test_measure.tcl`` and search-1.6 to 1.8 in
+       ``tests/test_trim.tcl``.
+   * - PR7
+     - A co-simulation expectation taken from the search's own transient
+       cannot catch a search held by hysteresis (DR4).
+     - medium
+     - Each case's expected code comes from runs of the model with the
+       code held, each started from standby with the 25 mV tone as the
+       search applies it (``benches/cosim.tcl``, ``cosim::held``).
+     - Row logic_cosim, every case (the seven cases return their expected
+       codes); unit tests expected-1.x to 3.x in ``tests/test_cosim.tcl``.
+   * - PR8
+     - The CPU bars do not fit two cores.
+     - high
+     - Trials stop as soon as their answer is plain, a search stops above
+       the 31 mV limit, the ramp starts nearer the thresholds and the quiet
+       bench steps by the truncation error (``doc/cpu.rst``). The early
+       stops are checked against full-length trials at tt and slow in both
+       bands (``make early-stops``, ``doc/early_stops.rst``).
+     - ``doc/cpu.rst`` (clean-clone runs on eight and on two cores).

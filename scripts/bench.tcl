@@ -272,6 +272,9 @@ namespace eval bench {
     variable mid_code 16
     variable target 0.025
     variable trial_us 1.2
+    # Upper limit of the rows on the trimmed threshold in both bands
+    # (thr_trimmed, worst_high and worst_low), in mV at the pin
+    variable ceiling_mv 31
 }
 
 # Return t(code) for codes 0..31, with vh, vl and vm of each, from operating points
@@ -312,31 +315,135 @@ proc bench::sweep_codes {header tag} {
 }
 
 # Return 1 when a steady tone of the given amplitude is detected (cd rises past
-# half the supply within the trial), from rest. A detected trial stops early.
-# So does one whose integrator still sits above 0.9 vdd after 0.5 us: x falls
-# towards its level under the tone with a time constant of at most the 0.3 us
-# release constant, so that level lies above 0.87 vdd, far above slicer D's
-# detect trip, and the BS-aid can't act before dout rises. The trial runs at
-# reltol 1e-3: the trim bench at tt gave the same code, threshold and
+# half the supply within the trial), from rest. A trial stops as soon as its
+# answer is plain (bench::early_answer gives the rules), and with
+# BUCS_TRIALS=full it runs its whole length and prints what the rules would
+# have answered beside the full-length answer, which it returns. The trial
+# runs at reltol 1e-3: the trim bench at tt gave the same code, threshold and
 # bracket as at 1e-4 in both band settings (doc/cpu.rst).
 proc bench::detects {header code vl amplitude tag} {
     variable trial_us
+    variable dout_late_us
+    variable quiet_check_us
+    variable still_check_us
+    variable idle_check_us
     set stop [expr {$trial_us * 1e-6}]
+    set late [expr {$dout_late_us * 1e-6}]
+    set check [expr {$quiet_check_us * 1e-6}]
+    set still [expr {$still_check_us * 1e-6}]
+    set idle [expr {$idle_check_us * 1e-6}]
     set vdd [header_vdd $header]
+    set full [full_trials]
+    if {$full} {
+        set control [list "set wr_singlescale" "set wr_vecnames" "tran 50p $stop 0 50p" \
+            "wrdata trial_$tag.txt v(xdut.xinteg.x) v(dout) v(cd)"]
+    } else {
+        set control [list \
+            "stop when v(cd) > [expr {0.75 * $vdd}]" \
+            "stop when v(dout) > [expr {0.75 * $vdd}] when v(late) < 0.5" \
+            "stop when v(idle) > 0.5 when v(xdut.xinteg.x) > [expr {0.98 * $vdd}]" \
+            "stop when v(check) > 0.5 when v(xdut.xinteg.x) > [expr {0.9 * $vdd}]" \
+            "stop when v(still) > 0.5 when v(xdut.xinteg.x) > [expr {0.65 * $vdd}] when v(dout) < [expr {0.01 * $vdd}]" \
+            "tran 50p $stop 0 50p"]
+    }
     set deck [join [list "* detect trial, $tag" $header [netlist] [macro $code high 0] \
         [tone [list 0 0 20n 0 40n $amplitude $stop $amplitude]] \
-        "vdecide decide 0 pwl(0 0 0.5u 0 0.51u 1)" \
+        "vlate late 0 pwl(0 0 [expr {$late - 5e-9}] 0 [expr {$late + 5e-9}] 1)" \
+        "vcheck check 0 pwl(0 0 [expr {$check - 5e-9}] 0 [expr {$check + 5e-9}] 1)" \
+        "vidle idle 0 pwl(0 0 [expr {$idle - 5e-9}] 0 [expr {$idle + 5e-9}] 1)" \
+        "vstill still 0 pwl(0 0 [expr {$still - 5e-9}] 0 [expr {$still + 5e-9}] 1)" \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
         [options 1e-3] \
-        ".control" \
-        "stop when v(cd) > [expr {0.75 * $vdd}]" \
-        "stop when v(decide) > 0.5 when v(xdut.xinteg.x) > [expr {0.9 * $vdd}]" \
-        "tran 50p $stop 0 50p" \
+        ".control" {*}$control \
         "meas tran cd_max max v(cd)" \
+        "meas tran dout_max max v(dout)" \
+        "let end_time = time\[length(time) - 1\]" \
+        "echo \"end_time = \$&end_time\"" \
         "echo \"trial_ok = 1\"" \
         ".endc" ".end"] \n]
-    set figures [figures_of trial_$tag $deck {cd_max trial_ok}]
-    return [expr {[dict get $figures cd_max] > $vdd / 2.0 ? 1 : 0}]
+    set figures [figures_of trial_$tag $deck {cd_max dout_max end_time trial_ok}]
+    if {!$full} {
+        return [stopped_answer $figures $vdd $late]
+    }
+    set waves [waves trial_$tag]
+    set answer [expr {[dict get $figures cd_max] > $vdd / 2.0 ? 1 : 0}]
+    lassign [early_answer [dict get $waves time] [dict get $waves v(xdut.xinteg.x)] \
+        [dict get $waves v(dout)] [dict get $waves v(cd)] $vdd $late $check $still $idle] early rule at
+    puts [format "trial_check: %s full %d early %d rule %s at %.4f us" $tag $answer $early $rule [expr {$at * 1e6}]]
+    return $answer
+}
+
+# Trials run their whole length when BUCS_TRIALS is full, and stop early
+# when it is unset or early
+proc bench::full_trials {} {
+    set mode [expr {[info exists ::env(BUCS_TRIALS)] ? $::env(BUCS_TRIALS) : "early"}]
+    switch -- $mode {
+        full {return 1}
+        early {return 0}
+        default {error "BUCS_TRIALS is \"$mode\", expected full or early"}
+    }
+}
+
+# Early stops of a detect trial
+namespace eval bench {
+    # dout latched high (x past slicer D) reads as detected when it happens
+    # before this time: cd then follows through the z filter, whose lag was
+    # 0.13 us at tt, well within the 0.4 us left of the trial
+    variable dout_late_us 0.8
+    # x still above 0.9 vdd at this time reads as not detected: x falls
+    # towards its level under the tone with a time constant of at most the
+    # 0.3 us release constant, so that level lies above 0.87 vdd, far above
+    # slicer D's detect trip, and the BS-aid can't act before dout rises
+    variable quiet_check_us 0.505
+    # x still above 0.98 vdd at this time reads as not detected, by the same
+    # bound one time constant in: its level under the tone then lies above
+    # 0.968 vdd
+    variable idle_check_us 0.3
+    # x still above 0.65 vdd with dout below 0.01 vdd at this time reads as
+    # not detected: in the full-length trials at tt and slow the misses that
+    # came nearest (dout at mid-rail by the end) had x at 0.54 to 0.63 vdd
+    # or dout at 0.02 vdd and more here, and every hit had dout high
+    variable still_check_us 0.7
+}
+
+# Answer of a trial that ran with the early stops: cd past half the supply,
+# or dout past three quarters of it in a run that ended before the late time
+proc bench::stopped_answer {figures vdd late} {
+    foreach name {cd_max dout_max end_time} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "trial has no number $name"
+        }
+    }
+    if {[dict get $figures cd_max] > $vdd / 2.0} {
+        return 1
+    }
+    if {[dict get $figures dout_max] > 0.75 * $vdd && [dict get $figures end_time] < $late} {
+        return 1
+    }
+    return 0
+}
+
+# Answer, rule and time of the first early stop that a whole trial's
+# waveforms meet, as the trial's stop conditions test them at each time
+# point: cd above 0.75 vdd (1, rule cd), dout above 0.75 vdd before the late
+# time (1, rule dout), x above 0.9 vdd at or after the check time (0, rule
+# quiet), x above 0.98 vdd at or after the idle time (0, rule idle), x above
+# 0.65 vdd with dout below 0.01 vdd at or after the still time (0, rule
+# still). With none met, the answer is cd's maximum against
+# half the supply at the end (rule end).
+proc bench::early_answer {times x dout cd vdd late check still idle} {
+    bucs::CheckWave $times $x
+    bucs::CheckWave $times $dout
+    bucs::CheckWave $times $cd
+    foreach time $times xv $x dv $dout cv $cd {
+        if {$cv > 0.75 * $vdd} {return [list 1 cd $time]}
+        if {$dv > 0.75 * $vdd && $time < $late} {return [list 1 dout $time]}
+        if {$time >= $idle && $xv > 0.98 * $vdd} {return [list 0 idle $time]}
+        if {$time >= $check && $xv > 0.9 * $vdd} {return [list 0 quiet $time]}
+        if {$time >= $still && $xv > 0.65 * $vdd && $dv < 0.01 * $vdd} {return [list 0 still $time]}
+    }
+    set answer [expr {[tcl::mathfunc::max {*}$cd] > $vdd / 2.0 ? 1 : 0}]
+    return [list $answer end [lindex $times end]]
 }
 
 # Small-signal ratios at rest from a tone well below threshold
@@ -449,11 +556,13 @@ namespace eval bench {
 }
 
 # Key of a trim: the trim header and the cells without their comment lines
-# (the cells' first line names the bench), with the text of every file that
-# the header includes, the circuit files and the bench scripts
+# (the cells' first line names the bench), the trials' mode, with the text of
+# every file that the header includes, the circuit files and the bench
+# scripts
 proc bench::trim_key {header} {
     variable root
     set text [uncommented "$header\n[Slurp [env NETLIST]]"]
+    append text "\nfull trials [full_trials]"
     set files [includes $header]
     lappend files {*}[lsort [glob -directory [file join $root ip] *.spice]]
     lappend files {*}[lsort [glob -directory [file join $root scripts] *.tcl]]
@@ -629,18 +738,28 @@ proc bench::corner_setup {trim tag} {
 # Threshold with its final bracket
 
 # Bisect as bucs::bisect does, answering the amplitudes in known from memory,
-# and return the threshold with the ends of the final bracket and every answer
-proc bench::bracket_search {lo hi steps known command} {
+# and return the threshold with the ends of the final bracket, every answer
+# and above 0. With a ceiling, a search that moved its bracket wholly above
+# it stops there and returns that bracket's middle as the threshold, with
+# its ends and above 1.
+proc bench::bracket_search {lo hi steps known command {ceiling ""}} {
     variable answers [dict create]
     dict for {amplitude answer} $known {
         dict set answers [format %.12g $amplitude] $answer
     }
-    set found [bucs::bisect $lo $hi $steps [list ::bench::Remembered $command]]
+    if {[catch {bucs::bisect $lo $hi $steps [list ::bench::Remembered $command] 2 $ceiling} found options]} {
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] ne {BUCS ABOVE}} {
+            return -options $options $found
+        }
+        lassign [lrange $code 2 3] low high
+        return [dict create thr [expr {0.5 * ($low + $high)}] lo $low hi $high answers $answers above 1]
+    }
     lassign [final_bracket $answers] low high
     if {!($low < $found && $found < $high)} {
         error "threshold $found lies outside its final bracket \[$low, $high\]"
     }
-    return [dict create thr $found lo $low hi $high answers $answers]
+    return [dict create thr $found lo $low hi $high answers $answers above 0]
 }
 
 proc bench::Remembered {command amplitude} {
@@ -683,8 +802,8 @@ proc bench::final_bracket {answers} {
 
 # Bisect the detect threshold of one code under one header, as
 # bench::threshold does, with known answers reused and the bracket returned
-proc bench::threshold_bracket {header code vl tag lo hi steps {known {}}} {
+proc bench::threshold_bracket {header code vl tag lo hi steps {known {}} {ceiling ""}} {
     variable trials 0
     set command [list ::bench::trial_at $header $code $vl $tag]
-    return [bracket_search $lo $hi $steps $known $command]
+    return [bracket_search $lo $hi $steps $known $command $ceiling]
 }

@@ -1,5 +1,5 @@
 # CPU record of a sign-off run
-# Usage: tclsh scripts/cpu_record.tcl "build/signoff/bucs ..." WALL_MINUTES ?NOTE? > doc/cpu.rst
+# Usage: tclsh scripts/cpu_record.tcl "build/signoff/bucs ..." WALL_MINUTES ?NOTE? ?CI_LOG? > doc/cpu.rst
 lappend auto_path [file dirname [info script]]
 package require bucs::measure
 
@@ -41,7 +41,44 @@ proc cpu::collect {runs} {
     return $table
 }
 
-proc cpu::print {table wall note} {
+# Wall times of the steps that are not simulations, from a CI log: each
+# "ci: step NAME took N s" line that .ci/run and the Makefile print, and the
+# seconds of each check that signoff prints for a configuration (after the
+# Makefile's "== signoff run CONFIG" line), such as drc, lvs and extraction.
+# Returns a list of step and seconds pairs in the log's order. A log with no
+# step line fails, and so does a step line that does not parse.
+proc cpu::steps {path} {
+    if {![file isfile $path]} {
+        error "no CI log $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set steps {}
+    set config ""
+    foreach line [split $text \n] {
+        if {[regexp {^== signoff run signoff/(\S+)\.toml$} $line -> name]} {
+            set config $name
+            continue
+        }
+        if {[string match "ci: step *" $line]} {
+            if {![regexp {^ci: step (.+) took (\d+) s$} $line -> name seconds]} {
+                error "unreadable step line: \"$line\""
+            }
+            lappend steps $name $seconds
+            continue
+        }
+        if {$config ne "" && [regexp {^(?:PASS|FAIL|OPEN)\s+(\S+)\s.*, (\d+) s$} $line -> check seconds]} {
+            lappend steps "$config check $check" $seconds
+        }
+    }
+    if {![llength $steps]} {
+        error "no step times in $path"
+    }
+    return $steps
+}
+
+proc cpu::print {table wall note {steps {}}} {
     puts "CPU record"
     puts "=========="
     puts ""
@@ -78,19 +115,40 @@ proc cpu::print {table wall note} {
     puts "     -"
     puts "     - [format %.1f [expr {$sum / 60.0}]]"
     puts ""
-    puts "The runs of every configuration together may take 180 core-minutes, and"
-    puts "no run more than 20 minutes, so that CI fits a machine of two cores."
+    puts "The runs of every configuration together may take 120 core-minutes, and"
+    puts "no run more than 10 minutes, so that CI fits a machine of two cores."
+    if {[llength $steps]} {
+        puts ""
+        puts "Wall time of the steps of the same CI run that are not simulations, and"
+        puts "of each configuration's checks as signoff prints them (the spec check"
+        puts "holds the simulations above, run on every core):"
+        puts ""
+        puts ".. list-table::"
+        puts "   :header-rows: 1"
+        puts ""
+        puts "   * - Step"
+        puts "     - Wall time (s)"
+        foreach {name seconds} $steps {
+            puts "   * - $name"
+            puts "     - $seconds"
+        }
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv run wall note
+    lassign $argv run wall note log
     if {$run eq "" || $wall eq ""} {
-        puts stderr "usage: tclsh scripts/cpu_record.tcl \"RUN_FOLDER ...\" WALL_MINUTES ?NOTE?"
+        puts stderr "usage: tclsh scripts/cpu_record.tcl \"RUN_FOLDER ...\" WALL_MINUTES ?NOTE? ?CI_LOG?"
         exit 2
     }
     if {[catch {cpu::collect $run} table]} {
         puts stderr "cpu: $table"
         exit 1
     }
-    cpu::print $table $wall $note
+    set steps {}
+    if {$log ne "" && [catch {cpu::steps $log} steps]} {
+        puts stderr "cpu: $steps"
+        exit 1
+    }
+    cpu::print $table $wall $note $steps
 }

@@ -322,8 +322,14 @@ proc bucs::bit_errors {got expected} {
 # Bisect the threshold of a detector that answers 1 at and above it. An end
 # of the bracket is tried only when every trial fell on its side, and when it
 # fails too, the bracket moves by its own width that way, at most moves times.
-# Each amplitude is tried once.
-proc bucs::bisect {lo hi steps command {moves 2}} {
+# Each amplitude is tried once. With a ceiling, a bracket moved up to lie
+# wholly at or above it is not searched: the search fails with the error
+# code {BUCS ABOVE lo hi}, since any threshold it could find lies above the
+# ceiling.
+proc bucs::bisect {lo hi steps command {moves 2} {ceiling ""}} {
+    if {$ceiling ne "" && ![string is double -strict $ceiling]} {
+        error "ceiling is not a number: \"$ceiling\""
+    }
     if {![string is integer -strict $steps] || $steps < 1} {
         error "steps must be a whole number of at least 1, got \"$steps\""
     }
@@ -370,6 +376,10 @@ proc bucs::bisect {lo hi steps command {moves 2}} {
             }
             set lo $hi
             set hi [expr {$hi + $width}]
+            if {$ceiling ne "" && $lo >= $ceiling} {
+                return -code error -errorcode [list BUCS ABOVE $lo $hi] \
+                    [format "not detected at %.6g, at or above the ceiling %.6g" $lo $ceiling]
+            }
         }
     }
     error "no threshold within $moves moves of the bracket, last \[$lo, $hi\]"

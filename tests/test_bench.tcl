@@ -259,4 +259,124 @@ test main-1.2 {a bench that fails still prints its time, and exits non-zero} -bo
     MainRun {error "no crossing"}
 } -result {1 1}
 
+# Early stops of a detect trial
+
+# Waveforms of a trial on a 50 ns grid to 1.2 us: x falls from 1.2 V at a
+# slope, dout rises at t_dout and cd at t_cd (times in us, "" for never)
+proc TrialWaves {slope t_dout t_cd} {
+    set times {}
+    set x {}
+    set dout {}
+    set cd {}
+    for {set i 0} {$i <= 24} {incr i} {
+        set t [expr {$i * 0.05}]
+        lappend times [expr {$t * 1e-6}]
+        lappend x [expr {max(0.0, 1.2 - $slope * $t)}]
+        lappend dout [expr {$t_dout ne "" && $t >= $t_dout ? 1.2 : 0.0}]
+        lappend cd [expr {$t_cd ne "" && $t >= $t_cd ? 1.2 : 0.0}]
+    }
+    return [list $times $x $dout $cd]
+}
+
+proc Early {slope t_dout t_cd} {
+    lassign [TrialWaves $slope $t_dout $t_cd] times x dout cd
+    lassign [bench::early_answer $times $x $dout $cd 1.2 0.8e-6 0.505e-6 0.7e-6 0.3e-6] answer rule at
+    return [list $answer $rule [format %.2f [expr {$at * 1e6}]]]
+}
+
+test early-1.1 {cd rising stops a trial as detected} -body {
+    Early 2.0 0.3 0.45
+} -result {1 dout 0.30}
+
+test early-1.2 {dout rising after the late time waits for cd} -body {
+    Early 0.6 0.85 1.0
+} -result {1 cd 1.00}
+
+test early-1.3 {dout rising late with no cd by the end is a miss} -body {
+    Early 0.6 0.85 ""
+} -result {0 end 1.20}
+
+test early-1.4 {x above 0.9 vdd at the check time is a miss} -body {
+    Early 0.2 "" ""
+} -result {0 quiet 0.55}
+
+test early-1.8 {x above 0.98 vdd at the idle time is a miss} -body {
+    Early 0.05 "" ""
+} -result {0 idle 0.30}
+
+test early-1.5 {x below 0.9 vdd at the check time and above 0.65 vdd with dout low later is still} -body {
+    Early 0.4 "" ""
+} -result {0 still 0.70}
+
+test early-1.7 {x below 0.65 vdd at the still time runs to the end} -body {
+    Early 0.7 "" ""
+} -result {0 end 1.20}
+
+test early-1.6 {cd before dout, as in a run with the edges swapped, reads cd} -body {
+    Early 2.0 0.5 0.4
+} -result {1 cd 0.40}
+
+test early-2.1 {waveforms of unequal length fail} -body {
+    lassign [TrialWaves 1.0 "" ""] times x dout cd
+    bench::early_answer $times [lrange $x 1 end] $dout $cd 1.2 0.8e-6 0.505e-6 0.7e-6 0.3e-6
+} -returnCodes error -match glob -result {times and values differ in length*}
+
+test early-2.2 {a garbled value fails} -body {
+    lassign [TrialWaves 1.0 "" ""] times x dout cd
+    bench::early_answer $times $x [lreplace $dout 3 3 nan?] $cd 1.2 0.8e-6 0.505e-6 0.7e-6 0.3e-6
+} -returnCodes error -match glob -result {*}
+
+test stopped-1.1 {cd past half the supply is detected} -body {
+    bench::stopped_answer {cd_max 0.9 dout_max 1.2 end_time 0.5e-6} 1.2 0.8e-6
+} -result 1
+
+test stopped-1.2 {dout high in a run that stopped before the late time is detected} -body {
+    bench::stopped_answer {cd_max 0.0 dout_max 0.95 end_time 0.4e-6} 1.2 0.8e-6
+} -result 1
+
+test stopped-1.3 {dout high in a run that went past the late time, without cd, is a miss} -body {
+    bench::stopped_answer {cd_max 0.5 dout_max 1.2 end_time 1.2e-6} 1.2 0.8e-6
+} -result 0
+
+test stopped-1.4 {dout below three quarters of the supply is a miss} -body {
+    bench::stopped_answer {cd_max 0.0 dout_max 0.85 end_time 0.4e-6} 1.2 0.8e-6
+} -result 0
+
+test stopped-2.1 {a missing figure fails} -body {
+    bench::stopped_answer {cd_max 0.0 end_time 0.4e-6} 1.2 0.8e-6
+} -returnCodes error -result {trial has no number dout_max}
+
+test stopped-2.2 {a garbled figure fails} -body {
+    bench::stopped_answer {cd_max 0.0 dout_max x end_time 0.4e-6} 1.2 0.8e-6
+} -returnCodes error -result {trial has no number dout_max}
+
+test trials-1.1 {the trials' mode is early unless set} -setup {
+    set saved [array get ::env BUCS_TRIALS]
+    unset -nocomplain ::env(BUCS_TRIALS)
+} -body {
+    bench::full_trials
+} -cleanup {
+    array set ::env $saved
+} -result 0
+
+test trials-1.2 {full runs trials to their end} -setup {
+    set saved [array get ::env BUCS_TRIALS]
+    set ::env(BUCS_TRIALS) full
+} -body {
+    bench::full_trials
+} -cleanup {
+    unset ::env(BUCS_TRIALS)
+    array set ::env $saved
+} -result 1
+
+test trials-1.3 {any other mode fails} -setup {
+    set saved [array get ::env BUCS_TRIALS]
+    set ::env(BUCS_TRIALS) fulll
+} -body {
+    bench::full_trials
+} -cleanup {
+    unset ::env(BUCS_TRIALS)
+    array set ::env $saved
+} -returnCodes error -result {BUCS_TRIALS is "fulll", expected full or early}
+
 cleanupTests

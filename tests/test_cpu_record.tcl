@@ -62,4 +62,49 @@ test collect-2.2 {a folder without logs fails} -body {
     cpu::collect [file join $work empty]
 } -returnCodes error -match glob -result {no command or post logs under *empty}
 
+# steps
+
+proc CiLog {name text} {
+    set path [file join $::work $name]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+test steps-1.1 {step lines and each configuration's check times, in order} -body {
+    cpu::steps [CiLog ci.log [join {
+        "ci: installing packages"
+        "ci: step packages took 41 s"
+        "ci: step unit tests took 95 s"
+        "== signoff run signoff/bucs_core.toml"
+        "PASS  drc          12 of 12 items passed, 30 s"
+        "PASS  lvs          1 of 1 items passed, 7 s"
+        "N/A   goals        no \[\[goal\]\] has a bound"
+        "ci: step signoff run signoff/bucs_core.toml took 190 s"
+    } \n]]
+} -result {packages 41 {unit tests} 95 {bucs_core check drc} 30 {bucs_core check lvs} 7 {signoff run signoff/bucs_core.toml} 190}
+
+test steps-1.2 {check lines before any configuration are not counted} -body {
+    cpu::steps [CiLog ci2.log "PASS  drc  1 of 1 items passed, 3 s\nci: step layout took 8 s\n"]
+} -result {layout 8}
+
+test steps-2.1 {a garbled step line fails} -body {
+    cpu::steps [CiLog ci3.log "ci: step unit tests took a while\n"]
+} -returnCodes error -result {unreadable step line: "ci: step unit tests took a while"}
+
+test steps-2.2 {a log with no step fails} -body {
+    cpu::steps [CiLog ci4.log "ci: installing packages\n"]
+} -returnCodes error -match glob -result {no step times in *}
+
+test steps-2.3 {a missing log fails} -body {
+    cpu::steps [file join $work nolog.log]
+} -returnCodes error -match glob -result {no CI log *}
+
+test print-1.2 {the record lists the steps} -body {
+    set log [CiLog ci5.log "ci: step packages took 41 s\n"]
+    set text [exec [info nameofexecutable] [file join $here .. scripts cpu_record.tcl] $run 52 "" $log]
+    regexp {packages\n     - 41} $text
+} -result 1
+
 cleanupTests

@@ -334,6 +334,27 @@ test bisect-2.5 {detector answer other than 0 or 1 fails} -body {
     bucs::bisect 0 0.1 8 {apply {amplitude {return yes}}}
 } -returnCodes error -result {detector returned "yes" at 0.05, expected 0 or 1}
 
+test ceiling-1.1 {a bracket moved wholly above the ceiling stops the search} -body {
+    set ::detectorCalls {}
+    set stopped [catch {bucs::bisect 0.022 0.034 3 {FakeDetector 0.080} 2 0.046} stopMessage stopOptions]
+    list $stopped [lrange [dict get $stopOptions -errorcode] 0 1] \
+        [lmap value [lrange [dict get $stopOptions -errorcode] 2 3] {format %.3f $value}] \
+        [llength $::detectorCalls] $stopMessage
+} -result {1 {BUCS ABOVE} {0.046 0.058} 8 {not detected at 0.046, at or above the ceiling 0.046}}
+
+test ceiling-1.2 {a threshold just above the ceiling inside a bracket that starts below it is found} -body {
+    set found [bucs::bisect 0.022 0.034 3 {FakeDetector 0.0405} 2 0.040]
+    format %.4f $found
+} -result 0.0408
+
+test ceiling-1.3 {a threshold found before any move ignores the ceiling} -body {
+    format %.5f [bucs::bisect 0.022 0.034 3 {FakeDetector 0.0273} 2 0.023]
+} -result 0.02725
+
+test ceiling-2.1 {a garbled ceiling fails} -body {
+    bucs::bisect 0.022 0.034 3 {FakeDetector 0.0273} 2 high
+} -returnCodes error -result {ceiling is not a number: "high"}
+
 # walk_code
 
 proc FakeCode {answer code} {

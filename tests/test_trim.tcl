@@ -108,6 +108,22 @@ test search-1.5 {four halvings of 23 to 31 end 0.5 wide} -body {
     list [dict get $result thr] [dict get $result lo] [dict get $result hi]
 } -match micro -result {29.25 29.0 29.5}
 
+test search-1.6 {a bracket moved wholly above the ceiling reads its middle and is marked} -setup {
+    set ::asked 0
+} -body {
+    set result [bench::bracket_search 23.0 27.0 3 {} {Detector 40.0} 31.0]
+    list [dict get $result thr] [dict get $result lo] [dict get $result hi] [dict get $result above] $::asked
+} -match micro -result {33.0 31.0 35.0 1 8}
+
+test search-1.7 {a threshold just above the ceiling in a bracket that starts below it is bisected} -body {
+    set result [bench::bracket_search 26.0 30.0 3 {} {Detector 31.1} 31.0]
+    list [dict get $result thr] [dict get $result lo] [dict get $result hi] [dict get $result above]
+} -match micro -result {31.25 31.0 31.5 0}
+
+test search-1.8 {a search below the ceiling is not marked} -body {
+    dict get [bench::bracket_search 25.0 27.0 2 {} {Detector 25.9} 31.0] above
+} -result 0
+
 test search-2.1 {a known answer that contradicts the trials fails} -body {
     bench::bracket_search 25.0 27.0 2 {26.5 0} {Detector 25.9}
 } -returnCodes error -result {detected at 26 but not at 26.5 above it}
