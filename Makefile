@@ -100,9 +100,11 @@ early-stops: layout
 	@$(MAKE) --no-print-directory -j4 $(EARLY_RUNS:%=build/early/%/run.log)
 	tclsh scripts/early_record.tcl $(foreach run,$(EARLY_RUNS),$(run)=build/early/$(run)) > doc/early_stops.rst
 
+# signoff sim exits non-zero when a row misses, as the 915 MHz slow corner
+# does, so the record itself checks that every run finished its search
 build/early/%/run.log:
 	@mkdir -p build/early
-	BUCS_TRIALS=full $(SIGNOFF) sim $(call early_config,$*) trim --corner tt,slow \
+	-BUCS_TRIALS=full $(SIGNOFF) sim $(call early_config,$*) trim --corner tt,slow \
 		--samples $(call early_samples,$*) -j 1 --out build/early/$* > build/early/$*.log 2>&1
 	mv build/early/$*.log $@
 

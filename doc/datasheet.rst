@@ -89,7 +89,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the signoff run of commit 51eea36 on a clean
+The figures below come from the signoff run of commit 01c02e2 on a clean
 clone (``.ci/run`` with an empty HOME, which runs ``signoff run`` on
 ``signoff/bucs.toml``, ``signoff/bucs915.toml`` and
 ``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
@@ -105,7 +105,7 @@ circuit from its SPICE subcircuits, and *model* is the Verilog-A model.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 From ``signoff/bucs.toml``, which ends SIGNOFF OPEN: every row is met but
-worst_high and logic_cosim, which stand in ``signoff/pending``.
+worst_high, which stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ worst_high and logic_cosim, which stand in ``signoff/pending``.
      - extracted
    * - Threshold sigma before trim, mid code, 20 samples (mV)
      - at most 6
-     - 4.13
+     - 4.16
      - 
      - 
      - extracted
@@ -203,7 +203,7 @@ worst_high and logic_cosim, which stand in ``signoff/pending``.
      - logic (Icarus)
    * - Trim search around the model, codes away from the expected
      - 0
-     - 1 (open)
+     - 0
      - 
      - 
      - logic and model
@@ -231,9 +231,8 @@ no die latched. The band pin's devices changed every sample's mismatch
 draws, which is why these samples differ from those of earlier runs; the
 nominal die at 1.32 V and -20 C reads 29.25 mV as before the pin
 (``doc/attempts/worst_point_mismatch.rst``). The trim search around the
-model returned the expected code in its six 433.92 MHz cases and one code
-high in its 915 MHz case, whose expectation lies 0.063 mV from the next
-code (listed miss). The logic rows are corner-free: the flow script times
+model returned the expected code in all seven cases, six at 433.92 MHz and
+one with the 915 MHz setting's parameters and tone. The logic rows are corner-free: the flow script times
 the routed search at the kit's slow and fast Liberty corners with a 5%
 derate and reports the worse one. The stretch row for standby power at the
 fast corner gates nothing.
@@ -266,7 +265,7 @@ setting=signoff/band915.spice``, schematic).
    * - Detect threshold after trim, 5 mismatch samples each (mV)
      - 20 to 31
      - 25.01 to 25.83
-     - 33.25 (sample 2, latched); no threshold up to 35 mV in the other 4 (open)
+     - 33 in every sample: not detected at 31 mV, search stopped (open)
      - 24.25 to 26.25
      - extracted
    * - Data output toggles in 5 us of a 12.5 mV carrier
@@ -314,7 +313,7 @@ setting=signoff/band915.spice``, schematic).
    * - Trimmed dies latched with no carrier, 5 samples
      - 0
      - 0
-     - 1 of the 1 die measured (open)
+     - 5 (open)
      - 0
      - extracted
    * - Data output toggles in 5 us of 12.5 mV, 1 us after a 40 mV burst
@@ -344,10 +343,10 @@ is that of the 433.92 MHz setting.
 code span, one box point 0.25 mV above the box's bar, the worst_high sample
 at 31.25 mV and the thr_trimmed sample whose bracket ends at 31.0 mV, the
 own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs,
-1.32 V, -20 C, the 915 MHz case of the co-simulated search, the slow corner
+1.32 V, -20 C, the slow corner
 of the 915 MHz band, the 915 MHz setting's own records, the pin ratio's
-step, and the CPU time of the three configurations (282.2 core-minutes
-against 180, ``doc/cpu.rst``).
+step, and the CPU time of the three configurations (230.8 core-minutes
+against 120 in the eight-core CI run, ``doc/cpu.rst``).
 
 Operating range
 ---------------
@@ -427,8 +426,9 @@ and ``listen`` so that the window is at least 1 us long.
 Around the model (``cosim`` bench of the same signoff run, settle 60 and
 listen 6 cycles, model at its default parameters, which the model bench
 extracted at tt), the search returned codes 23 and 6 for dies whose main
-amplifier trips 5 mV low and 5 mV high, each the code expected from the
-model's own thresholds. Dies 20 and 30 mV low already detect at code 31,
+amplifier trips 5 mV low and 5 mV high, each the code expected from runs
+of the model with the code held, each started from standby with the 25 mV
+tone as the search applies it. Dies 20 and 30 mV low already detect at code 31,
 and dies 11 and 25 mV high do not detect at code 0, and all four raised
 ``out_of_range``.
 

@@ -9,7 +9,8 @@ namespace eval early {}
 # Read the trial_check lines of every command log under a run folder, as a
 # dict from each run's point (its folder under the bench, tt_sample_1 say)
 # to a list of dicts {tag full early rule at_us}. A line that starts as one
-# but does not parse fails, and so does a folder with no trials.
+# but does not parse fails, and so do a log without the trim bench's
+# threshold (a run that did not finish) and a folder with no trials.
 proc early::collect {folder} {
     set logs [lsort -dictionary [glob -nocomplain [file join $folder spec * * command.log]]]
     if {![llength $logs]} {
@@ -21,6 +22,9 @@ proc early::collect {folder} {
         set file [open $log]
         set text [read $file]
         close $file
+        if {![regexp -line {^thr_mv = } $text]} {
+            error "no threshold in $log: the trim bench did not finish"
+        }
         foreach line [split $text \n] {
             if {![string match "trial_check:*" $line]} {continue}
             if {![regexp {^trial_check: (\S+) full ([01]) early ([01]) rule (cd|dout|idle|quiet|still|end) at ([0-9.]+) us$} \

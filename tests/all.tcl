@@ -46,15 +46,17 @@ if {[lindex $argv 0] eq "--child"} {
         puts [list $::marker $total $passed $skipped $failed $::knownMisses]
     }
 
-    set status 0
+    # Test bodies run at the global level, so the child's own status lives in
+    # a namespace where no test sets it
+    namespace eval ::bucsRunner {variable status 0}
     if {[catch {uplevel #0 [list source -encoding utf-8 $file]} message]} {
         puts "error loading [file tail $file]: $message"
-        set status 2
+        set ::bucsRunner::status 2
     }
     if {!$reported} {
         tcltest::cleanupTests
     }
-    exit $status
+    exit $::bucsRunner::status
 }
 
 # Run each test file

@@ -22,6 +22,10 @@ test collect-2.2 {a folder whose logs hold no trials fails} -body {
     early::collect [file join $runs none]
 } -returnCodes error -match glob -result {no trial_check lines under *}
 
+test collect-2.4 {a run that stopped before its threshold fails} -body {
+    early::collect [file join $runs unfinished]
+} -returnCodes error -match glob -result {no threshold in *: the trim bench did not finish}
+
 test collect-2.3 {a folder with no logs fails} -body {
     early::collect [file join $runs missing]
 } -returnCodes error -match glob -result {no command logs under *}

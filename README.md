@@ -62,7 +62,7 @@ curves.
 
 ## Results
 
-The figures below come from the signoff run of commit 51eea36 on a clean
+The figures below come from the signoff run of commit 01c02e2 on a clean
 clone (`.ci/run` with an empty HOME; the reports land in
 `build/signoff/NAME/report.json`). `signoff/bucs.toml` (433.92 MHz, band
 low) and `signoff/bucs915.toml` (915 MHz, band high) read SIGNOFF OPEN,
@@ -82,7 +82,7 @@ schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
 | thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.38 to 27.61 | 28.75 to 29.75 | 26.25 to 30.75 |
-| thr_sigma, 20 samples (mV) | at most 6 | 4.13 | | |
+| thr_sigma, 20 samples (mV) | at most 6 | 4.16 | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
 | detect (us) | at most 1 | 0.157 | 0.202 | 0.135 |
 | release (us) | at most 5 | 0.471 | 0.630 | 0.384 |
@@ -95,7 +95,7 @@ schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
 | model_agreement (mV), model against the extracted core | at most 3 | 2.34 | 0.94 | 2.34 |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | |
-| logic_cosim (codes away from the expected) | 0 | 1 (open: the 915 MHz case) | | |
+| logic_cosim (codes away from the expected) | 0 | 0 | | |
 | flow_setup, flow_hold (ns), flow_violations | at least 0, at least 0, 0 | 9.717, 0.097, 0 | | |
 | worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 27.25 to 31.25 (open: one sample at 31.25), none latched |
 | worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 22.25 to 24.25, none latched |
@@ -106,7 +106,7 @@ the untrimmed spread are the 433.92 MHz configuration's):
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| thr_trimmed, 5 samples each (mV) | 20 to 31 | 25.01 to 25.83 | 33.25 latched in one sample, no threshold up to 35 in four (open) | 24.25 to 26.25 |
+| thr_trimmed, 5 samples each (mV) | 20 to 31 | 25.01 to 25.83 | 33 in every sample: not detected at 31, search stopped (open) | 24.25 to 26.25 |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
 | detect (us) | at most 1 | 0.161 | no cd edge (open) | 0.135 |
 | release (us) | at most 5 | 0.472 | no cd edge (open) | 0.385 |
@@ -114,7 +114,7 @@ the untrimmed spread are the 433.92 MHz configuration's):
 | active (uW) | at most 420 at tt | 336.6 | | |
 | standby (nW) | at most 30 at tt | 3.05 | | |
 | receive (bit errors) | 0 | 0 | 2 (open) | 0 |
-| rest_unique, 5 samples (latched dies) | 0 | 0 | 1 of 1 measured (open) | 0 |
+| rest_unique, 5 samples (latched dies) | 0 | 0 | 5 (open) | 0 |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | no cd edge (open) | 0 |
 | model_agreement (mV), model against the extracted core | at most 3 | 1.41 | 2.34 | 0.19 |
 | worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 24.75 to 25.25, none latched |
@@ -152,12 +152,11 @@ above the box's bar (`box_margin`), the worst_high sample at 31.25 mV
 (`bucs:spec:worst_high`) and a thr_trimmed sample whose bracket ends at
 31.0 mV (`ci_bracket_margin`), the own rows of the two box points that
 share no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at
-31.25 mV at fs, 1.32 V, -20 C (`worst_point_mismatch`), the 915 MHz case of
-the co-simulated search (`bucs:spec:logic_cosim`), the 915 MHz slow corner
+31.25 mV at fs, 1.32 V, -20 C (`worst_point_mismatch`), the 915 MHz slow corner
 (`bucs915:spec:*`), the 915 MHz setting's own records
 (`bucs915_records`), the pin ratio's step (`input_gain_step`) and the CPU
-time (`cpu_budget`: 282.2 core-minutes for the three configurations,
-against 180, `doc/cpu.rst`). The design failures are in
+time (`cpu_budget`: 230.8 core-minutes for the three configurations in
+the eight-core CI run, against 120, `doc/cpu.rst`). The design failures are in
 `doc/failures.rst`, the recorded runs in `doc/records.rst` and the review
 findings in `doc/design_review.rst`.
 
@@ -201,6 +200,7 @@ The longer runs are make targets whose results are recorded in
 |---|---|
 | `make drift` | the trim bench at the typical process with the code held, at 1.08 V and 1.32 V (27 C) and at -20 C and 85 C (1.2 V) |
 | `make crossings` | the shortest bench of each block at five crossing corners that CI leaves out, with one table of their figures |
+| `make early-stops` | the trim bench at tt and slow in both bands, nominal die and two mismatch samples, with every detect trial run to its end beside the answer its early stops would give (`doc/early_stops.rst`) |
 | `make mismatch-slow` | the trim bench on 30 mismatch samples at the slow corner |
 | `make box` | the trim bench with nominal devices at 1.08 and 1.32 V and -20 and 85 C, for tt, sf and fs with typical passives and ss and ff with both passive corners (28 runs), with a verdict for each point and the two points of least margin |
 | `make mismatch-worst` | the trim bench on 30 mismatch samples at one box point (`WORST`, fs with typical passives at 1.32 V and -20 C by default), with every missed sample listed |
@@ -231,7 +231,7 @@ CI runs `.ci/run`, which installs the Debian packages it needs and then runs
 | `rtl/` | the trim search in SystemVerilog |
 | `flow/` | the trim search's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | the benches: plain ngspice decks on a shared stimulus (`stimulus.spice`), Tcl scripts for the benches that trim, search or extract the model, and the trim search's Icarus and d_cosim benches |
-| `scripts/` | the bench plumbing (`bench.tcl`, `logic.tcl`), the measurement procedures (`measure.tcl`, `model.tcl`, `cosim.tcl`, `plots.tcl`), the reduction of the extracted netlist (`lump.tcl`) and the CPU record (`cpu_record.tcl`) |
+| `scripts/` | the bench plumbing (`bench.tcl`, `logic.tcl`), the measurement procedures (`measure.tcl`, `model.tcl`, `cosim.tcl`, `plots.tcl`), the reduction of the extracted netlist (`lump.tcl`), the CPU record (`cpu_record.tcl`) and the early-stop record (`early_record.tcl`) |
 | `signoff/` | the sign-off configurations of the macro in its two band settings (`bucs.toml` at 433.92 MHz, `bucs915.toml` at 915 MHz) and of the drawn core (`bucs_core.toml`), the band settings that the benches read (`band433.spice`, `band915.spice`), the locked limits, the open items and, in subfolders that CI does not run, the crossing corners (`crossings/`), the operating box with the code-step bench (`box/`) and the hysteresis bench (`records/`) |
 | `tests/` | tests of the measurement procedures and of the decks on stand-in circuits, their input cases and the planted faults |
 | `doc/` | datasheet, threshold analysis, design review, design failures, CPU record, recorded runs and the datasheet's plot scripts |
