@@ -345,8 +345,8 @@ at 31.25 mV and the thr_trimmed sample whose bracket ends at 31.0 mV, the
 own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs,
 1.32 V, -20 C, the slow corner
 of the 915 MHz band, the 915 MHz setting's own records, the pin ratio's
-step, and the CPU time of the three configurations (230.8 core-minutes
-against 120 in the eight-core CI run, ``doc/cpu.rst``).
+step, and the CPU time of the three configurations (205.7 core-minutes
+against 120 in the two-core CI run, ``doc/cpu.rst``).
 
 Operating range
 ---------------

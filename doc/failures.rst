@@ -385,3 +385,17 @@ Verilog-A model
   after the tone at steps of 50, 20, 10 and 5 ps, later at 50 ps than at
   the finer steps. With held-code runs all seven cases return their
   expected codes (``signoff sim signoff/bucs.toml cosim --corner tt``).
+- **A test's variable ended the test runner's child with status 1.** The
+  runner ran each test file in a child whose exit status lived in a global
+  variable, and tcltest runs test bodies at the global level, so a new
+  test that kept a ``catch`` result in ``status`` turned a file whose 118
+  tests passed into "could not load". The child's status now lives in a
+  namespace of its own, and the test names its variables after what they
+  hold.
+- **The early-stop record stopped at the 915 MHz slow corner.** ``make
+  early-stops`` took ``signoff sim``'s exit status as the run's, and
+  ``signoff sim`` exits non-zero when a row misses, as thr_trimmed does at
+  the 915 MHz slow corner, so make stopped before writing the record. The
+  target now goes on past that status, and the record fails instead for any
+  run whose log holds no threshold, which is what a search that did not
+  finish leaves.

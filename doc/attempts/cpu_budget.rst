@@ -38,7 +38,9 @@ below was run as a whole ``signoff run`` of the configurations.
        0.01 vdd at 0.7 us (``doc/early_stops.rst``); a search whose bracket
        has moved wholly above the 31 mV limit stops; the ramp starts at
        15 mV at reltol 1e-3; the quiet bench's step limit is 200 ps
-     - 230.8 (clean clone, eight cores; 121.6, 107.5 and 1.7)
+     - 230.8 (clean clone, eight cores; 121.6, 107.5 and 1.7); 205.7
+       (clean clone of cc239be, the same benches, two cores: 114.8, 89.1
+       and 1.7, 108.4 minutes of wall time)
      - Every figure of fc40c7e read again: codes, brackets and latched
        dies the same, ramp readings 0.02 to 0.15 mV higher, the 915 MHz
        slow dies stopped at 33 mV. Kept

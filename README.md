@@ -155,8 +155,9 @@ share no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at
 31.25 mV at fs, 1.32 V, -20 C (`worst_point_mismatch`), the 915 MHz slow corner
 (`bucs915:spec:*`), the 915 MHz setting's own records
 (`bucs915_records`), the pin ratio's step (`input_gain_step`) and the CPU
-time (`cpu_budget`: 230.8 core-minutes for the three configurations in
-the eight-core CI run, against 120, `doc/cpu.rst`). The design failures are in
+time (`cpu_budget`: 205.7 core-minutes for the three configurations in
+the two-core CI run, which took 108 minutes, against 120 core-minutes and
+100 minutes, `doc/cpu.rst`). The design failures are in
 `doc/failures.rst`, the recorded runs in `doc/records.rst` and the review
 findings in `doc/design_review.rst`.
 
