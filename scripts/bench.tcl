@@ -327,6 +327,7 @@ proc bench::detects {header code vl amplitude tag} {
     variable quiet_check_us
     variable still_check_us
     variable idle_check_us
+    variable early
     set stop [expr {$trial_us * 1e-6}]
     set late [expr {$dout_late_us * 1e-6}]
     set check [expr {$quiet_check_us * 1e-6}]
@@ -339,19 +340,16 @@ proc bench::detects {header code vl amplitude tag} {
             "wrdata trial_$tag.txt v(xdut.xinteg.x) v(dout) v(cd)"]
     } else {
         set control [list \
-            "stop when v(cd) > [expr {0.75 * $vdd}]" \
-            "stop when v(dout) > [expr {0.75 * $vdd}] when v(late) < 0.5" \
-            "stop when v(idle) > 0.5 when v(xdut.xinteg.x) > [expr {0.98 * $vdd}]" \
-            "stop when v(check) > 0.5 when v(xdut.xinteg.x) > [expr {0.9 * $vdd}]" \
-            "stop when v(still) > 0.5 when v(xdut.xinteg.x) > [expr {0.65 * $vdd}] when v(dout) < [expr {0.01 * $vdd}]" \
+            "stop when v(cd) > [expr {[dict get $early high] * $vdd}]" \
+            "stop when v(dout) > [expr {[dict get $early high] * $vdd}] when v(late) < 0.5" \
+            "stop when v(idle) > 0.5 when v(xdut.xinteg.x) > [expr {[dict get $early idle_x] * $vdd}]" \
+            "stop when v(check) > 0.5 when v(xdut.xinteg.x) > [expr {[dict get $early quiet_x] * $vdd}]" \
+            "stop when v(still) > 0.5 when v(xdut.xinteg.x) > [expr {[dict get $early still_x] * $vdd}] when v(dout) < [expr {[dict get $early still_dout] * $vdd}]" \
             "tran 50p $stop 0 50p"]
     }
     set deck [join [list "* detect trial, $tag" $header [netlist] [macro $code high 0] \
         [tone [list 0 0 20n 0 40n $amplitude $stop $amplitude]] \
-        "vlate late 0 pwl(0 0 [expr {$late - 5e-9}] 0 [expr {$late + 5e-9}] 1)" \
-        "vcheck check 0 pwl(0 0 [expr {$check - 5e-9}] 0 [expr {$check + 5e-9}] 1)" \
-        "vidle idle 0 pwl(0 0 [expr {$idle - 5e-9}] 0 [expr {$idle + 5e-9}] 1)" \
-        "vstill still 0 pwl(0 0 [expr {$still - 5e-9}] 0 [expr {$still + 5e-9}] 1)" \
+        [Gate late $late] [Gate check $check] [Gate idle $idle] [Gate still $still] \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
         [options 1e-3] \
         ".control" {*}$control \
@@ -371,6 +369,13 @@ proc bench::detects {header code vl amplitude tag} {
         [dict get $waves v(dout)] [dict get $waves v(cd)] $vdd $late $check $still $idle] early rule at
     puts [format "trial_check: %s full %d early %d rule %s at %.4f us" $tag $answer $early $rule [expr {$at * 1e6}]]
     return $answer
+}
+
+# A source on a node of the given name that steps from 0 to 1 across the
+# given time, so that a stop condition can test v(name) > 0.5 for "at or
+# after the time"
+proc bench::Gate {name time} {
+    return "v$name $name 0 pwl(0 0 [expr {$time - 5e-9}] 0 [expr {$time + 5e-9}] 1)"
 }
 
 # Trials run their whole length when BUCS_TRIALS is full, and stop early
@@ -404,11 +409,16 @@ namespace eval bench {
     # came nearest (dout at mid-rail by the end) had x at 0.54 to 0.63 vdd
     # or dout at 0.02 vdd and more here, and every hit had dout high
     variable still_check_us 0.7
+    # Levels of the rules above as fractions of the supply, shared by the
+    # trial's stop conditions and bench::early_answer: cd or dout high, x at
+    # the idle, quiet and still times, and dout at the still time
+    variable early [dict create high 0.75 idle_x 0.98 quiet_x 0.9 still_x 0.65 still_dout 0.01]
 }
 
 # Answer of a trial that ran with the early stops: cd past half the supply,
 # or dout past three quarters of it in a run that ended before the late time
 proc bench::stopped_answer {figures vdd late} {
+    variable early
     foreach name {cd_max dout_max end_time} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
             error "trial has no number $name"
@@ -417,7 +427,7 @@ proc bench::stopped_answer {figures vdd late} {
     if {[dict get $figures cd_max] > $vdd / 2.0} {
         return 1
     }
-    if {[dict get $figures dout_max] > 0.75 * $vdd && [dict get $figures end_time] < $late} {
+    if {[dict get $figures dout_max] > [dict get $early high] * $vdd && [dict get $figures end_time] < $late} {
         return 1
     }
     return 0
@@ -426,21 +436,27 @@ proc bench::stopped_answer {figures vdd late} {
 # Answer, rule and time of the first early stop that a whole trial's
 # waveforms meet, as the trial's stop conditions test them at each time
 # point: cd above 0.75 vdd (1, rule cd), dout above 0.75 vdd before the late
-# time (1, rule dout), x above 0.9 vdd at or after the check time (0, rule
-# quiet), x above 0.98 vdd at or after the idle time (0, rule idle), x above
+# time (1, rule dout), x above 0.98 vdd at or after the idle time (0, rule
+# idle), x above 0.9 vdd at or after the check time (0, rule quiet), x above
 # 0.65 vdd with dout below 0.01 vdd at or after the still time (0, rule
-# still). With none met, the answer is cd's maximum against
-# half the supply at the end (rule end).
+# still), with the levels of bench::early. With none met, the answer is cd's
+# maximum against half the supply at the end (rule end).
 proc bench::early_answer {times x dout cd vdd late check still idle} {
+    variable early
     bucs::CheckWave $times $x
     bucs::CheckWave $times $dout
     bucs::CheckWave $times $cd
+    set high [expr {[dict get $early high] * $vdd}]
+    set idle_x [expr {[dict get $early idle_x] * $vdd}]
+    set quiet_x [expr {[dict get $early quiet_x] * $vdd}]
+    set still_x [expr {[dict get $early still_x] * $vdd}]
+    set still_dout [expr {[dict get $early still_dout] * $vdd}]
     foreach time $times xv $x dv $dout cv $cd {
-        if {$cv > 0.75 * $vdd} {return [list 1 cd $time]}
-        if {$dv > 0.75 * $vdd && $time < $late} {return [list 1 dout $time]}
-        if {$time >= $idle && $xv > 0.98 * $vdd} {return [list 0 idle $time]}
-        if {$time >= $check && $xv > 0.9 * $vdd} {return [list 0 quiet $time]}
-        if {$time >= $still && $xv > 0.65 * $vdd && $dv < 0.01 * $vdd} {return [list 0 still $time]}
+        if {$cv > $high} {return [list 1 cd $time]}
+        if {$dv > $high && $time < $late} {return [list 1 dout $time]}
+        if {$time >= $idle && $xv > $idle_x} {return [list 0 idle $time]}
+        if {$time >= $check && $xv > $quiet_x} {return [list 0 quiet $time]}
+        if {$time >= $still && $xv > $still_x && $dv < $still_dout} {return [list 0 still $time]}
     }
     set answer [expr {[tcl::mathfunc::max {*}$cd] > $vdd / 2.0 ? 1 : 0}]
     return [list $answer end [lindex $times end]]
