@@ -34,19 +34,21 @@ bench::main {
     lappend envelope $stop [lindex $envelope end]
 
     # reltol 1e-3 halves the run, and at tt it gave the same bits as 1e-4 with
-    # the edges of dout and cd within 1 ns. A 500 ps step limit, with the
-    # truncation error setting the step under the carrier, took 40% off the
-    # run and left the bits and the flip-flop's edges as they were and the
-    # edges of dout and cd within 2 ns of a 100 ps limit (tt).
+    # the edges of dout and cd within 1 ns. The steps are trapezoidal, of at
+    # most a twelfth of the carrier period (192 ps at 433.92 MHz, 91 ps at
+    # 915 MHz), as in the timing bench. Longer trapezoidal steps, up to
+    # 500 ps, kept the flip-flop from falling at a clock edge; at a twelfth
+    # of the period it read 1 0 1 at 433.92 MHz, fast, and 915 MHz, tt.
+    set step [bench::carrier_step 12]
     set deck [join [list "* OOK channel" [bench::header] [bench::netlist] \
         [bench::macro $code [list 0 0 $exit 0 [expr {$exit + 1e-9}] 1]] \
         [bench::clock_edges $samples] \
         [bench::tone $envelope] \
-        [bench::options 1e-3] \
+        [bench::options 1e-3 trap] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
         "save v(qdout) v(clk)" \
-        "tran 100p $stop 0 500p" \
+        "tran $step $stop 0 $step" \
         "wrdata ook.txt v(qdout) v(clk)" \
         ".endc" ".end"] \n]
     bench::run ook $deck

@@ -10,14 +10,19 @@ proc ramp_run {code vl pin first_mv tag} {
     set first [expr {$first_mv * 1e-3 / $pin}]
     set rate [expr {6e3 / $pin}]
     set stop [expr {$start + (0.050 - $first_mv * 1e-3) / 6e3 + 0.2e-6}]
+    # Trapezoidal steps of 23 a carrier period (100 ps at 433.92 MHz) carry
+    # the carrier as closely as gear's 50 ps steps (0.6% on each capacitor's
+    # current), at half the points; the 20 samples at tt read 0.01 to 0.14 mV
+    # higher than with gear's 50 ps (doc/cpu.rst)
+    set step [bench::carrier_step 23]
     set deck [join [list "* threshold ramp from $first_mv mV" [bench::header] [bench::netlist] [bench::macro $code high 0] \
         [bench::tone [list 0 0 [expr {$start - 20e-9}] 0 $start $first $stop [expr {$first + $rate * ($stop - $start)}]]] \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
-        [bench::options 1e-3] \
+        [bench::options 1e-3 trap] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
         "stop when v(cd) > [expr {0.75 * [bench::header_vdd [bench::header]]}]" \
-        "tran 50p $stop 0 50p" \
+        "tran $step $stop 0 $step" \
         "wrdata $tag.txt v(cd)" \
         ".endc" ".end"] \n]
     bench::run $tag $deck

@@ -18,18 +18,23 @@ bench::main {
     set vdd [bench::header_vdd [bench::header]]
 
     # reltol 1e-3 moved detect, release and the dout edges by under 0.2 ns at
-    # tt against 1e-4 and left dout under the weak carrier within 50 nV. A
-    # 500 ps step limit moved them by at most 1 ns against 100 ps (tt, code
-    # 16) and took a third off the run.
+    # tt against 1e-4 and left dout under the weak carrier within 50 nV.
+    # Trapezoidal steps of at most a twelfth of the carrier period (192 ps at
+    # 433.92 MHz, 91 ps at 915 MHz) read detect, release and the dout edges
+    # within 1 ns of gear's 50 ps steps at tt in both bands, and o's swing
+    # under the weak carrier within 1.1%. Gear with its steps up to 500 ps
+    # read detect 5 ns late at 915 MHz and that swing 17% and 28% low
+    # (doc/failures.rst).
+    set step [bench::carrier_step 12]
     set deck [join [list "* detect, release and recovery" [bench::header] [bench::netlist] [bench::macro $code high] \
         [bench::clock_edges {}] \
         [bench::tone [list 0 0 $on 0 [expr {$on + $edge}] $amplitude $off $amplitude [expr {$off + $edge}] 0 \
             $gap_end 0 [expr {$gap_end + $edge}] $weak $stop $weak]] \
         ".nodeset v(xdut.g)=$vl v(xdut.b)=$vl" \
-        [bench::options 1e-3] \
+        [bench::options 1e-3 trap] \
         ".control" \
         "set wr_singlescale" "set wr_vecnames" \
-        "tran 100p $stop 0 500p" \
+        "tran $step $stop 0 $step" \
         "wrdata timing.txt v(cd) v(dout)" \
         ".endc" ".end"] \n]
     bench::run timing $deck

@@ -591,8 +591,10 @@ passed the charge kick on ``vh`` and ``vl`` as harmless; the mid-rail
    * - SR8
      - The seven new devices cost CPU.
      - low
-     - The ook and timing benches now run at a 500 ps step limit, which
-       saves more than the new devices cost.
+     - The ook and timing benches ran at a 500 ps step limit, which saved
+       more than the new devices cost. That limit lost the carrier under
+       gear's steps, and both benches now take trapezoidal steps of a
+       twelfth of the carrier period (``doc/failures.rst``).
      - ``doc/cpu.rst``.
    * - SR9
      - The plan's text still gives a single slicer trip and its 0.25 vdd

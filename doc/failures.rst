@@ -399,3 +399,24 @@ Verilog-A model
   target now goes on past that status, and the record fails instead for any
   run whose log holds no threshold, which is what a search that did not
   finish leaves.
+- **Quiet, timing and OOK runs lost the carrier in long steps.** The
+  quiet bench let gear's truncation error set the step up to 200 ps, and
+  the timing and OOK benches up to 500 ps. Under a carrier gear makes each
+  capacitor's current (1 + theta^2/3) times too large, with a loss besides,
+  for a step of theta radians of the carrier; its truncation error
+  measures the slow nodes, which the carrier hardly moves, so the steps
+  grew to 200 ps under the quiet bench's 12.5 mV carrier at 915 MHz, 5.5
+  points a period. There, at tt, o's swing over the fifth microsecond read
+  152.7 mV against 217.6 mV with gear's 50 ps steps; the timing bench
+  stepped 95 ps through the burst and 182 ps through the weak carrier, and
+  read detect 5 ns late (0.161 against 0.156 us). No toggle, bit or edge
+  changed its row's verdict. The quiet, timing and OOK benches now take
+  trapezoidal steps of at most a twelfth of the carrier period, whose
+  error on a capacitor's current is (1 + theta^2/12), 2.3%: at tt, o's
+  swing read within 1.1% and the timing bench's edges within 1 ns of
+  gear's 50 ps steps in both bands, where gear's long steps had read o's
+  swing under the weak carrier 17% low at 433.92 MHz and 28% low at
+  915 MHz. Trapezoidal steps up to 500 ps had
+  kept the output flip-flop from falling at a clock edge in the OOK bench
+  (bits 1 1 1 at 433.92 MHz, fast); at a twelfth of the period it samples
+  as gear did.

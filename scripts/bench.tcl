@@ -258,11 +258,26 @@ proc bench::clock_edges {times} {
     return "vclkin clkin 0 pwl([join $points { }])"
 }
 
-# Simulation settings shared by every transient of the macro. Threshold
-# trials keep reltol at 1e-4: at 1e-3 a trial 0.2 mV above the threshold at
-# tt was no longer detected.
-proc bench::options {{reltol 1e-4}} {
-    return ".option method=gear reltol=$reltol abstol=1e-12 vntol=1e-6"
+# Simulation settings shared by every transient of the macro: gear
+# integration at reltol 1e-4 unless a bench asks for another
+proc bench::options {{reltol 1e-4} {method gear}} {
+    if {$method ni {gear trap}} {
+        error "integration method is \"$method\", expected gear or trap"
+    }
+    return ".option method=$method reltol=$reltol abstol=1e-12 vntol=1e-6"
+}
+
+# Longest time step, in seconds, that puts the given number of points in
+# each period of the carrier. Under the carrier a step of theta radians
+# makes each capacitor's current at the carrier (1 + theta^2/12) times too
+# large with trapezoidal integration and (1 + theta^2/3) times, plus a
+# loss, with gear's: 12 points give theta = 0.52 and 2.3% with trapezoidal
+# steps, about what gear's 50 ps step gives at 915 MHz (2.8%).
+proc bench::carrier_step {points} {
+    if {![string is double -strict $points] || $points < 4} {
+        error "points per carrier period is \"$points\", expected a number of at least 4"
+    }
+    return [expr {1.0 / ([carrier] * $points)}]
 }
 
 # Trim conditions of the search

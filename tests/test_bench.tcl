@@ -122,6 +122,38 @@ test setting-2.3 {two settings in one header fail} -body {
     SettingOf carrier [list ".param carrier=433.92e6" ".param carrier=915e6"]
 } -returnCodes error -match glob -result {*2 values of carrier*}
 
+# Simulation options and the step under the carrier
+
+test options-1.1 {gear at reltol 1e-4 unless asked} -body {
+    list [bench::options] [bench::options 1e-3 trap]
+} -result {{.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6} {.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6}}
+
+test options-1.2 {an unknown method fails} -body {
+    bench::options 1e-3 euler
+} -returnCodes error -match glob -result {*expected gear or trap*}
+
+# The step that puts a number of points in each period of the given
+# setting's carrier, in picoseconds
+proc StepOf {carrier points} {
+    set dir [makeDirectory step]
+    set setting [makeFile ".param carrier=$carrier\n.param band=0" setting.spice $dir]
+    set ::env(SIGNOFF_HEADER) [makeFile ".temp 27\n.param vdd=1.2\n.include \"$setting\"" header.spice $dir]
+    try {
+        return [format %.2f [expr {[bench::carrier_step $points] * 1e12}]]
+    } finally {
+        unset ::env(SIGNOFF_HEADER)
+        removeDirectory step
+    }
+}
+
+test step-1.1 {twelve points a period of each carrier} -body {
+    list [StepOf 433.92e6 12] [StepOf 915e6 12] [StepOf 433.92e6 23]
+} -result {192.05 91.07 100.20}
+
+test step-1.2 {too few points, or a garbled count, fail} -body {
+    list [catch {StepOf 433.92e6 2} message] $message [catch {StepOf 433.92e6 twelve} message] $message
+} -match glob -result {1 *at least 4* 1 *at least 4*}
+
 # Shared trims
 
 test key-1.1 {the key follows the text and each file's content} -setup {
