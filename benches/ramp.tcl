@@ -12,8 +12,8 @@ proc ramp_run {code vl pin first_mv tag} {
     set stop [expr {$start + (0.050 - $first_mv * 1e-3) / 6e3 + 0.2e-6}]
     # Trapezoidal steps of 23 a carrier period (100 ps at 433.92 MHz) carry
     # the carrier as closely as gear's 50 ps steps (0.6% on each capacitor's
-    # current), at half the points; the 20 samples at tt read 0.01 to 0.14 mV
-    # higher than with gear's 50 ps (doc/cpu.rst)
+    # current), at half the points; the 20 samples at tt read from 0.04 mV
+    # lower to 0.14 mV higher than with gear's 50 ps (doc/cpu.rst)
     set step [bench::carrier_step 23]
     set deck [join [list "* threshold ramp from $first_mv mV" [bench::header] [bench::netlist] [bench::macro $code high 0] \
         [bench::tone [list 0 0 [expr {$start - 20e-9}] 0 $start $first $stop [expr {$first + $rate * ($stop - $start)}]]] \
