@@ -212,7 +212,28 @@ WORST ?= fs_typ_high_cold
 WORST_SAMPLES ?= 30
 STEPS_CORNERS ?= tt slow fast
 
-.PHONY: box box-runs mismatch-worst code-steps code-steps-runs
+.PHONY: box box-runs mismatch-worst code-steps code-steps-runs chain-gain held-distance
+
+# Small-signal gain of the detection chain from g to ob at the 20 points of
+# the box with typical passives, extracted core; the run prints both
+# carriers (recorded in doc/threshold.rst, not gated)
+GAIN_CORNERS := $(foreach process,tt ss ff sf fs,$(foreach supply,low high,$(foreach climate,cold hot,$(process)_typ_$(supply)_$(climate))))
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+chain-gain: layout
+	$(SIGNOFF) sim $(BOX_CONFIG) chain_gain --corner $(subst $(space),$(comma),$(GAIN_CORNERS)) \
+		--samples 0 -j $(BOX_JOBS) --out $(RECORDS)/chain_gain
+
+# Threshold at two held rest distances on the schematic core, at the trim
+# conditions and the worst points of the box (recorded in doc/threshold.rst,
+# not gated)
+HELD_CORNERS ?= tt,ss_typ_trim,ff_typ_trim,ss_typ_low_cold,tt_typ_low_cold,ff_typ_high_cold,ff_typ_high_hot,ss_typ_high_cold
+
+held-distance:
+	$(SIGNOFF) sim $(BOX_CONFIG) held_d --schematic -D setting=$(SETTING) --corner $(HELD_CORNERS) \
+		--samples 0 -j $(BOX_JOBS) --out $(RECORDS)/held_d
 
 # Run one bench at one corner and keep its status, so that the table lists
 # a failed run (bench, corner, run folder)

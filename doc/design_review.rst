@@ -743,8 +743,10 @@ yet; they stand in ``signoff/pending`` (plan_review_chain).
      - The CPU bars do not fit two cores.
      - high
      - Trials stop as soon as their answer is plain, a search stops above
-       the 31 mV limit, the ramp starts nearer the thresholds and the quiet
-       bench steps by the truncation error (``doc/cpu.rst``). The early
-       stops are checked against full-length trials at tt and slow in both
-       bands (``make early-stops``, ``doc/early_stops.rst``).
+       the 31 mV limit, the ramp starts nearer the thresholds, and the
+       ramp, quiet, timing and OOK benches take trapezoidal steps tied to
+       the carrier period (``doc/cpu.rst``). The early stops are checked
+       against full-length trials at tt and slow in both bands (``make
+       early-stops``, ``doc/early_stops.rst``). The budget is not met:
+       ``cpu_budget`` stays in ``signoff/pending``.
      - ``doc/cpu.rst`` (clean-clone runs on eight and on two cores).
