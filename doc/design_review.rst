@@ -750,3 +750,64 @@ yet; they stand in ``signoff/pending`` (plan_review_chain).
        early-stops``, ``doc/early_stops.rst``). The budget is not met:
        ``cpu_budget`` stays in ``signoff/pending``.
      - ``doc/cpu.rst`` (clean-clone runs on eight and on two cores).
+
+Review of the landed macro for one threshold in both bands
+----------------------------------------------------------
+
+The netlists, the 915 MHz analysis and its attempts were read, and the main
+amplifier was run alone, self-biased at its trip. The six findings, with
+what has been run on each so far:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - The threshold follows the main amplifier's roll-off: its static
+       gain over its gain at the carrier rises from the ss trim to the slow
+       corner, 1.34 times at 433.92 MHz and 1.41 times at 915 MHz.
+     - high
+     - Not fixed yet. The held-distance runs split the threshold into
+       ``c D + e`` again: ``c`` moves by at most 3.7% from each trim
+       condition, and the rise sits in ``e`` (``doc/threshold.rst``, the
+       chain at the carrier). The chain that holds ``e`` is not chosen.
+     - ``make chain-gain`` and ``make held-distance`` (both settings);
+       ``threshold_chain`` in ``signoff/pending``.
+   * - LR2
+     - The 433.92 MHz band holds by cancellation: the copy and rhigh shunt
+       of the bottom current shrink ``D`` where the dynamic part grows,
+       and the mismatch tails pay for it.
+     - high
+     - Not fixed. Rows worst_high, worst_point_mismatch and box_margin
+       stay in ``signoff/pending``.
+     - The CI runs' worst_high samples and ``make mismatch-worst``.
+   * - LR3
+     - The 915 MHz attempts changed the main amplifier's sizes only.
+     - medium
+     - Not fixed. Attempts on the stage itself (its load, bias or
+       topology) are not recorded yet.
+     - ``doc/attempts/thr_trimmed_915_slow.rst``; bucs915 rows in
+       ``signoff/pending``.
+   * - LR4
+     - The BS-aid's charge cancellation sits in the integrator cell, on
+       the core's nets ``b``, ``vh`` and ``vl`` (SR6).
+     - low
+     - Not moved. It moves with the core's redraw for the new chain.
+     - ``threshold_chain`` in ``signoff/pending``.
+   * - LR5
+     - Model agreement fell to 2.34 mV at tt and fast (limit 3).
+     - low
+     - Not changed. The model follows the new chain once it is built.
+     - Row model_agreement.
+   * - LR6
+     - The pin ratio at 915 MHz is read with a fixed 100 ps step, 1.8 to
+       2.1% low.
+     - low
+     - Not changed: a step tied to the carrier moves every threshold in
+       mV at the pin, and so waits for the new chain's records.
+     - ``input_gain_step`` in ``signoff/pending``.

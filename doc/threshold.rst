@@ -295,6 +295,292 @@ sigma of codes on their far side. A step of
 row's limit (``doc/attempts/box_margin.rst``). The span stays listed in
 ``signoff/pending``.
 
+The chain at the carrier
+------------------------
+
+The threshold must follow the ladder's rest distance in both bands, so the
+terms that move between the trim condition and the rest of the range were
+measured again on the design as it stands, in two runs.
+
+**Small-signal gain.** ``make chain-gain`` (``benches/chain_gain.tcl``,
+``signoff sim signoff/box/bucs_box.toml chain_gain`` at commit c3b7c7a,
+extracted core, nominal devices, typical passives) holds ``g``'s bias
+through a 1 GH inductor where ``ob``, the first node that swings rail to
+rail, sits at half the supply with the integrator as its load, and reads
+``|o/g|`` and ``|ob/g|`` at 100 kHz and at both carriers, with the carrier
+coming in at the pin through Cfb. The supply current is the macro's at that
+bias point. The ratios are the static gain over the gain at the carrier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Supply (uA)
+     - ``|o/g|`` static
+     - ratio at ``o``, 433.92 MHz
+     - ratio at ``o``, 915 MHz
+     - ``|ob/g|`` static
+     - ratio at ``ob``, 433.92 MHz
+     - ratio at ``ob``, 915 MHz
+   * - tt, 1.08 V, -20 C
+     - 165
+     - 32.6
+     - 2.39
+     - 4.08
+     - 586
+     - 6.02
+     - 20.25
+   * - tt, 1.08 V, 85 C
+     - 215
+     - 28.5
+     - 2.41
+     - 4.00
+     - 447
+     - 4.30
+     - 13.06
+   * - tt, 1.32 V, -20 C
+     - 442
+     - 32.5
+     - 1.91
+     - 2.90
+     - 592
+     - 2.69
+     - 6.73
+   * - tt, 1.32 V, 85 C
+     - 461
+     - 28.4
+     - 1.97
+     - 3.09
+     - 455
+     - 2.54
+     - 6.14
+   * - ss, 1.08 V, -20 C
+     - 94
+     - 34.5
+     - 2.94
+     - 5.57
+     - 689
+     - 16.13
+     - 63.30
+   * - ss, 1.08 V, 85 C
+     - 140
+     - 30.1
+     - 2.81
+     - 5.02
+     - 502
+     - 7.69
+     - 27.44
+   * - ss, 1.32 V, -20 C
+     - 307
+     - 34.6
+     - 2.14
+     - 3.37
+     - 673
+     - 3.87
+     - 11.22
+   * - ss, 1.32 V, 85 C
+     - 337
+     - 30.6
+     - 2.24
+     - 3.58
+     - 524
+     - 3.45
+     - 9.55
+   * - ff, 1.08 V, -20 C
+     - 266
+     - 30.8
+     - 2.07
+     - 3.25
+     - 536
+     - 3.49
+     - 9.81
+   * - ff, 1.08 V, 85 C
+     - 313
+     - 26.6
+     - 2.09
+     - 3.32
+     - 404
+     - 2.92
+     - 7.59
+   * - ff, 1.32 V, -20 C
+     - 615
+     - 30.3
+     - 1.70
+     - 2.55
+     - 525
+     - 2.06
+     - 4.52
+   * - ff, 1.32 V, 85 C
+     - 614
+     - 26.0
+     - 1.72
+     - 2.68
+     - 392
+     - 1.99
+     - 4.28
+   * - sf, 1.08 V, -20 C
+     - 164
+     - 32.9
+     - 2.42
+     - 4.12
+     - 605
+     - 6.01
+     - 20.14
+   * - sf, 1.08 V, 85 C
+     - 215
+     - 28.7
+     - 2.44
+     - 4.04
+     - 460
+     - 4.29
+     - 12.97
+   * - sf, 1.32 V, -20 C
+     - 442
+     - 32.8
+     - 1.93
+     - 2.94
+     - 605
+     - 2.70
+     - 6.71
+   * - sf, 1.32 V, 85 C
+     - 463
+     - 28.7
+     - 1.99
+     - 3.12
+     - 467
+     - 2.55
+     - 6.15
+   * - fs, 1.08 V, -20 C
+     - 167
+     - 32.4
+     - 2.35
+     - 4.01
+     - 580
+     - 6.12
+     - 20.71
+   * - fs, 1.08 V, 85 C
+     - 214
+     - 28.2
+     - 2.38
+     - 3.94
+     - 441
+     - 4.34
+     - 13.31
+   * - fs, 1.32 V, -20 C
+     - 443
+     - 32.3
+     - 1.89
+     - 2.86
+     - 585
+     - 2.69
+     - 6.73
+   * - fs, 1.32 V, 85 C
+     - 459
+     - 27.9
+     - 1.94
+     - 3.04
+     - 447
+     - 2.53
+     - 6.16
+
+The main amplifier's ratio at ``o`` spans 1.70 to 2.94 at 433.92 MHz and
+2.55 to 5.57 at 915 MHz, and the whole chain's at ``ob`` 1.99 to 16.1 and
+4.28 to 63.3: the buffer rolls off hardest where its current is least. On
+the schematic core (no wiring load, the same bench with ``--schematic``),
+``|ob/o|`` at 433.92 MHz falls from 14.3 at ff, 1.32 V, -20 C to 3.6 at ss,
+1.08 V, -20 C.
+
+**Held rest distance.** ``make held-distance`` (``benches/held_d.tcl``, run
+as ``signoff sim signoff/box/bucs_box.toml held_d --schematic`` on the
+working tree of c3b7c7a, in both settings) replaces the generator by the
+replica alone, with ``vl`` held ``D`` below ``vm`` and ``vh`` held 3.5 mV
+above ``vl`` by controlled sources, and bisects the threshold at the pin at
+``D`` = 8 and 16 mV to 0.0625 mV. ``c`` is the slope in mV at the pin for
+each mV of ``D`` at ``g``, ``e`` the line's offset at ``D`` = 0. Schematic
+core, nominal devices, typical passives, code 16:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ``c``, 433.92 MHz
+     - ``e`` (mV), 433.92 MHz
+     - ``c``, 915 MHz
+     - ``e`` (mV), 915 MHz
+   * - tt, 1.2 V, 27 C
+     - 1.578
+     - -0.41
+     - 1.687
+     - 6.03
+   * - tt, 1.08 V, -20 C
+     - 1.628
+     - 1.97
+     - 1.707
+     - 13.09
+   * - ss, 1.2 V, 27 C
+     - 1.623
+     - 2.28
+     - 1.727
+     - 13.78
+   * - ss, 1.08 V, -20 C
+     - 1.628
+     - 7.66
+     - 1.693
+     - 27.16
+   * - ss, 1.32 V, -20 C
+     - 1.590
+     - 0.66
+     - 1.684
+     - 7.84
+   * - ff, 1.2 V, 27 C
+     - 1.519
+     - -1.66
+     - 1.627
+     - 1.84
+   * - ff, 1.32 V, -20 C
+     - 1.496
+     - -2.03
+     - 1.582
+     - 0.28
+   * - ff, 1.32 V, 85 C
+     - 1.463
+     - -1.84
+     - 1.587
+     - 0.41
+
+Against each process's own trim condition, ``c`` moves by +3.2% to -3.7% at
+433.92 MHz and by +1.2% to -2.8% at 915 MHz at these points, inside the aim
+of +4% and -8%. The slope is not the small-signal ratio: ``c`` lies between
+1.46 and 1.73 in these runs, while the ratio at ``o`` spans 1.70 to 5.57
+over the box. What moves is ``e``: from
+each trim condition to 1.08 V and -20 C it rises 2.4 mV at tt and 5.4 mV at
+ss at 433.92 MHz, and 7.1 mV and 13.4 mV at 915 MHz. That rise is the
+dynamic part of the earlier sections, and at 915 MHz it alone is more than
+the 6 mV that the window leaves above 25 mV. A chain that holds the
+threshold in both bands must therefore hold ``e``: the carrier that the
+chain needs beyond the rest distance, at the least current of the range.
+
+**A shunt load at ``o``.** The same probe, run with ``--schematic`` on a
+copy of the circuit while exploring (not a make target), with a
+self-biased inverter of a quarter of the main amplifier's widths on ``o``
+(8 um over 2 um, L 0.35 um) reads ``|o/g|`` of 3.38 to 3.48 and a ratio at
+``o`` of 1.04 to 1.09 at 433.92 MHz and 1.09 to 1.20 at 915 MHz over the 20
+points, for 16% to 19% more supply current at the probe's bias point. The chain's ratio at ``ob`` is
+then the buffer's, 1.21 to 5.85 and 1.77 to 13.3. With the buffer as it is,
+the held-distance bench could not run on that candidate: ``o``'s rest level
+lies below the buffer's trip, which sits about 50 mV above the main
+amplifier's, so ``ob`` rests high and ``dout`` starts high. A shunt-loaded
+first stage also divides the buffer's own need for overdrive by its gain of
+about 3.4 instead of 11 to 18 at the carrier, so on its own it would raise
+``e`` rather than hold it. The chain that is not built yet needs a second
+stage whose trip follows the shunt's level and whose gain at the carrier
+holds where the current is least, before a stage that swings rail to rail.
+
+Not yet given here: each stage's rest current at tt and 1.2 V, the trip
+sigma of an added stage referred to ``g`` with the untrimmed sigma and code
+span that follow, and ``c``, ``D`` and ``e`` together at the box's worst
+points for a chosen chain (``threshold_chain`` in ``signoff/pending``).
+
 Room for hysteresis
 -------------------
 
