@@ -576,6 +576,70 @@ about 3.4 instead of 11 to 18 at the carrier, so on its own it would raise
 stage whose trip follows the shunt's level and whose gain at the carrier
 holds where the current is least, before a stage that swings rail to rail.
 
+**Probes of the chain.** Held-distance runs on copies of the circuit with
+one change each (the same bench with ``--schematic``, not make targets)
+give the rise of ``e`` in mV at the pin from each trim condition to 1.08 V
+and -20 C at the same process:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt, 433.92 MHz
+     - ss, 433.92 MHz
+     - tt, 915 MHz
+     - ss, 915 MHz
+   * - None (the design as it stands)
+     - +2.38
+     - +5.38
+     - +7.06
+     - +13.38
+   * - Buffer twice as wide (header 8 um, 4 um over 2 um)
+     - +2.19
+     - +5.00
+     - +6.69
+     - +12.62
+   * - Discharge device and its footer four times as wide
+     - +2.50
+     - +5.50
+     - +7.69
+     - +14.06
+   * - Both of the above
+     - +2.19
+     - +5.19
+     - +6.81
+     - +13.31
+   * - Quarter-size shunt at ``o``, buffer a quarter of the main
+       amplifier at its ratio and length (8 um over 2 um, L 0.35 um)
+     - +3.00
+     - +5.19
+     - +6.69
+     - +12.31
+   * - The same shunt, buffer an eighth (4 um over 1 um, L 0.35 um)
+     - +4.06
+     - +7.31
+     - +9.31
+     - +16.81
+   * - Ideal 250 uA and 62.5 uA sources in place of the main
+       amplifier's and the replica's headers
+     - +13.37
+     - +11.81
+     - +19.19
+     - not run
+
+A faster buffer or a stronger discharge leaves the rise as it is, within
+0.8 mV, so ``ob``'s drive and the integrator are not what grows at low
+supply and cold. A shunt-loaded first stage with a buffer at the main
+amplifier's ratio holds the same rise, and a smaller buffer raises it. Ideal
+bias currents in place of the headers change the stage's static gain, so
+``c`` itself moves by 26% and the rise grows. None of these holds ``e``.
+The rise stays within about 1 mV of the design's in every probe that keeps
+the main amplifier's devices and a buffer of at least a quarter of them,
+with or without the shunt. That suggests that the term to change lies in
+the first stage's devices and their current at low supply and cold, not in
+what follows them; no probe has shown it yet. The probes ran at code 16
+with ``D`` held, on the schematic core without the wiring load.
+
 Not yet given here: each stage's rest current at tt and 1.2 V, the trip
 sigma of an added stage referred to ``g`` with the untrimmed sigma and code
 span that follow, and ``c``, ``D`` and ``e`` together at the box's worst
