@@ -1,16 +1,4 @@
-# Small-signal gain of the detection chain from g to ob, the first node that
-# swings rail to rail, with the integrator on ob as its load
-#
-# The macro's cells run as in bucs_top, with g brought out and its bias
-# forced through a 1 GH inductor. Two DC sweeps of that bias, the second
-# 200 times finer around the first's answer, find where ob crosses half the
-# supply, so that the main amplifier and the buffer both sit where the
-# carrier moves them; the inductor leaves g to the carrier at every
-# frequency that is printed, which reaches g from the rfin pin through Cfb
-# as in the product. The bench prints |o/g| and |ob/g| at 100 kHz (the
-# static gain) and at both carriers, and the static gain over the gain at
-# each carrier, which is the slope c of threshold = c D + e
-# (doc/threshold.rst).
+# Detection chain gain
 lappend auto_path [file join [file dirname [info script]] .. scripts]
 package require bucs::bench
 
@@ -36,7 +24,12 @@ proc chain::top {} {
 }
 
 # The deck: the product's pins as bench::macro drives them, with its
-# instance of bucs_top swapped for chain_top
+# instance of bucs_top swapped for chain_top. g's bias comes through a 1 GH
+# inductor, which leaves g to the carrier at every printed frequency. Two DC
+# sweeps of that bias, the second 200 times finer, put ob at half the
+# supply, so that the main amplifier and the buffer both sit where the
+# carrier moves them. The static gain over each carrier's gain is the slope
+# c of threshold = c D + e (doc/threshold.rst).
 proc chain::deck {header} {
     variable carriers
     variable sweep_lo

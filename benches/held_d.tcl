@@ -1,13 +1,4 @@
-# Threshold against a held rest distance: the slope c and offset e of
-# threshold = c D + e (doc/threshold.rst)
-#
-# The generator is replaced by the replica alone, with vl held D below its
-# trip vm and vh held B above vl by controlled sources, so that D does not
-# follow the supply, the temperature or the code. The threshold at the pin
-# is bisected at two rest distances, and c is the slope between them, in
-# mV at the pin for each mV of D at g. Run it on the schematic core
-# (signoff sim ... --schematic): the extracted core carries its own
-# generator, which this bench can't replace, and the bench fails there.
+# Threshold against a held rest distance
 lappend auto_path [file join [file dirname [info script]] .. scripts]
 package require bucs::bench
 
@@ -24,6 +15,8 @@ namespace eval held {
 # The generator with its outputs held: the standby inverter and the replica
 # as in bucs_vgen, vl at vm - D and vh at vl + B. Defined ahead of the
 # cells, so that the cells' own bucs_vgen is the one that ngspice ignores.
+# The extracted core carries its generator flattened, which can't be
+# replaced, so the bench runs on the schematic core only.
 proc held::generator {distance} {
     variable step
     return [join [list \
@@ -80,7 +73,8 @@ proc held::threshold {distance tag {guess ""}} {
 }
 
 # Slope c and offset e in volts of the line through two thresholds at the
-# pin against the rest distance at g
+# pin against the rest distance at g: c is in volts at the pin for each
+# volt of D at g
 proc held::line {d1 thr1 d2 thr2} {
     foreach value [list $d1 $thr1 $d2 $thr2] {
         if {![string is double -strict $value]} {error "not a number: \"$value\""}

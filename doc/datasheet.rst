@@ -89,7 +89,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the signoff run of commit 01c02e2 on a clean
+The figures below come from the signoff run of commit 39292d3 on a clean
 clone (``.ci/run`` with an empty HOME, which runs ``signoff run`` on
 ``signoff/bucs.toml``, ``signoff/bucs915.toml`` and
 ``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
@@ -125,7 +125,7 @@ worst_high, which stands in ``signoff/pending``.
      - extracted
    * - Threshold sigma before trim, mid code, 20 samples (mV)
      - at most 6
-     - 4.16
+     - 4.15
      - 
      - 
      - extracted
@@ -137,15 +137,15 @@ worst_high, which stands in ``signoff/pending``.
      - extracted
    * - Detect time, 40 mV carrier start to ``cd`` high (us)
      - at most 1
-     - 0.157
-     - 0.202
-     - 0.135
+     - 0.156
+     - 0.190
+     - 0.133
      - extracted
    * - Release time, carrier stop to ``cd`` low (us)
      - at most 5
-     - 0.471
-     - 0.630
-     - 0.384
+     - 0.472
+     - 0.631
+     - 0.385
      - extracted
    * - Settling from standby, worst of three start states (us)
      - at most 10
@@ -276,15 +276,15 @@ setting=signoff/band915.spice``, schematic).
      - extracted
    * - Detect time, 40 mV carrier start to ``cd`` high (us)
      - at most 1
-     - 0.161
+     - 0.156
      - no ``cd`` edge (open)
-     - 0.135
+     - 0.131
      - extracted
    * - Release time, carrier stop to ``cd`` low (us)
      - at most 5
-     - 0.472
+     - 0.473
      - no ``cd`` edge (open)
-     - 0.385
+     - 0.386
      - extracted
    * - Settling from standby, worst of three start states (us)
      - at most 10
@@ -345,8 +345,10 @@ at 31.25 mV and the thr_trimmed sample whose bracket ends at 31.0 mV, the
 own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs,
 1.32 V, -20 C, the slow corner
 of the 915 MHz band, the 915 MHz setting's own records, the pin ratio's
-step, and the CPU time of the three configurations (205.7 core-minutes
-against 120 in the two-core CI run, ``doc/cpu.rst``).
+step, the CPU time of the three configurations (183.9 core-minutes
+against 120 in the two-core CI run, ``doc/cpu.rst``), and the detection
+chain whose threshold follows the ladder in both bands, which is not built
+yet.
 
 Operating range
 ---------------

@@ -6,8 +6,9 @@ should take at most 120 core-minutes of simulator CPU in a clean-clone CI
 run (aim 100), no run more than 10 minutes, so that CI fits a machine of two
 cores with room to spare. Every row, corner, mismatch sample, seed and fault
 stays as it is, and each figure must read the same: codes, counts and
-latched dies exactly, thresholds within the bisection's 0.5 mV. Each attempt
-below was run as a whole ``signoff run`` of the configurations.
+latched dies exactly, thresholds within the bisection's 0.5 mV. The
+attempts numbered alone were run as a whole ``signoff run`` of the
+configurations, those with a letter on the benches and corners they name.
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +53,40 @@ below was run as a whole ``signoff run`` of the configurations.
      - Settle deck at reltol 1e-3 instead of 1e-4 (433.92 MHz, tt)
      - 64 s against 59 s
      - Same figures, no saving. Not adopted
+   * - 2c
+     - The ramp with gear's steps at 100 ps instead of 50 ps (433.92 MHz,
+       tt, 20 samples)
+     - 854 s against 1461 s
+     - Every sample read 0.41 to 0.64 mV higher, beyond the 0.5 mV
+       resolution. Not adopted
+   * - 2d
+     - Trapezoidal steps set by the truncation error up to 500 ps in the
+       timing, OOK and quiet benches (tt, slow and fast, both bands)
+     - Timing at 915 MHz, tt: 105 s against 233 s
+     - The OOK bench read 1 1 1 at 433.92 MHz, fast, and at 915 MHz, tt
+       and fast: the output flip-flop did not fall at a clock edge. Not
+       adopted
+   * - 3
+     - 39292d3: the ramp with trapezoidal steps of a 23rd of the carrier
+       period (100 ps); the quiet, timing and OOK benches with trapezoidal
+       steps of at most a twelfth of it (192 ps and 91 ps), in place of
+       gear's steps up to 200 and 500 ps, which lost the carrier
+       (``doc/failures.rst``)
+     - 183.9 (clean clone of 39292d3, two cores: 88.0, 94.6 and 1.2; 96.8
+       minutes of wall time)
+     - Every verdict, code, bracket, latched die and count as in attempt 2;
+       ramp readings -0.04 to +0.14 mV, detect and release within 12 ns
+       and 1.5 ns. The ramp halved (12.3 against 24.4 core-minutes); the
+       quiet, timing and OOK benches cost more at 915 MHz, since they now
+       carry the carrier. Kept
 
-Why attempt 2 stops short
--------------------------
+Why the attempts stop short
+---------------------------
+
+The same decks do not cost the same from run to run on this machine: the
+433.92 MHz trim bench ran the same decks in attempts 2 and 3 and took 49.8
+and 39.5 core-minutes. A saving of a few core-minutes cannot be told from
+that spread in one run, and none of the remaining levers is larger.
 
 Every run is a transient of the macro with its extracted core, about 110
 PSP transistors. ngspice spends 47% of a trial in the PSP model's
@@ -79,8 +111,13 @@ bench ran 186 trials for 78.3 us, of which 30 misses ran their whole
 length, 36.0 us. The
 other benches run fixed spans that the rows name (5 us quiet, 8.1 us of
 burst, silence and weak tone, 10.5 us of OOK bits, three 11 us settling
-runs), and the steps under the carrier follow the truncation error, which
-a looser tolerance coarsens at the cost of the figures (attempt 2a).
+runs), and their steps must carry the carrier (attempt 3), so only the
+ramp, whose figure allowed trapezoidal steps of a 23rd of the period, got
+cheaper. A looser tolerance coarsens the steps at the cost of the figures
+(attempt 2a). Trapezoidal steps moved the ramp's readings by up to
+0.14 mV; a move of that size in the threshold trials would move codes,
+since the walk's 25 mV tone lies anywhere within a code step of each die's
+threshold.
 
 The rest of the budget would need fewer transistor-level runs: fewer
 samples or rows, a shorter trial (which moves every threshold), a longer

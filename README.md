@@ -62,7 +62,7 @@ curves.
 
 ## Results
 
-The figures below come from the signoff run of commit 01c02e2 on a clean
+The figures below come from the signoff run of commit 39292d3 on a clean
 clone (`.ci/run` with an empty HOME; the reports land in
 `build/signoff/NAME/report.json`). `signoff/bucs.toml` (433.92 MHz, band
 low) and `signoff/bucs915.toml` (915 MHz, band high) read SIGNOFF OPEN,
@@ -82,10 +82,10 @@ schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -20 C) | fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
 | thr_trimmed, 5 samples each (mV) | 20 to 31 | 24.38 to 27.61 | 28.75 to 29.75 | 26.25 to 30.75 |
-| thr_sigma, 20 samples (mV) | at most 6 | 4.16 | | |
+| thr_sigma, 20 samples (mV) | at most 6 | 4.15 | | |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
-| detect (us) | at most 1 | 0.157 | 0.202 | 0.135 |
-| release (us) | at most 5 | 0.471 | 0.630 | 0.384 |
+| detect (us) | at most 1 | 0.156 | 0.190 | 0.133 |
+| release (us) | at most 5 | 0.472 | 0.631 | 0.385 |
 | settle (us) | at most 10 | 3.45 | 4.66 | 2.73 |
 | active (uW) | at most 420 at tt | 331.4 | | |
 | standby (nW) | at most 30 at tt | 3.05 | | 86.0 (stretch row, at most 300) |
@@ -108,8 +108,8 @@ the untrimmed spread are the 433.92 MHz configuration's):
 |---|---|---|---|---|
 | thr_trimmed, 5 samples each (mV) | 20 to 31 | 25.01 to 25.83 | 33 in every sample: not detected at 31, search stopped (open) | 24.25 to 26.25 |
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
-| detect (us) | at most 1 | 0.161 | no cd edge (open) | 0.135 |
-| release (us) | at most 5 | 0.472 | no cd edge (open) | 0.385 |
+| detect (us) | at most 1 | 0.156 | no cd edge (open) | 0.131 |
+| release (us) | at most 5 | 0.473 | no cd edge (open) | 0.386 |
 | settle (us) | at most 10 | 3.69 | 5.94 | 2.86 |
 | active (uW) | at most 420 at tt | 336.6 | | |
 | standby (nW) | at most 30 at tt | 3.05 | | |
@@ -155,9 +155,11 @@ share no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at
 31.25 mV at fs, 1.32 V, -20 C (`worst_point_mismatch`), the 915 MHz slow corner
 (`bucs915:spec:*`), the 915 MHz setting's own records
 (`bucs915_records`), the pin ratio's step (`input_gain_step`) and the CPU
-time (`cpu_budget`: 205.7 core-minutes for the three configurations in
-the two-core CI run, which took 108 minutes, against 120 core-minutes and
-100 minutes, `doc/cpu.rst`). The design failures are in
+time (`cpu_budget`: 183.9 core-minutes for the three configurations in
+the two-core CI run, against 120; that run took 96.8 minutes, inside the
+100 set for it, `doc/cpu.rst`), and the detection chain whose threshold
+follows the ladder in both bands, which is not built yet
+(`threshold_chain`, `plan_review_chain`). The design failures are in
 `doc/failures.rst`, the recorded runs in `doc/records.rst` and the review
 findings in `doc/design_review.rst`.
 
