@@ -212,7 +212,7 @@ WORST ?= fs_typ_high_cold
 WORST_SAMPLES ?= 30
 STEPS_CORNERS ?= tt slow fast
 
-.PHONY: box box-runs mismatch-worst code-steps code-steps-runs chain-gain held-distance
+.PHONY: box box-runs mismatch-worst code-steps code-steps-runs chain-gain held-distance rest-currents
 
 # Small-signal gain of the detection chain from g to ob at the 20 points of
 # the box with typical passives, extracted core; the run prints both
@@ -225,6 +225,11 @@ space := $(empty) $(empty)
 chain-gain: layout
 	$(SIGNOFF) sim $(BOX_CONFIG) chain_gain --corner $(subst $(space),$(comma),$(GAIN_CORNERS)) \
 		--samples 0 -j $(BOX_JOBS) --out $(RECORDS)/chain_gain
+
+# Rest current of each block at tt, mid code (recorded in doc/threshold.rst,
+# not gated)
+rest-currents:
+	$(SIGNOFF) sim $(BOX_CONFIG) rest_currents --corner tt --samples 0 --out $(RECORDS)/rest_currents
 
 # Threshold at two held rest distances on the schematic core, at the trim
 # conditions and the worst points of the box (recorded in doc/threshold.rst,

@@ -640,10 +640,18 @@ the first stage's devices and their current at low supply and cold, not in
 what follows them; no probe has shown it yet. The probes ran at code 16
 with ``D`` held, on the schematic core without the wiring load.
 
-Not yet given here: each stage's rest current at tt and 1.2 V, the trip
-sigma of an added stage referred to ``g`` with the untrimmed sigma and code
-span that follow, and ``c``, ``D`` and ``e`` together at the box's worst
-points for a chosen chain (``threshold_chain`` in ``signoff/pending``).
+**Rest currents.** ``make rest-currents`` (``benches/rest_currents.tcl``,
+schematic core, tt, 1.2 V, 27 C, code 16, no carrier) puts each block on a supply of its
+own. The main amplifier draws 219.1 uA, the generator (replica and ladder)
+57.5 uA, the buffer 0.10 uA and the integrator under 1 nA: 276.7 uA in all,
+332 uW. The main amplifier is 79% of the active power, so a stage that
+works near its own trip, as a shunt or a second stage does, is paid for by
+narrowing it.
+
+Not yet given here: the trip sigma of an added stage referred to ``g`` with
+the untrimmed sigma and code span that follow, and ``c``, ``D`` and ``e``
+together at the box's worst points for a chosen chain
+(``threshold_chain`` in ``signoff/pending``).
 
 Room for hysteresis
 -------------------

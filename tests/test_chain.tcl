@@ -9,6 +9,7 @@ if {![info exists ::env(PDK_ROOT)]} {set ::env(PDK_ROOT) /nonexistent}
 lappend auto_path [file join $here .. scripts]
 source [file join $here .. benches chain_gain.tcl]
 source [file join $here .. benches held_d.tcl]
+source [file join $here .. benches rest_currents.tcl]
 set cases [file join $here cases]
 set work [makeDirectory chain]
 
@@ -126,5 +127,28 @@ test held-3.2 {equal distances or a garbled threshold fail} -body {
     list [catch {held::line 0.008 0.012 0.008 0.013} message] $message \
         [catch {held::line 0.008 x 0.016 0.024} message] $message
 } -match glob -result {1 {*the same*} 1 {*not a number*}}
+
+# Rest currents
+
+set core ".subckt bucs_core a vdd vss\nxamp a o vdd vss bucs_mainamp\nxaid a vss aid\nxgen vh vdd vss bucs_vgen\n.ends bucs_core"
+
+test rest-1.1 {the named instances get their own supply ports} -body {
+    rest::split_supplies $core bucs_core {xamp xgen}
+} -result ".subckt bucs_core a vdd vss vdd_xamp vdd_xgen\nxamp a o vdd_xamp vss bucs_mainamp\nxaid a vss aid\nxgen vh vdd_xgen vss bucs_vgen\n.ends bucs_core"
+
+test rest-1.2 {a missing instance, one with no supply or a missing subcircuit fails} -body {
+    list [catch {rest::split_supplies $core bucs_core {xbuffer}} message] $message \
+        [catch {rest::split_supplies $core bucs_core {xaid}} message] $message \
+        [catch {rest::split_supplies $core bucs_top {xamp}} message] $message
+} -match glob -result {1 {*no instance xbuffer*} 1 {*no vdd node*} 1 {*no subcircuit bucs_top*}}
+
+test rest-2.1 {currents in uA and their sum} -body {
+    set found [rest::currents "current_vmacro = 1e-6\ncurrent_vsupply_amp = 2.2e-4\ncurrent_vsupply_gen = 5.75e-5\ncurrent_vsupply_buffer = 1e-7\ncurrent_vsupply_integ = 0"]
+    lmap name {main_amplifier_ua generator_ua buffer_ua other_ua total_ua} {format %.2f [dict get $found $name]}
+} -result {220.00 57.50 0.10 1.00 278.60}
+
+test rest-2.2 {a missing current fails} -body {
+    rest::currents "current_vmacro = 0\ncurrent_vsupply_amp = 2.2e-4"
+} -returnCodes error -match glob -result {*no current of vsupply_gen*}
 
 cleanupTests
