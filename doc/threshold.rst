@@ -640,6 +640,19 @@ the first stage's devices and their current at low supply and cold, not in
 what follows them; no probe has shown it yet. The probes ran at code 16
 with ``D`` held, on the schematic core without the wiring load.
 
+**Where the rise comes from.** Near-threshold trials of the held-distance
+runs at ss, 1.08 V, -20 C and 915 MHz, run again with their waveforms
+(``D`` = 8 mV, a trial that detects), show the node that slews. In the
+design ``o`` rests at 0.99 V and the carrier pulls it down to 0.30 V. With
+the shunt and the quarter-size buffer ``o`` swings only from 0.45 to
+0.62 V about 0.54 V, but ``ob`` rests at 0.06 V and its pulses must rise to
+0.65 V. In both, one node rests far from the switching point of the device
+that it drives and must cross that distance within half a carrier period,
+on the current of its stage at low supply and cold. That distance and that
+current set ``e``. A chain that holds ``e`` keeps every node near the
+switching point of the next device at rest, or gives the stage that slews a
+current that holds over the range.
+
 **Rest currents.** ``make rest-currents`` (``benches/rest_currents.tcl``,
 schematic core, tt, 1.2 V, 27 C, code 16, no carrier) puts each block on a supply of its
 own. The main amplifier draws 219.1 uA, the generator (replica and ladder)
