@@ -300,7 +300,7 @@ The chain at the carrier
 
 The threshold must follow the ladder's rest distance in both bands, so the
 terms that move between the trim condition and the rest of the range were
-measured again on the design as it stands, in two runs.
+measured again on the design as it stands.
 
 **Small-signal gain.** ``make chain-gain`` (``benches/chain_gain.tcl``,
 ``signoff sim signoff/box/bucs_box.toml chain_gain`` at commit c3b7c7a,
@@ -491,8 +491,8 @@ the schematic core (no wiring load, the same bench with ``--schematic``),
 1.08 V, -20 C.
 
 **Held rest distance.** ``make held-distance`` (``benches/held_d.tcl``, run
-as ``signoff sim signoff/box/bucs_box.toml held_d --schematic`` on the
-working tree of c3b7c7a, in both settings) replaces the generator by the
+as ``signoff sim signoff/box/bucs_box.toml held_d --schematic`` with the
+bench of c3b7c7a, in both settings) replaces the generator by the
 replica alone, with ``vl`` held ``D`` below ``vm`` and ``vh`` held 3.5 mV
 above ``vl`` by controlled sources, and bisects the threshold at the pin at
 ``D`` = 8 and 16 mV to 0.0625 mV. ``c`` is the slope in mV at the pin for
