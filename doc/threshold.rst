@@ -620,6 +620,12 @@ and -20 C at the same process:
      - +7.31
      - +9.31
      - +16.81
+   * - Shunt of a twelfth of the main amplifier's widths (2.7 um over
+       0.7 um, L 0.35 um), buffer as drawn; static gain at ``o`` 8.4 at tt
+     - +3.44
+     - +8.06
+     - +7.56
+     - +16.88
    * - Ideal 250 uA and 62.5 uA sources in place of the main
        amplifier's and the replica's headers
      - +13.37
@@ -648,10 +654,10 @@ the shunt and the quarter-size buffer ``o`` swings only from 0.45 to
 0.62 V about 0.54 V, but ``ob`` rests at 0.06 V and its pulses must rise to
 0.65 V. In both, one node rests far from the switching point of the device
 that it drives and must cross that distance within half a carrier period,
-on the current of its stage at low supply and cold. That distance and that
-current set ``e``. A chain that holds ``e`` keeps every node near the
-switching point of the next device at rest, or gives the stage that slews a
-current that holds over the range.
+on the current of its stage at low supply and cold. That distance is not
+the whole of it: the twelfth-size shunt brings ``o``'s rest level to 67 mV
+above the trip at ``D`` = 8 mV, a seventh of the design's, and the rise
+grows. What sets the rise is not found yet.
 
 **Rest currents.** ``make rest-currents`` (``benches/rest_currents.tcl``,
 schematic core, tt, 1.2 V, 27 C, code 16, no carrier) puts each block on a supply of its
