@@ -656,7 +656,7 @@ the shunt and the quarter-size buffer ``o`` swings only from 0.45 to
 that it drives and must cross that distance within half a carrier period,
 on the current of its stage at low supply and cold. That distance is not
 the whole of it: the twelfth-size shunt brings ``o``'s rest level to 67 mV
-above the trip at ``D`` = 8 mV, a seventh of the design's, and the rise
+above the trip at ``D`` = 8 mV, under a sixth of the design's, and the rise
 grows. What sets the rise is not found yet.
 
 **Rest currents.** ``make rest-currents`` (``benches/rest_currents.tcl``,
