@@ -657,7 +657,16 @@ that it drives and must cross that distance within half a carrier period,
 on the current of its stage at low supply and cold. That distance is not
 the whole of it: the twelfth-size shunt brings ``o``'s rest level to 67 mV
 above the trip at ``D`` = 8 mV, under a sixth of the design's, and the rise
-grows. What sets the rise is not found yet.
+grows. The rise is the carrier's, not the bias point's: the same
+held-distance runs with a 50 MHz carrier (a setting file with that carrier
+on a copy, not a make target) read ``c`` of 1.19 to 1.25, near the input
+divider's static value, and ``e`` rising only 0.44 mV at tt and 1.25 mV at
+ss from the trim condition to 1.08 V and -20 C, against 2.4 and 5.4 mV at
+433.92 MHz and 7.1 and 13.4 mV at 915 MHz. The input divider does not
+cause it either: ``g`` over the pin rises at 1.08 V and -20 C (0.83 to 0.85
+at tt and 0.85 to 0.89 at ss at 433.92 MHz), which lowers the threshold.
+What in the chain's response at the carrier sets the rise is not found
+yet.
 
 **Rest currents.** ``make rest-currents`` (``benches/rest_currents.tcl``,
 schematic core, tt, 1.2 V, 27 C, code 16, no carrier) puts each block on a supply of its
