@@ -208,6 +208,9 @@ The longer runs are make targets whose results are recorded in
 | `make box` | the trim bench with nominal devices at 1.08 and 1.32 V and -20 and 85 C, for tt, sf and fs with typical passives and ss and ff with both passive corners (28 runs), with a verdict for each point and the two points of least margin |
 | `make mismatch-worst` | the trim bench on 30 mismatch samples at one box point (`WORST`, fs with typical passives at 1.32 V and -20 C by default), with every missed sample listed |
 | `make code-steps` | the threshold at every code within 8 of the trimmed one, at 27 C and 1.2 V, bisected to 0.1 mV, at the tt, ss and ff process, with the largest step and the span |
+| `make chain-gain` | the small-signal gain from `g` to `o` and `ob` at 100 kHz and both carriers, at the 20 points of the box with typical passives (`doc/threshold.rst`) |
+| `make held-distance` | the threshold at two held rest distances on the schematic core, with the slope and offset of the line through them, at the trim conditions and the box's worst points (`doc/threshold.rst`) |
+| `make rest-currents` | the rest current of each block at tt, mid code, schematic core |
 | `make hysteresis` | detect and release amplitudes of `dout` on a slow up-and-down ramp at tt, slow and fast |
 | `make near-threshold` | a carrier 1 mV above the die's threshold for 5 us at tt, slow, fast and three box points: `dout` edges and `vh - vl` |
 | `make exit-tone` | standby exit with the 25 mV reference tone already on |
