@@ -37,13 +37,8 @@ proc chain::deck {header} {
     variable coarse
     variable fine
     set vdd [bench::header_vdd $header]
-    set macro [bench::macro $bench::mid_code high 0]
-    set old "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
-    if {[string first $old $macro] < 0} {
-        error "bench::macro has no line \"$old\""
-    }
-    set macro [string map [list $old \
-        "xdut rfin g o ob en band code4 code3 code2 code1 code0 dout cd vdd 0 chain_top"] $macro]
+    set macro [bench::swap_instance [bench::macro $bench::mid_code high 0] \
+        "xdut rfin g o ob en band code4 code3 code2 code1 code0 dout cd vdd 0 chain_top"]
     set body {}
     set points [list 1e5 dc]
     foreach frequency $carriers tag $chain::tags {lappend points $frequency $tag}

@@ -43,13 +43,8 @@ proc rest::deck {header code} {
     # the top level passes each core supply through as a port of its own
     set top [string map [list " vdd vss bucs_core" " vdd vss vdd_xamp vdd_xgen bucs_core"] $top]
     set top [regsub -line {^(\.subckt bucs_top .*)$} $top {\1 vdd_xamp vdd_xgen}]
-    set macro [bench::macro $code high 0]
-    set old "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
-    if {[string first $old $macro] < 0} {
-        error "bench::macro has no line \"$old\""
-    }
-    set macro [string map [list $old \
-        "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 vbuffer vinteg vamp vgen bucs_top"] $macro]
+    set macro [bench::swap_instance [bench::macro $code high 0] \
+        "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 vbuffer vinteg vamp vgen bucs_top"]
     set sources {}
     foreach name {amp gen buffer integ} {
         lappend sources "vsupply_$name v$name 0 {vdd}"

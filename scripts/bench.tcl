@@ -235,6 +235,16 @@ proc bench::macro {code en {loads 1}} {
     return [join $lines \n]
 }
 
+# The macro's lines with the product's instance of bucs_top swapped for the
+# given instance line, for probes that bring out inner nodes or supplies
+proc bench::swap_instance {macro line} {
+    set old "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top"
+    if {[string first $old $macro] < 0} {
+        error "the macro has no line \"$old\""
+    }
+    return [string map [list $old $line] $macro]
+}
+
 # A tone at the carrier behind 500 ohm whose amplitude follows a piecewise-linear envelope
 #   envelope  list of {time amplitude} pairs, volts at the rfin pin's open-circuit source
 proc bench::tone {envelope} {

@@ -122,6 +122,16 @@ test setting-2.3 {two settings in one header fail} -body {
     SettingOf carrier [list ".param carrier=433.92e6" ".param carrier=915e6"]
 } -returnCodes error -match glob -result {*2 values of carrier*}
 
+# Probe instances
+
+test swap-1.1 {the product's instance line is swapped, other lines kept} -body {
+    bench::swap_instance "vmacro vdd 0 {vdd}\nxdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 bucs_top" "xdut rfin g en probe_top"
+} -result "vmacro vdd 0 {vdd}\nxdut rfin g en probe_top"
+
+test swap-1.2 {a macro without the product's instance fails} -body {
+    bench::swap_instance "xdut rfin en dout cd vdd 0 other_top" "xdut rfin g en probe_top"
+} -returnCodes error -match glob -result {*has no line*}
+
 # Simulation options and the step under the carrier
 
 test options-1.1 {gear at reltol 1e-4 unless asked} -body {
