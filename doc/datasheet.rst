@@ -345,7 +345,7 @@ at 31.25 mV and the thr_trimmed sample whose bracket ends at 31.0 mV, the
 own rows of two box points, three of 30 mismatch samples at 31.25 mV at fs,
 1.32 V, -20 C, the slow corner
 of the 915 MHz band, the 915 MHz setting's own records, the pin ratio's
-step, the CPU time of the three configurations (183.9 core-minutes
+step, the CPU time of the three configurations (166.6 core-minutes
 against 120 in the two-core CI run, ``doc/cpu.rst``), and the detection
 chain whose threshold follows the ladder in both bands, which is not built
 yet.

@@ -73,7 +73,8 @@ configurations, those with a letter on the benches and corners they name.
        gear's steps up to 200 and 500 ps, which lost the carrier
        (``doc/failures.rst``)
      - 183.9 (clean clone of 39292d3, two cores: 88.0, 94.6 and 1.2; 96.8
-       minutes of wall time)
+       minutes of wall time, the other six cores busy); 166.6 (clean clone
+       of 59b4f03, the same benches: 81.2, 84.3 and 1.2; 87.6 minutes)
      - Every verdict, code, bracket, latched die and count as in attempt 2;
        ramp readings -0.04 to +0.14 mV, detect and release within 12 ns
        and 1.5 ns. The ramp halved (12.3 against 24.4 core-minutes); the
@@ -85,7 +86,7 @@ Why the attempts stop short
 
 The same decks do not cost the same from run to run on this machine: the
 433.92 MHz trim bench ran the same decks in attempts 2 and 3 and took 49.8
-and 39.5 core-minutes. A saving of a few core-minutes cannot be told from
+core-minutes in the first and 39.5 and 36.8 in two runs of the second. A saving of a few core-minutes cannot be told from
 that spread in one run, and none of the remaining levers is larger.
 
 Every run is a transient of the macro with its extracted core, about 110

@@ -155,8 +155,8 @@ share no locked corner (`worst_point_rows`), 3 of 30 mismatch samples at
 31.25 mV at fs, 1.32 V, -20 C (`worst_point_mismatch`), the 915 MHz slow corner
 (`bucs915:spec:*`), the 915 MHz setting's own records
 (`bucs915_records`), the pin ratio's step (`input_gain_step`) and the CPU
-time (`cpu_budget`: 183.9 core-minutes for the three configurations in
-the two-core CI run, against 120; that run took 96.8 minutes, inside the
+time (`cpu_budget`: 166.6 core-minutes for the three configurations in
+the two-core CI run, against 120; that run took 87.6 minutes, inside the
 100 set for it, `doc/cpu.rst`), and the detection chain whose threshold
 follows the ladder in both bands, which is not built yet
 (`threshold_chain`, `plan_review_chain`). The design failures are in
