@@ -12,15 +12,13 @@ namespace eval chain {
     variable fine 2.5e-6
 }
 
-# The macro with g brought out: bucs_top's instances under another name
+# The macro with g, o and ob brought out: bucs_top as the product has it,
+# under another name with those nodes added to its ports
 proc chain::top {} {
-    return [join [list \
-        ".subckt chain_top rfin g o ob en band code4 code3 code2 code1 code0 dout cd vdd vss" \
-        "xcore rfin g b o doutb vh vl vm code0 code1 code2 code3 code4 band en enb vdd vss bucs_core" \
-        "xbuffer o ob en enb vdd vss bucs_buffer" \
-        "xinteg ob dout doutb cd b vh vl en enb vdd vss bucs_integ" \
-        "xwires o ob doutb dout cd b vh vl vss bucs_wires" \
-        ".ends chain_top"] \n]
+    set lines [bench::subckt_lines [bench::Slurp [file join $bench::root ip bucs_top.spice]] bucs_top]
+    lset lines 0 "[regsub {^\.subckt\s+bucs_top} [lindex $lines 0] {.subckt chain_top}] g o ob"
+    lset lines end ".ends chain_top"
+    return [join $lines \n]
 }
 
 # The deck: the product's pins as bench::macro drives them, with its
@@ -38,7 +36,7 @@ proc chain::deck {header} {
     variable fine
     set vdd [bench::header_vdd $header]
     set macro [bench::swap_instance [bench::macro $bench::mid_code high 0] \
-        "xdut rfin g o ob en band code4 code3 code2 code1 code0 dout cd vdd 0 chain_top"]
+        "xdut rfin en band code4 code3 code2 code1 code0 dout cd vdd 0 g o ob chain_top"]
     set body {}
     set points [list 1e5 dc]
     foreach frequency $carriers tag $chain::tags {lappend points $frequency $tag}

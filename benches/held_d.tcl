@@ -42,17 +42,6 @@ proc held::check_cells {} {
     }
 }
 
-# vl at rest under the given header, from an operating point
-proc held::rest_vl {header code tag} {
-    set deck [join [list "* rest point, $tag" $header [bench::netlist] [bench::macro $code high 0] \
-        "vsource rfin 0 0" [bench::options] ".control" "op" "print v(xdut.vl)" ".endc" ".end"] \n]
-    set log [bench::run rest_$tag $deck]
-    if {![regexp -line {^v\(xdut\.vl\)\s*=\s*(\S+)} $log -> value] || ![string is double -strict $value]} {
-        error "rest_$tag: no vl in the output"
-    }
-    return $value
-}
-
 # Threshold at the pin in volts for one held rest distance, with the pin
 # ratio. The bracket starts at the pin amplitude that puts D on g, or at the
 # given guess, and moves by its width up to six times.
@@ -61,7 +50,7 @@ proc held::threshold {distance tag {guess ""}} {
     variable halvings
     set header "[bench::header]\n[generator $distance]"
     set code $bench::mid_code
-    set vl [rest_vl $header $code $tag]
+    set vl [dict get [bench::rest_point $code vl $tag 0 $header] vl]
     set ratios [bench::input_gain $header $code $vl $tag]
     set pin [dict get $ratios pin]
     set start [expr {$guess eq "" ? $distance / [dict get $ratios gate] : $guess - 0.5e-3 * $bracket_mv}]

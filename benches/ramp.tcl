@@ -10,7 +10,7 @@ proc ramp_run {code vl pin first_mv tag} {
     set first [expr {$first_mv * 1e-3 / $pin}]
     set rate [expr {6e3 / $pin}]
     set stop [expr {$start + (0.050 - $first_mv * 1e-3) / 6e3 + 0.2e-6}]
-    # Trapezoidal steps of 23 a carrier period (100 ps at 433.92 MHz) carry
+    # Trapezoidal steps of a 23rd of the carrier period (100 ps at 433.92 MHz) carry
     # the carrier as closely as gear's 50 ps steps (0.6% on each capacitor's
     # current), at half the points; the 20 samples at tt read from 0.04 mV
     # lower to 0.14 mV higher than with gear's 50 ps (doc/cpu.rst)

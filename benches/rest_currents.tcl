@@ -11,13 +11,7 @@ namespace eval rest {
 # vdd_NAME and added to its ports. Fails when a named instance has no line
 # of its own or no vdd node.
 proc rest::split_supplies {text subckt instances} {
-    set lines [split $text \n]
-    set start [lsearch -regexp $lines "^\\.subckt\\s+$subckt\\s"]
-    set end [lsearch -regexp $lines "^\\.ends\\s+$subckt\\s*$"]
-    if {$start < 0 || $end < $start} {
-        error "no subcircuit $subckt in the text"
-    }
-    set body [lrange $lines $start $end]
+    set body [bench::subckt_lines $text $subckt]
     set ports {}
     foreach instance $instances {
         set index [lsearch -regexp $body "^$instance\\s"]

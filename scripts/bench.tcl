@@ -235,6 +235,18 @@ proc bench::macro {code en {loads 1}} {
     return [join $lines \n]
 }
 
+# Lines of one subcircuit of a netlist's text, from its .subckt line to its
+# .ends line
+proc bench::subckt_lines {text name} {
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines "^\\.subckt\\s+$name\\s"]
+    set end [lsearch -regexp $lines "^\\.ends\\s+$name\\s*$"]
+    if {$start < 0 || $end < $start} {
+        error "no subcircuit $name in the text"
+    }
+    return [lrange $lines $start $end]
+}
+
 # The macro's lines with the product's instance of bucs_top swapped for the
 # given instance line, for probes that bring out inner nodes or supplies
 proc bench::swap_instance {macro line} {
@@ -690,9 +702,11 @@ proc bench::trimmed {pin_amplitude} {
 }
 
 # Rest values of some nodes of the macro for one code at the corner itself,
-# optionally with the flip-flop loads on the outputs
-proc bench::rest_point {code nodes tag {loads 0}} {
-    set header [header]
+# or under another header, optionally with the flip-flop loads on the outputs
+proc bench::rest_point {code nodes tag {loads 0} {header ""}} {
+    if {$header eq ""} {
+        set header [header]
+    }
     set probes {}
     foreach node $nodes {lappend probes "v(xdut.$node)"}
     set clock [expr {$loads ? [clock_edges {}] : ""}]
