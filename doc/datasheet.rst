@@ -63,8 +63,10 @@ Pins
      - supply
      - 1.2 V nominal
 
-Both outputs are low at rest and in standby. Each output is meant to drive
-one sg13g2_stdcell flip-flop.
+Both outputs are low at rest and in standby. Hold ``en`` low until ``vdd`` is
+within its range, because with ``en`` high during a fast supply ramp ``dout``
+and ``cd`` can pulse high once. Each output is meant to drive one
+sg13g2_stdcell flip-flop.
 
 Operating conditions
 --------------------
@@ -147,7 +149,7 @@ worst_high, which stands in ``signoff/pending``.
      - 0.631
      - 0.385
      - extracted
-   * - Settling from standby, worst of three start states (us)
+   * - Settling from standby at code 16, worst of three start states (us)
      - at most 10
      - 3.45
      - 4.66
@@ -213,7 +215,7 @@ worst_high, which stands in ``signoff/pending``.
      - 
      - 
      - routed logic
-   * - Settling of the drawn core alone (us)
+   * - Settling of the drawn core alone at code 16 (us)
      - at most 10
      - 3.36
      - 7.10
@@ -286,7 +288,7 @@ setting=signoff/band915.spice``, schematic).
      - no ``cd`` edge (open)
      - 0.386
      - extracted
-   * - Settling from standby, worst of three start states (us)
+   * - Settling from standby at code 16, worst of three start states (us)
      - at most 10
      - 3.69
      - 5.94
@@ -422,8 +424,9 @@ in which code 31 already detects, or code 0 still does not, raises
 ``out_of_range``. Parking the core between trials matters: with the tone left
 on, the first detection would latch through the hysteresis and every later
 trial would read detected. Choose ``settle`` so that ``en`` is high for at
-least 5 us before the tone comes on (the settle row reads at most 4.7 us)
-and ``listen`` so that the window is at least 1 us long.
+least 10 us before the tone comes on, and ``listen`` so that the window is at
+least 1 us long. The bias settles slowest at the lowest codes, which the scan
+reaches on dies with a large offset.
 
 Around the model (``cosim`` bench of the same signoff run, settle 60 and
 listen 6 cycles, model at its default parameters, which the model bench

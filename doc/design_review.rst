@@ -755,8 +755,9 @@ Review of the landed macro for one threshold in both bands
 ----------------------------------------------------------
 
 The netlists, the 915 MHz analysis and its attempts were read, and the main
-amplifier was run alone, self-biased at its trip. The six findings, with
-what has been run on each so far:
+amplifier was run alone, self-biased at its trip (LR1 to LR6). The whole
+macro was run from standby and through a supply ramp (LR7). The findings,
+with what has been run on each so far:
 
 .. list-table::
    :header-rows: 1
@@ -811,3 +812,10 @@ what has been run on each so far:
      - Not changed: a step tied to the carrier moves every threshold in
        mV at the pin, and so waits for the new chain's records.
      - ``input_gain_step`` in ``signoff/pending``.
+   * - LR7
+     - The advised 5 us of settling was read at code 16, and the lowest
+       codes settle slowest. With ``en`` high through a fast supply ramp,
+       ``cd`` pulses once.
+     - low
+     - Datasheet asks 10 us and ``en`` low at power-up.
+     - No bench.

@@ -86,7 +86,7 @@ schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
 | detect (us) | at most 1 | 0.156 | 0.190 | 0.133 |
 | release (us) | at most 5 | 0.472 | 0.631 | 0.385 |
-| settle (us) | at most 10 | 3.45 | 4.66 | 2.73 |
+| settle at code 16 (us) | at most 10 | 3.45 | 4.66 | 2.73 |
 | active (uW) | at most 420 at tt | 331.4 | | |
 | standby (nW) | at most 30 at tt | 3.05 | | 86.0 (stretch row, at most 300) |
 | receive_typical and receive (bit errors) | 0 | 0 | 0 | 0 |
@@ -99,7 +99,7 @@ schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 | flow_setup, flow_hold (ns), flow_violations | at least 0, at least 0, 0 | 9.717, 0.097, 0 | | |
 | worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 27.25 to 31.25 (open: one sample at 31.25), none latched |
 | worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 22.25 to 24.25, none latched |
-| core_settle, drawn core alone (us) | at most 10 | 3.36 | 7.10 | 2.51 |
+| core_settle, drawn core alone at code 16 (us) | at most 10 | 3.36 | 7.10 | 2.51 |
 
 915 MHz (`signoff/bucs915.toml`; the code span, the loop, the logic rows and
 the untrimmed spread are the 433.92 MHz configuration's):
@@ -110,7 +110,7 @@ the untrimmed spread are the 433.92 MHz configuration's):
 | quiet (dout toggles at 12.5 mV) | 0 | 0 | 0 | 0 |
 | detect (us) | at most 1 | 0.156 | no cd edge (open) | 0.131 |
 | release (us) | at most 5 | 0.473 | no cd edge (open) | 0.386 |
-| settle (us) | at most 10 | 3.69 | 5.94 | 2.86 |
+| settle at code 16 (us) | at most 10 | 3.69 | 5.94 | 2.86 |
 | active (uW) | at most 420 at tt | 336.6 | | |
 | standby (nW) | at most 30 at tt | 3.05 | | |
 | receive (bit errors) | 0 | 0 | 2 (open) | 0 |
