@@ -375,7 +375,7 @@ bench::main {
     set model_pin [model::model_pin $header $osdi $parameters]
     set model::trials 0
     set command [list model::detects $header $osdi $parameters $code]
-    set model_thr [expr {[bucs::bisect [expr {0.015 / $model_pin}] [expr {0.045 / $model_pin}] 7 $command] * $model_pin}]
+    set model_thr [model::model_threshold $command $model_pin]
     bench::figure model_thr_mv [expr {$model_thr * 1e3}]
 
     # Record every code and the release, or compare with the transistors
@@ -408,24 +408,11 @@ bench::main {
         }
         bench::figure release_300mv_us [expr {[model::release $header $osdi $parameters $code $model_pin 0.3] * 1e6}]
     } else {
-        # Bisect the transistors' threshold in a 3 mV bracket around the
-        # model's, which leaves 0.19 mV. A threshold outside it is bisected
-        # again in a 30 mV bracket to 0.94 mV, which costs fewer trials than
-        # moving the narrow bracket step by step.
+        # Bisect the transistors' threshold around the model's
+        # (model::transistor_threshold)
         set bench::trials 0
         set command [list model::transistor_detects $header $code $vl]
-        set lo [expr {($model_thr - 0.0015) / $pin}]
-        set hi [expr {($model_thr + 0.0015) / $pin}]
-        if {[catch {bucs::bisect $lo $hi 3 $command 0} found]} {
-            if {![string match "no threshold within 0 moves*" $found]} {
-                error $found $::errorInfo
-            }
-            puts "bench: the transistors' threshold lies outside 1.5 mV of the model's"
-            set lo [expr {max(1e-3, $model_thr - 0.015) / $pin}]
-            set hi [expr {($model_thr + 0.015) / $pin}]
-            set found [bucs::bisect $lo $hi 5 $command 0]
-        }
-        set thr [expr {$found * $pin}]
+        set thr [model::transistor_threshold $command $model_thr $pin]
         bench::figure transistor_thr_mv [expr {$thr * 1e3}]
         bench::figure thr_error_mv [expr {abs($model_thr - $thr) * 1e3}]
     }

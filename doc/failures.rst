@@ -420,3 +420,19 @@ Verilog-A model
   kept the output flip-flop from falling at a clock edge in the OOK bench
   (bits 1 1 1 at 433.92 MHz, fast); at a twelfth of the period it samples
   as gear did.
+- **The model bench at the 915 MHz slow corner ran within 24 s of its
+  10-minute time-out.** It ran 573 s in the two-core clean-clone CI run of
+  b1848c6 and again in an eight-core ``signoff run signoff/bucs915.toml``
+  of the same commit. The model's mid-code threshold there is 45.6 mV, above
+  the 15 to 45 mV bracket of its bisection, which moved up once and took
+  15 trials; the transistors' threshold lay more than 1.5 mV above the
+  model's, so the 3 mV bracket around it took four trials that all missed
+  before a 30 mV bracket took four more, read only to 0.94 mV (47.93 mV,
+  an error of 2.34 mV against the row's 3 mV). The model's bracket is now
+  15 to 75 mV in eight halvings, the same 0.23 mV grid, which holds every
+  corner's threshold in both bands; the narrow bracket's top end is tried
+  first, and a threshold outside it is bisected in the 6 mV beyond that
+  end to the same 0.19 mV as inside (``model::transistor_threshold``). In
+  ``signoff sim signoff/bucs915.toml model --corner slow`` the run took
+  465 s with three other runs beside it, 8 model trials and 6 transistor
+  trials, and read 47.74 mV, an error of 2.16 mV.

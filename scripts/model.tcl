@@ -247,3 +247,69 @@ proc model::knee {input current trip span} {
     }
     return [expr {$span / (0.5 * ($low + $high))}]
 }
+
+# Threshold searches of the model bench
+
+# Bracket of the model's own threshold search, at the pin in volts, and its
+# halvings: 60 mV in eight halvings leaves 0.23 mV. The model's mid-code
+# threshold read 21.0 to 45.6 mV at the locked corners of both bands in the
+# model benches of the last clean-clone CI run, so the bracket holds it
+# without a move. The 30 mV bracket from 15 mV that it replaces had to move
+# up once at the slow corner at 915 MHz, which cost eight more trials.
+namespace eval model {
+    variable model_bracket {0.015 0.075}
+    variable model_halvings 8
+}
+
+# Bisect the model's threshold with a detector that takes the source
+# amplitude, whose pin ratio is pin; returns the threshold at the pin
+proc model::model_threshold {command pin} {
+    variable model_bracket
+    variable model_halvings
+    if {![string is double -strict $pin] || $pin <= 0} {
+        error "pin ratio is \"$pin\", expected a positive number"
+    }
+    lassign $model_bracket low high
+    return [expr {[bucs::bisect [expr {$low / $pin}] [expr {$high / $pin}] $model_halvings $command] * $pin}]
+}
+
+# Bisect the transistors' threshold around the model's with a detector
+# that takes the source amplitude; returns the threshold at the pin. The
+# 3 mV bracket centred on the model's threshold is halved three times,
+# which leaves 0.19 mV. Its top end is tried first, because a threshold
+# above the bracket (as at the slow corner at 915 MHz) then costs no trial
+# inside it: it is bisected in the 6 mV above the top end, five halvings to
+# the same 0.19 mV, and that bracket moves up by its width at most twice. A
+# threshold below the bracket is found by the bisection's own try of the
+# bottom end, and bisected in the 6 mV below it in the same way, no lower
+# than 1 mV.
+proc model::transistor_threshold {command model_thr pin} {
+    foreach {name value} [list threshold $model_thr "pin ratio" $pin] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name is \"$value\", expected a positive number"
+        }
+    }
+    set lo [expr {($model_thr - 0.0015) / $pin}]
+    set hi [expr {($model_thr + 0.0015) / $pin}]
+    set width [expr {0.006 / $pin}]
+    set answer [{*}$command $hi]
+    if {$answer ni {0 1}} {
+        error "detector returned \"$answer\" at $hi, expected 0 or 1"
+    }
+    if {!$answer} {
+        puts "bench: the transistors' threshold lies above the model's by over 1.5 mV"
+        return [expr {[bucs::bisect $hi [expr {$hi + $width}] 5 $command 2] * $pin}]
+    }
+    if {[catch {bucs::bisect $lo $hi 3 $command 0} found options]} {
+        if {![string match "no threshold within 0 moves*" $found]} {
+            return -options $options $found
+        }
+        puts "bench: the transistors' threshold lies below the model's by over 1.5 mV"
+        set floor [expr {1e-3 / $pin}]
+        if {$lo - $width < $floor} {
+            error "detected at [format %.6g [expr {$lo * $pin}]] V, and a 6 mV bracket below it would reach under 1 mV"
+        }
+        set found [bucs::bisect [expr {$lo - $width}] $lo 5 $command 2]
+    }
+    return [expr {$found * $pin}]
+}

@@ -379,4 +379,99 @@ test knee-2.3 {a span beyond the sweep fails} -body {
     model::knee {*}[Drive 0.1] 0.55 0.3
 } -returnCodes error -match glob -result {time 0.85* lies outside the data*}
 
+# Threshold searches: a stand-in detector with a known threshold at the pin,
+# driven by the source amplitude through a pin ratio, counting its trials
+
+proc Detector {threshold pin amplitude} {
+    incr ::trials
+    return [expr {$amplitude * $pin >= $threshold}]
+}
+
+# Memoised as the bench's transistor detector is, so a trial is counted once
+proc Remembered {threshold pin amplitude} {
+    set key [format %.9g $amplitude]
+    if {![dict exists $::remembered $key]} {
+        dict set ::remembered $key [Detector $threshold $pin $amplitude]
+    }
+    return [dict get $::remembered $key]
+}
+
+proc Search {threshold model_thr {pin 0.5}} {
+    set ::trials 0
+    set ::remembered {}
+    set found [model::transistor_threshold [list Remembered $threshold $pin] $model_thr $pin]
+    return [list $found $::trials]
+}
+
+puts "testing the threshold searches"
+
+test search-1.1 {a model threshold of 24.3 mV reads within the 0.23 mV resolution} -body {
+    set ::trials 0
+    set found [model::model_threshold [list Detector 0.0243 0.5] 0.5]
+    list [expr {abs($found - 0.0243) < 0.235e-3}] $::trials
+} -result {1 8}
+
+test search-1.2 {a model threshold of 45.6 mV is held without a move} -body {
+    set ::trials 0
+    set found [model::model_threshold [list Detector 0.0456 0.5] 0.5]
+    list [expr {abs($found - 0.0456) < 0.235e-3}] $::trials
+} -result {1 8}
+
+test search-1.3 {a pin ratio of 0.25 reads the same threshold at the pin} -body {
+    set ::trials 0
+    set found [model::model_threshold [list Detector 0.0243 0.25] 0.25]
+    expr {abs($found - 0.0243) < 0.235e-3}
+} -result 1
+
+test search-2.1 {a threshold 0.6 mV above the model's reads to 0.19 mV in four trials} -body {
+    lassign [Search 0.0249 0.0243] found trials
+    list [expr {abs($found - 0.0249) < 0.19e-3}] $trials
+} -result {1 4}
+
+test search-2.2 {a threshold 0.6 mV below the model's reads to 0.19 mV} -body {
+    lassign [Search 0.0237 0.0243] found trials
+    list [expr {abs($found - 0.0237) < 0.19e-3}] $trials
+} -result {1 4}
+
+test search-2.3 {a threshold 2.3 mV above the model's reads to 0.19 mV in six trials} -body {
+    lassign [Search 0.0479 0.0456] found trials
+    list [expr {abs($found - 0.0479) < 0.19e-3}] $trials
+} -result {1 6}
+
+test search-2.4 {a threshold 2.3 mV below the model's reads to 0.19 mV} -body {
+    lassign [Search 0.0238 0.0261] found trials
+    list [expr {abs($found - 0.0238) < 0.19e-3}] $trials
+} -result {1 10}
+
+test search-2.6 {a threshold 9 mV above the model's reads to 0.19 mV after one move} -body {
+    lassign [Search 0.0333 0.0243] found trials
+    expr {abs($found - 0.0333) < 0.19e-3}
+} -result 1
+
+test search-2.5 {the same offsets in both orders read opposite sides of the model's threshold} -body {
+    lassign [Search 0.0300 0.0277] above
+    lassign [Search 0.0254 0.0277] below
+    list [expr {$above > 0.0277}] [expr {$below < 0.0277}]
+} -result {1 1}
+
+test search-3.1 {a threshold over 19.5 mV above the model's fails} -body {
+    Search 0.0450 0.0243
+} -returnCodes error -match glob -result {no threshold within 2 moves*}
+
+test search-3.5 {a threshold below the model's with no 6 mV bracket above 1 mV fails} -body {
+    Search 0.0010 0.0060
+} -returnCodes error -match glob -result {detected at 0.0045 V*}
+
+test search-3.2 {a detector that answers neither 0 nor 1 fails} -body {
+    model::transistor_threshold {apply {{amplitude} {return maybe}}} 0.0243 0.5
+} -returnCodes error -match glob -result {detector returned "maybe"*}
+
+test search-3.3 {a garbled model threshold fails} -body {
+    model::transistor_threshold [list Detector 0.0243 0.5] x 0.5
+} -returnCodes error -result {threshold is "x", expected a positive number}
+
+test search-3.4 {a missing pin ratio fails} -body {
+    model::model_threshold [list Detector 0.0243 0.5] ""
+} -returnCodes error -result {pin ratio is "", expected a positive number}
+
 cleanupTests
