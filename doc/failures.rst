@@ -430,9 +430,15 @@ Verilog-A model
   before a 30 mV bracket took four more, read only to 0.94 mV (47.93 mV,
   an error of 2.34 mV against the row's 3 mV). The model's bracket is now
   15 to 75 mV in eight halvings, the same 0.23 mV grid, which holds every
-  corner's threshold in both bands; the narrow bracket's top end is tried
-  first, and a threshold outside it is bisected in the 6 mV beyond that
-  end to the same 0.19 mV as inside (``model::transistor_threshold``). In
-  ``signoff sim signoff/bucs915.toml model --corner slow`` the run took
-  465 s with three other runs beside it, 8 model trials and 6 transistor
-  trials, and read 47.74 mV, an error of 2.16 mV.
+  corner's threshold in both bands, and the transistors' bracket is 6 mV
+  centred on the model's threshold in four halvings, which reads it within
+  0.19 mV and holds every corner's threshold too
+  (``model::transistor_threshold``). A first
+  version that tried the 3 mV bracket's top end first and bisected 6 mV
+  beyond an end it missed took the 915 MHz slow run to 465 s, but ran the
+  433.92 MHz tt and fast runs, whose thresholds lie below the model's, in
+  10 trials where they had taken 8: 378 and 415 s in a six-core clean-clone
+  run, against 182 and 202 s in the two-core run of b1848c6. Five halvings
+  of the 6 mV bracket took them to 312 and 360 s with three other runs
+  beside them; each halving near the threshold costs a trial that runs its
+  whole length.

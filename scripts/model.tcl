@@ -275,41 +275,24 @@ proc model::model_threshold {command pin} {
 
 # Bisect the transistors' threshold around the model's with a detector
 # that takes the source amplitude; returns the threshold at the pin. The
-# 3 mV bracket centred on the model's threshold is halved three times,
-# which leaves 0.19 mV. Its top end is tried first, because a threshold
-# above the bracket (as at the slow corner at 915 MHz) then costs no trial
-# inside it: it is bisected in the 6 mV above the top end, five halvings to
-# the same 0.19 mV, and that bracket moves up by its width at most twice. A
-# threshold below the bracket is found by the bisection's own try of the
-# bottom end, and bisected in the 6 mV below it in the same way, no lower
-# than 1 mV.
+# 6 mV bracket centred on the model's threshold holds the transistors'
+# threshold at every locked corner of both bands, which lay 0.2 to 2.4 mV
+# from the model's in the model benches of the last clean-clone CI runs.
+# Four halvings leave 0.375 mV, so the threshold reads within 0.19 mV: four
+# trials, or five when all fall on one side. A fifth halving cost one more
+# trial close to the threshold, which runs its whole length (about a minute
+# at 433.92 MHz). A threshold outside moves the bracket by its width, at
+# most twice.
 proc model::transistor_threshold {command model_thr pin} {
     foreach {name value} [list threshold $model_thr "pin ratio" $pin] {
         if {![string is double -strict $value] || $value <= 0} {
             error "$name is \"$value\", expected a positive number"
         }
     }
-    set lo [expr {($model_thr - 0.0015) / $pin}]
-    set hi [expr {($model_thr + 0.0015) / $pin}]
-    set width [expr {0.006 / $pin}]
-    set answer [{*}$command $hi]
-    if {$answer ni {0 1}} {
-        error "detector returned \"$answer\" at $hi, expected 0 or 1"
+    if {$model_thr <= 0.004} {
+        error "threshold is [format %.6g $model_thr] V, too low for a 6 mV bracket above 1 mV"
     }
-    if {!$answer} {
-        puts "bench: the transistors' threshold lies above the model's by over 1.5 mV"
-        return [expr {[bucs::bisect $hi [expr {$hi + $width}] 5 $command 2] * $pin}]
-    }
-    if {[catch {bucs::bisect $lo $hi 3 $command 0} found options]} {
-        if {![string match "no threshold within 0 moves*" $found]} {
-            return -options $options $found
-        }
-        puts "bench: the transistors' threshold lies below the model's by over 1.5 mV"
-        set floor [expr {1e-3 / $pin}]
-        if {$lo - $width < $floor} {
-            error "detected at [format %.6g [expr {$lo * $pin}]] V, and a 6 mV bracket below it would reach under 1 mV"
-        }
-        set found [bucs::bisect [expr {$lo - $width}] $lo 5 $command 2]
-    }
-    return [expr {$found * $pin}]
+    set lo [expr {($model_thr - 0.003) / $pin}]
+    set hi [expr {($model_thr + 0.003) / $pin}]
+    return [expr {[bucs::bisect $lo $hi 4 $command 2] * $pin}]
 }

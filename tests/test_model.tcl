@@ -403,64 +403,57 @@ proc Search {threshold model_thr {pin 0.5}} {
     return [list $found $::trials]
 }
 
+# Whether a search read the threshold within a tolerance, and its trials
+proc Reads {tolerance threshold model_thr} {
+    lassign [Search $threshold $model_thr] found trials
+    return [list [expr {abs($found - $threshold) < $tolerance}] $trials]
+}
+
+proc ModelReads {threshold pin} {
+    set ::trials 0
+    set found [model::model_threshold [list Detector $threshold $pin] $pin]
+    return [list [expr {abs($found - $threshold) < 0.235e-3}] $::trials]
+}
+
 puts "testing the threshold searches"
 
 test search-1.1 {a model threshold of 24.3 mV reads within the 0.23 mV resolution} -body {
-    set ::trials 0
-    set found [model::model_threshold [list Detector 0.0243 0.5] 0.5]
-    list [expr {abs($found - 0.0243) < 0.235e-3}] $::trials
+    ModelReads 0.0243 0.5
 } -result {1 8}
 
 test search-1.2 {a model threshold of 45.6 mV is held without a move} -body {
-    set ::trials 0
-    set found [model::model_threshold [list Detector 0.0456 0.5] 0.5]
-    list [expr {abs($found - 0.0456) < 0.235e-3}] $::trials
+    ModelReads 0.0456 0.5
 } -result {1 8}
 
 test search-1.3 {a pin ratio of 0.25 reads the same threshold at the pin} -body {
-    set ::trials 0
-    set found [model::model_threshold [list Detector 0.0243 0.25] 0.25]
-    expr {abs($found - 0.0243) < 0.235e-3}
+    lindex [ModelReads 0.0243 0.25] 0
 } -result 1
 
-test search-2.1 {a threshold 0.6 mV above the model's reads to 0.19 mV in four trials} -body {
-    lassign [Search 0.0249 0.0243] found trials
-    list [expr {abs($found - 0.0249) < 0.19e-3}] $trials
+test search-2.1 {a threshold 0.6 mV above the model's reads within 0.19 mV in four trials} -body {
+    Reads 0.19e-3 0.0249 0.0243
 } -result {1 4}
 
-test search-2.2 {a threshold 0.6 mV below the model's reads to 0.19 mV} -body {
-    lassign [Search 0.0237 0.0243] found trials
-    list [expr {abs($found - 0.0237) < 0.19e-3}] $trials
+test search-2.2 {a threshold 2.3 mV below the model's reads within 0.19 mV in four trials} -body {
+    Reads 0.19e-3 0.0238 0.0261
 } -result {1 4}
 
-test search-2.3 {a threshold 2.3 mV above the model's reads to 0.19 mV in six trials} -body {
-    lassign [Search 0.0479 0.0456] found trials
-    list [expr {abs($found - 0.0479) < 0.19e-3}] $trials
-} -result {1 6}
-
-test search-2.4 {a threshold 2.3 mV below the model's reads to 0.19 mV} -body {
-    lassign [Search 0.0238 0.0261] found trials
-    list [expr {abs($found - 0.0238) < 0.19e-3}] $trials
-} -result {1 10}
-
-test search-2.6 {a threshold 9 mV above the model's reads to 0.19 mV after one move} -body {
-    lassign [Search 0.0333 0.0243] found trials
-    expr {abs($found - 0.0333) < 0.19e-3}
-} -result 1
-
-test search-2.5 {the same offsets in both orders read opposite sides of the model's threshold} -body {
+test search-2.3 {the same offsets in both orders read opposite sides of the model's threshold} -body {
     lassign [Search 0.0300 0.0277] above
     lassign [Search 0.0254 0.0277] below
     list [expr {$above > 0.0277}] [expr {$below < 0.0277}]
 } -result {1 1}
 
-test search-3.1 {a threshold over 19.5 mV above the model's fails} -body {
-    Search 0.0450 0.0243
+test search-2.4 {a threshold 5 mV above the model's reads within 0.19 mV after one move} -body {
+    lindex [Reads 0.19e-3 0.0293 0.0243] 0
+} -result 1
+
+test search-3.1 {a threshold over 15 mV above the model's fails} -body {
+    Search 0.0400 0.0243
 } -returnCodes error -match glob -result {no threshold within 2 moves*}
 
-test search-3.5 {a threshold below the model's with no 6 mV bracket above 1 mV fails} -body {
-    Search 0.0010 0.0060
-} -returnCodes error -match glob -result {detected at 0.0045 V*}
+test search-3.5 {a model threshold too low for the bracket fails} -body {
+    Search 0.0010 0.0035
+} -returnCodes error -result {threshold is 0.0035 V, too low for a 6 mV bracket above 1 mV}
 
 test search-3.2 {a detector that answers neither 0 nor 1 fails} -body {
     model::transistor_threshold {apply {{amplitude} {return maybe}}} 0.0243 0.5

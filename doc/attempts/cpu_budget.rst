@@ -80,6 +80,30 @@ configurations, those with a letter on the benches and corners they name.
        and 1.5 ns. The ramp halved (12.3 against 24.4 core-minutes); the
        quiet, timing and OOK benches cost more at 915 MHz, since they now
        carry the carrier. Kept
+   * - 3a
+     - The quiet, timing and OOK benches at 915 MHz with trapezoidal steps
+       of an eighth or a sixth of the carrier period (137 or 182 ps) in
+       place of a twelfth (91 ps)
+     - Timing at 915 MHz, tt, with its trim: 331 and 300 s against 360 s
+       (``signoff sim``, one run each, alone)
+     - Edges within 1.1 ns and no recovery toggle, but the buffer output's
+       average under the 12.5 mV carrier at tt read 4.4% and 11.8% below
+       gear's 50 ps steps (1.2% above at a twelfth): fewer points took more
+       Newton iterations each, and the lost drive would make the quiet and
+       recovery rows easier to pass. Not adopted
+   * - 4
+     - 526e310: the model bench's own bisection in 15 to 75 mV (eight
+       halvings, the same 0.23 mV grid) in place of 15 to 45 mV, which had
+       to move up at the 915 MHz slow corner; the transistors' 3 mV bracket
+       tried at its top end first, and a threshold outside it bisected in
+       the 6 mV beyond that end to 0.19 mV in place of a 30 mV bracket to
+       0.94 mV
+     - Model bench at 915 MHz, slow: 465 s against 573 s, 14 trials
+       against 23 (``signoff sim``, three other runs beside it)
+     - The model's thresholds read the same; the transistors' read to
+       0.19 mV where they had read to 0.94 mV outside the narrow bracket
+       (915 MHz slow 47.74 against 47.93 mV, tt 25.85 against 25.66 mV;
+       433.92 MHz tt 24.16 against 23.79 mV). Kept
 
 Why the attempts stop short
 ---------------------------
@@ -89,8 +113,25 @@ The same decks do not cost the same from run to run on this machine: the
 core-minutes in the first and 39.5 and 36.8 in two runs of the second. A saving of a few core-minutes cannot be told from
 that spread in one run, and none of the remaining levers is larger.
 
-Every run is a transient of the macro with its extracted core, about 110
-PSP transistors. ngspice spends 47% of a trial in the PSP model's
+The single runs stand nearer their 10-minute time-out than the table of
+``doc/cpu.rst`` shows, on a machine of the same kind whose runs take
+longer. In the two-core clean-clone CI run of b1848c6 the same decks took
+about 1.8 times as long as in 59b4f03's (the model bench at the 915 MHz
+slow corner 573 s against 312 s): the 915 MHz timing bench at tt did not
+finish in 10 minutes, and the quiet bench at 915 MHz, fast, whose run also
+trims the nominal die, took 556 s. An eight-core ``signoff run
+signoff/bucs915.toml`` of the same commit on that machine ran the 915 MHz
+timing bench for 502 to 560 s, 14 to 98 s of it waiting for the nominal
+die's trim in another run, and the quiet bench for 426 to 466 s. Those
+benches simulate 5.1 to 10.45 us at 91 ps, about three Newton iterations a
+point on the macro's 76 PSP transistors and the 80 of the kit cells
+around it (the enable buffer, two flip-flops and the clock buffer); neither a looser abstol nor saving only the printed vectors
+changed their cost, and longer steps lose the carrier's drive (attempt
+3a). Only the model bench had trials to spare (attempt 4).
+
+Every run is a transient of the macro with its extracted core: 80 PSP
+transistors in a threshold trial (the macro's 76 and the enable buffer's
+4), counted from the netlists. ngspice spends 47% of a trial in the PSP model's
 evaluation and 13% more in its maths library calls (``perf`` on a trial at
 tt); KLU took as long as the default solver, and the trials take about 2.8
 Newton iterations a point at reltol 1e-3, 1e-2 or with a looser vntol
