@@ -94,7 +94,11 @@ Electrical characteristics
 The figures below come from the signoff run of commit 39292d3 on a clean
 clone (``.ci/run`` with an empty HOME, which runs ``signoff run`` on
 ``signoff/bucs.toml``, ``signoff/bucs915.toml`` and
-``signoff/bucs_core.toml``). The corners are tt (1.2 V, 27 C), slow (ss,
+``signoff/bucs_core.toml``), but for the rows of the model's threshold
+against the transistors, which come from the clean-clone run of 0d37589
+on six cores after the model bench's searches changed. That run read
+every other figure the same, except that the 915 MHz OOK bench at fast did
+not finish within its 10 minutes. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
 passives). Mismatch samples use fixed seeds. Amplitudes are at the ``rfin``
 pin. The source column says what was simulated: *extracted* is the drawn
@@ -193,9 +197,9 @@ worst_high, which stands in ``signoff/pending``.
      - extracted
    * - Model threshold against the transistors at code 16 (mV)
      - at most 3
-     - 2.34
+     - 2.06
      - 0.94
-     - 2.34
+     - 2.44
      - model and extracted
    * - Trim search bench failures and unknown outputs after reset
      - 0
@@ -326,8 +330,8 @@ setting=signoff/band915.spice``, schematic).
      - extracted
    * - Model threshold against the transistors at code 16 (mV)
      - at most 3
-     - 1.41
-     - 2.34
+     - 1.69
+     - 2.06
      - 0.19
      - model and extracted
 

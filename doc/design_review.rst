@@ -693,7 +693,7 @@ action taken:
      - Model agreement at 915 MHz is shown at tt only.
      - low
      - Row model_agreement of ``signoff/bucs915.toml`` met at the three
-       corners (at most 2.34 mV, at slow).
+       corners (figures in the datasheet).
 
 
 Review of the two-core CI and the single threshold

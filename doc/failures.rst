@@ -441,4 +441,6 @@ Verilog-A model
   run, against 182 and 202 s in the two-core run of b1848c6. Five halvings
   of the 6 mV bracket took them to 312 and 360 s with three other runs
   beside them; each halving near the threshold costs a trial that runs its
-  whole length.
+  whole length. In the six-core clean-clone run of 0d37589 the 915 MHz
+  slow run took 524 s and read 47.65 mV, an error of 2.06 mV, and the
+  433.92 MHz runs took 271, 400 and 323 s at tt, slow and fast.

@@ -92,18 +92,20 @@ configurations, those with a letter on the benches and corners they name.
        Newton iterations each, and the lost drive would make the quiet and
        recovery rows easier to pass. Not adopted
    * - 4
-     - 526e310: the model bench's own bisection in 15 to 75 mV (eight
+     - 0d37589: the model bench's own bisection in 15 to 75 mV (eight
        halvings, the same 0.23 mV grid) in place of 15 to 45 mV, which had
-       to move up at the 915 MHz slow corner; the transistors' 3 mV bracket
-       tried at its top end first, and a threshold outside it bisected in
-       the 6 mV beyond that end to 0.19 mV in place of a 30 mV bracket to
-       0.94 mV
-     - Model bench at 915 MHz, slow: 465 s against 573 s, 14 trials
-       against 23 (``signoff sim``, three other runs beside it)
-     - The model's thresholds read the same; the transistors' read to
-       0.19 mV where they had read to 0.94 mV outside the narrow bracket
-       (915 MHz slow 47.74 against 47.93 mV, tt 25.85 against 25.66 mV;
-       433.92 MHz tt 24.16 against 23.79 mV). Kept
+       to move up at the 915 MHz slow corner; the transistors' threshold
+       bisected in a 6 mV bracket around the model's in four halvings
+       (read within 0.19 mV) in place of a 3 mV bracket in three halvings
+       and, when that missed, a 30 mV bracket to 0.94 mV
+     - Model bench at 915 MHz, slow: 524 s against 573 s (clean clone,
+       six cores, against the two-core run of b1848c6); at 433.92 MHz 271,
+       400 and 323 s at tt, slow and fast against 182, 203 and 202 s
+     - The model's thresholds read the same; model_agreement reads 2.06,
+       0.94 and 2.44 mV at 433.92 MHz (2.34, 0.94 and 2.34 before) and
+       1.69, 2.06 and 0.19 mV at 915 MHz (1.41, 2.34 and 0.19 before). The slowest
+       model run is shorter, the others longer, since the narrow bracket's
+       extra halving costs a trial near the threshold. Kept
 
 Why the attempts stop short
 ---------------------------

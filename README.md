@@ -64,7 +64,11 @@ curves.
 
 The figures below come from the signoff run of commit 39292d3 on a clean
 clone (`.ci/run` with an empty HOME; the reports land in
-`build/signoff/NAME/report.json`). `signoff/bucs.toml` (433.92 MHz, band
+`build/signoff/NAME/report.json`), but for the model_agreement rows, which
+come from the clean-clone run of 0d37589 on six cores after the model
+bench's searches changed. That run read every other figure the same,
+except that the 915 MHz OOK bench at fast did not finish within its 10
+minutes. `signoff/bucs.toml` (433.92 MHz, band
 low) and `signoff/bucs915.toml` (915 MHz, band high) read SIGNOFF OPEN,
 each failed item being on the list in `signoff/pending`, and
 `signoff/bucs_core.toml` reads SIGNOFF PASS. Every seed is fixed. The core
@@ -93,7 +97,7 @@ schematic (`ip/bucs_vgen.spice`). Amplitudes are at the `rfin` pin.
 | replica_stability (deg), schematic of the generator | at least 60 | 110.6 | 125.8 | 106.4 |
 | rest_unique, 5 samples (latched dies) | 0 | 0 | 0 | 0 |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | 0 | 0 |
-| model_agreement (mV), model against the extracted core | at most 3 | 2.34 | 0.94 | 2.34 |
+| model_agreement (mV), model against the extracted core | at most 3 | 2.06 | 0.94 | 2.44 |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | |
 | logic_cosim (codes away from the expected) | 0 | 0 | | |
 | flow_setup, flow_hold (ns), flow_violations | at least 0, at least 0, 0 | 9.717, 0.097, 0 | | |
@@ -116,7 +120,7 @@ the untrimmed spread are the 433.92 MHz configuration's):
 | receive (bit errors) | 0 | 0 | 2 (open) | 0 |
 | rest_unique, 5 samples (latched dies) | 0 | 0 | 5 (open) | 0 |
 | recover (dout toggles at 12.5 mV, 1 us after a 40 mV burst) | 0 | 0 | no cd edge (open) | 0 |
-| model_agreement (mV), model against the extracted core | at most 3 | 1.41 | 2.34 | 0.19 |
+| model_agreement (mV), model against the extracted core | at most 3 | 1.69 | 2.06 | 0.19 |
 | worst_high, 5 samples at ff, best-case passives, 1.32 V, -20 C (mV) | 20 to 31 | | | 24.75 to 25.25, none latched |
 | worst_low, 5 samples at ff, best-case passives, 1.08 V, 85 C (mV) | 20 to 31 | | | 25.25 to 26.75, none latched |
 
