@@ -440,7 +440,8 @@ Verilog-A model
   10 trials where they had taken 8: 378 and 415 s in a six-core clean-clone
   run, against 182 and 202 s in the two-core run of b1848c6. Five halvings
   of the 6 mV bracket took them to 312 and 360 s with three other runs
-  beside them; each halving near the threshold costs a trial that runs its
-  whole length. In the six-core clean-clone run of 0d37589 the 915 MHz
+  beside them, and the 915 MHz slow run did not finish within its 10
+  minutes on the then busier machine; each halving near the threshold
+  costs a trial that runs its whole length. In the six-core clean-clone run of 0d37589 the 915 MHz
   slow run took 524 s and read 47.65 mV, an error of 2.06 mV, and the
   433.92 MHz runs took 271, 400 and 323 s at tt, slow and fast.

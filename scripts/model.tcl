@@ -261,14 +261,19 @@ namespace eval model {
     variable model_halvings 8
 }
 
+# Fail unless a search's input is a positive number
+proc model::Positive {name value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$name is \"$value\", expected a positive number"
+    }
+}
+
 # Bisect the model's threshold with a detector that takes the source
 # amplitude, whose pin ratio is pin; returns the threshold at the pin
 proc model::model_threshold {command pin} {
     variable model_bracket
     variable model_halvings
-    if {![string is double -strict $pin] || $pin <= 0} {
-        error "pin ratio is \"$pin\", expected a positive number"
-    }
+    Positive "pin ratio" $pin
     lassign $model_bracket low high
     return [expr {[bucs::bisect [expr {$low / $pin}] [expr {$high / $pin}] $model_halvings $command] * $pin}]
 }
@@ -284,11 +289,8 @@ proc model::model_threshold {command pin} {
 # at 433.92 MHz). A threshold outside moves the bracket by its width, at
 # most twice.
 proc model::transistor_threshold {command model_thr pin} {
-    foreach {name value} [list threshold $model_thr "pin ratio" $pin] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$name is \"$value\", expected a positive number"
-        }
-    }
+    Positive threshold $model_thr
+    Positive "pin ratio" $pin
     if {$model_thr <= 0.004} {
         error "threshold is [format %.6g $model_thr] V, too low for a 6 mV bracket above 1 mV"
     }

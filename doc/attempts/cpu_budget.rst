@@ -126,7 +126,7 @@ signoff/bucs915.toml`` of the same commit on that machine ran the 915 MHz
 timing bench for 502 to 560 s, 14 to 98 s of it waiting for the nominal
 die's trim in another run, and the quiet bench for 426 to 466 s. Those
 benches simulate 5.1 to 10.45 us at 91 ps, about three Newton iterations a
-point on the macro's 76 PSP transistors and the 80 of the kit cells
+point on the macro's 76 PSP transistors and the 76 of the kit cells
 around it (the enable buffer, two flip-flops and the clock buffer); neither a looser abstol nor saving only the printed vectors
 changed their cost, and longer steps lose the carrier's drive (attempt
 3a). Only the model bench had trials to spare (attempt 4).
