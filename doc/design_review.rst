@@ -813,9 +813,9 @@ with what has been run on each so far:
        mV at the pin, and so waits for the new chain's records.
      - ``input_gain_step`` in ``signoff/pending``.
    * - LR7
-     - The advised 5 us of settling was read at code 16, and the lowest
-       codes settle slowest. With ``en`` high through a fast supply ramp,
-       ``cd`` pulses once.
+     - Settling was read at code 16; low codes settle slowest. The
+       integrator starts discharged: ``en`` high within 0.2 us of ``vdd`` up
+       pulses ``dout``, and ``cd`` at 20 ns.
      - low
-     - Datasheet asks 10 us and ``en`` low at power-up.
+     - Datasheet: 10 us; ``en`` low 1 us after ``vdd``.
      - No bench.

@@ -179,7 +179,10 @@ findings in `doc/design_review.rst`.
 | cd | output | carrier-detect flag, slower than dout |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-Both outputs are low at rest and in standby.
+Both outputs are low at rest and in standby. Hold en low until vdd has been
+within its range for at least a few of the integrator's 0.3 us time constants
+(for example 1 us), because the integrator starts discharged and dout and cd
+can otherwise pulse high once.
 
 ## Getting started
 
