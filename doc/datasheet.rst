@@ -66,8 +66,8 @@ Pins
 Both outputs are low at rest and in standby. Hold ``en`` low until ``vdd`` has
 been within its range for at least a few of the integrator's 0.3 us time
 constants (for example 1 us), because the integrator starts discharged and
-``dout`` and ``cd`` can otherwise pulse high once. Each output is meant to drive one
-sg13g2_stdcell flip-flop.
+``dout`` and ``cd`` can otherwise pulse high once. Each output is meant to
+drive one sg13g2_stdcell flip-flop.
 
 Operating conditions
 --------------------

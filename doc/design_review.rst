@@ -815,7 +815,7 @@ with what has been run on each so far:
    * - LR7
      - Settling was read at code 16; low codes settle slowest. The
        integrator starts discharged: ``en`` high within 0.2 us of ``vdd`` up
-       pulses ``dout``, and ``cd`` at 20 ns.
+       pulses ``dout``; within 20 ns, ``cd`` too.
      - low
      - Datasheet: 10 us; ``en`` low 1 us after ``vdd``.
      - No bench.
